@@ -1,0 +1,21 @@
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := bagwin_bias bagwin_ctrl bagwin_sampler bagwin_follower bagwin_ota bagwin_squarer
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/bagwin.toml
+
+.PHONY: all netlists test clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build

@@ -4,9 +4,11 @@ LEAVES := bagwin_bias bagwin_ctrl bagwin_sampler bagwin_follower bagwin_ota bagw
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/bagwin.toml
 
-.PHONY: all netlists test clean
+.PHONY: all netlists test pytest signoff clean
 
-all: netlists
+all: netlists rtl
+
+-include rtl/rtl.mk
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -16,6 +18,17 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# TESTS
+test: all
+	python3 -m pytest -q tests
+	$(MAKE) -s seq-test
+	$(MAKE) signoff
+
+# The whole sign-off; only SIGNOFF PASS is signed off, and SIGNOFF FAIL fails the build.
+signoff: all
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

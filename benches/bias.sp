@@ -1,0 +1,81 @@
+Bagwin bias bench: bias lines from power-down into the array's load
+.include $ROOT/spice/bagwin_cell.spice
+.include $ROOT/spice/bagwin_array.spice
+.include $ROOT/benches/lib/bench_parts.spice
+
+.param vdd=1.8 vddd=1.8 iref_ua=1.0
+
+* SUPPLIES AND REFERENCE
+vdda VDDA 0 {vdd}
+vref vref 0 {vdd}
+vddd VDDD 0 {vddd}
+xreference VDDA vref ibias bench_reference
+
+* SCORES
+* Staggered 30 mV below a 1.4 V winner, which leaves the OTA tails the least headroom.
+vscore0 score0 0 1.4
+vscore1 score1 0 1.37
+vscore2 score2 0 1.34
+vscore3 score3 0 1.31
+vscore4 score4 0 1.28
+vscore5 score5 0 1.25
+vscore6 score6 0 1.22
+vscore7 score7 0 1.19
+rscore0 score0 vin0 10k
+rscore1 score1 vin1 10k
+rscore2 score2 vin2 10k
+rscore3 score3 vin3 10k
+rscore4 score4 vin4 10k
+rscore5 score5 vin5 10k
+rscore6 score6 vin6 10k
+rscore7 score7 vin7 10k
+
+* CONTROLS
+* The settle phase starts at 1 us, with pu and sample rising together and boost high for 0.4 us.
+* compete stays low, so every OTA output is clamped as it is during settle.
+xpu pu VDDD 0 bench_control t_rise=1u t_fall=10u
+xboost boost VDDD 0 bench_control t_rise=1u t_fall=1.4u
+xsample sample VDDD 0 bench_control t_rise=1u t_fall=10u
+xcompete compete VDDD 0 bench_control t_rise=10u t_fall=11u
+
+* BIAS, CONTROL BUFFERS AND ARRAY
+xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b bagwin_ctrl
+xbias VDDA 0 ibias pu pu_b boost vbn vbp bagwin_bias
+xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp_b bagwin_array
+
+.control
+set num_threads=1
+save v(VDDA) v(VDDD) v(pu) v(vbn) v(vbp)
++ @m.xarray.xcell0.xota.xmtail0.msky130_fd_pr__pfet_01v8[id] @m.xarray.xcell0.xota.xmtail1.msky130_fd_pr__pfet_01v8[id]
+tran 1n 4u
+
+* FINAL VALUES
+* The tail of cell 0's OTA is two unit pfets, Mtail0 and Mtail1.
+let tail = @m.xarray.xcell0.xota.xmtail0.msky130_fd_pr__pfet_01v8[id]
+let tail = tail + @m.xarray.xcell0.xota.xmtail1.msky130_fd_pr__pfet_01v8[id]
+let last = length(time) - 1
+let vbn_v = v(vbn)[last]
+let vbp_v = v(vbp)[last]
+let i_tail_ua = tail[last] * 1e6
+
+* SETTLING
+* The last sample outside any 1 % band marks the settling time.
+let half = 0.5 * v(VDDD)[0]
+let t_pu = -1
+meas tran t_pu when v(pu)=$&half rise=1
+let outside = (abs(v(vbn) - vbn_v) gt 0.01 * vbn_v) + (abs(v(vbp) - vbp_v) gt 0.01 * vbp_v)
+let outside = outside + (abs(tail * 1e6 - i_tail_ua) gt 0.01 * i_tail_ua)
+let last_outside = vecmax(time * (outside gt 0))
+let t_settle_us = (last_outside - t_pu) * 1e6
+
+* A dead or stuck bias also ends inside its own band, so the lines must be alive too.
+let alive = (vbn_v gt 0.4) * (vbn_v lt 0.9) * (vbp_v gt 0.3) * (vbp_v lt v(VDDA)[0] - 0.3) * (i_tail_ua gt 0.5)
+if t_pu > 0
+  if alive > 0
+    print t_settle_us
+  end
+end
+print vbn_v vbp_v i_tail_ua
+.endc
+.end

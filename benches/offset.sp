@@ -1,0 +1,69 @@
+Bagwin offset bench: DC sweep of vin0 against the other seven held at vrest
+.include $ROOT/spice/bagwin_cell.spice
+.include $ROOT/spice/bagwin_array.spice
+.include $ROOT/spice/bagwin_core.spice
+.include $ROOT/benches/lib/bench_parts.spice
+
+.param vrest=0.9
+
+* SCORES
+* vin0 is vrest plus the swept step; the DC current through the 10 kohm sources is zero.
+vrest0 rest0 0 {vrest}
+vstep score0 rest0 0
+vscore1 score1 0 {vrest}
+vscore2 score2 0 {vrest}
+vscore3 score3 0 {vrest}
+vscore4 score4 0 {vrest}
+vscore5 score5 0 {vrest}
+vscore6 score6 0 {vrest}
+vscore7 score7 0 {vrest}
+rscore0 score0 vin0 10k
+rscore1 score1 vin1 10k
+rscore2 score2 vin2 10k
+rscore3 score3 vin3 10k
+rscore4 score4 vin4 10k
+rscore5 score5 vin5 10k
+rscore6 score6 vin6 10k
+rscore7 score7 vin7 10k
+
+* SUPPLIES AND REFERENCE
+vdda VDDA 0 {vdd}
+vref vref 0 {vdd}
+vddd VDDD 0 {vddd}
+xreference VDDA vref ibias bench_reference
+
+* CONTROLS
+* Powered, boost off, gates closed and compete on, so vh follows vin.
+vpu_in pu_in 0 {vddd}
+vsample_in sample_in 0 {vddd}
+vcompete_in compete_in 0 {vddd}
+xpu pu_in 0 0 VDDD VDDD pu sky130_fd_sc_hd__buf_2
+xboost 0 0 0 VDDD VDDD boost sky130_fd_sc_hd__buf_2
+xsample sample_in 0 0 VDDD VDDD sample sky130_fd_sc_hd__buf_2
+xcompete compete_in 0 0 VDDD VDDD compete sky130_fd_sc_hd__buf_2
+
+* MACRO
+xcore VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 ibias pu boost sample compete
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom bagwin_core
+xload0 hot0 VDDD 0 bench_hot_load
+xload1 hot1 VDDD 0 bench_hot_load
+xload2 hot2 VDDD 0 bench_hot_load
+xload3 hot3 VDDD 0 bench_hot_load
+xload4 hot4 VDDD 0 bench_hot_load
+xload5 hot5 VDDD 0 bench_hot_load
+xload6 hot6 VDDD 0 bench_hot_load
+xload7 hot7 VDDD 0 bench_hot_load
+
+* The flip-flop loads make each sweep point hard to converge; more iterations per point
+* avoid gmin stepping at every step.
+.option itl2=1000
+
+.control
+set num_threads=1
+save v(score0) v(hot0)
+dc vstep -40m 40m 0.25m
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt v(score0) v(hot0)
+.endc
+.end

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the
+specification, the limits and the plan. Each finding below was worked as a concrete
+case. The plan carries every fix, and no limit was eased. A second reading of the
+plan found the cases S1 to S4. The last column names the test or run that covers
+each case now; where that run misses its limit, the row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At tt with a 1.4 V winner, the vcom-side gates of the seven losing OTAs load vcom
+       with 0.45 to 0.75 pF, so the vcom pole falls to 8 to 14 MHz. With the OTA mirror
+       poles left out, the loop had 0 to 35 degrees of margin.
+     - serious
+     - Mf matched across cells but sized for gm in weak inversion, Cvcom taken from the
+       devices, mirror poles in the budget, 55 degree aim.
+     - loop bench at vwin 0.9 and 1.4 at every corner, loop broken by voltage
+       injection so Cvcom is the devices' own
+   * - R2
+     - At ss_cold with a 1.4 V winner the runner-up falls to 0.45 V on Gm times 25 mV
+       into Cg, 0.6 to 2.1 us, after the planned capture, so code latched two bits.
+     - serious
+     - Compete window of 14 cycles (1.4 us), 1.0 us decision budget at the worst
+       corner, faster vcom pole. The squarer threshold stays near 0.45 V.
+     - decide at every corner with vwin 0.9 and 1.4; system at every corner
+   * - R3
+     - At ss_cold and 1.7 V a long pfet pair leaves the winner's tail out of
+       saturation for a 1.4 V winner.
+     - serious
+     - Pair wide and short (L at most 0.5 um), well on the common source, vb at most
+       about 0.6 V for a 1.4 V input.
+     - decide at ss_cold with vwin 1.4 prints the winner's tail Vsd
+       (winner_tail_vsd_v); offset at vrest 1.4
+   * - R4
+     - At ss_cold with 0.9 uA, 2 pF bias lines settle about 2.6 us after power-up,
+       after compete has begun.
+     - serious
+     - Boost timed by ana_boost, at most 0.5 pF a line, t_wake printed only with a
+       correct code.
+     - bias bench at every corner (project row bias_settle, at most 1.0 us); system
+       at ss_cold
+   * - R5
+     - At ff_hot a reference diode leg on VDDA draws 1.1 uA in power-down.
+     - serious
+     - Diode leg and setting source on a bench-only supply, only the output device on
+       VDDA.
+     - system at ff_hot, i_down from VDDA alone
+   * - R6
+     - At ff_hot an off pfet of L = 0.15 um leaks 27 nA per um, so eight squarers alone
+       give 216 nA.
+     - serious
+     - L of at least 0.5 um or a stack of two on every device that is off in
+       power-down with VDDA across it.
+     - system at ff_hot (powerdown_current)
+   * - R7
+     - Right after power-down each vb floats up through its Mb and draws a falling
+       current, so an early reading is high.
+     - serious
+     - i_down read at least 5 us after entry, two windows agreeing within 10 %.
+     - system bench; the window rule has its own tests in tests/test_measure.py
+   * - R8
+     - Code kept over reset leaves nine outputs unknown, and an abort needed the clock.
+     - serious
+     - rst_n clears state, first rank, code, done and tie. Every ana_ output is gated
+       by the pu pin.
+     - reset bench (Icarus); sequencer test with the clock stopped after pu falls
+   * - R9
+     - Without a window, a decision at 1.2 us passes while the sequencer latches two
+       bits.
+     - serious
+     - decide.correct is the hot vector at the end of the 1.4 us window, and t_decide
+       the last entry into the final one-hot that holds to it.
+     - decide at every corner; measurement tests for a late decision; the planted
+       fault that slows the OTA fails decision_time
+   * - R10
+     - The OTA terms were not divided by the buffer slope of 0.83, and the sweep reads
+       1.18 sigma against the highest of seven.
+     - minor
+     - Budget restated at the input. The limit still holds.
+     - offset at vrest 0.9 and 1.4
+   * - R11
+     - With Mf matched to Mb, g[win] sits 0.13 to 0.23 V above vh near the rail at
+       ss_cold.
+     - minor
+     - Wide Mf in weak inversion, g[win] about 0.1 V below vh.
+     - decide prints g[win] minus vin[win] (g_minus_vin_v)
+   * - R12
+     - A 1/0.15 gate settles in about 130 ns at ss_cold.
+     - minor
+     - Gate about 4/0.15, settling under 200 ns.
+     - decide at ss_cold with vwin 0.9
+   * - R13
+     - CI time unproven; faults on mismatch rows double it.
+     - minor
+     - One transient per decide run, faults on six-run rows, one decide and one offset
+       run timed first.
+     - bench times from one full run, recorded in doc/runs.rst
+   * - R14
+     - Two cascaded macros synchronise pu apart, so two compete windows can be 100 ns
+       apart.
+     - minor
+     - One sequencer or one synchronised start, tie over sixteen bits. Later work.
+     - not built; listed in signoff/pending
+   * - S1
+     - A pu low that no clock edge samples (clock stopped, or shorter than a period) is
+       lost, so the next rise runs no decision and the old code stands as done.
+     - serious
+     - Both pu synchroniser flip-flops are cleared asynchronously while pu is low and
+       released through the clock.
+     - sequencer test: stopped-clock and short-low cases
+   * - S2
+     - winner_30mv, offset_sigma and decision_time bind on extracted transistors, but
+       only the schematic was judged.
+     - serious
+     - A configuration of kind analog for bagwin_array runs decide and offset on the
+       extracted array against the same limits. Not built yet.
+     - not built; listed in signoff/pending
+   * - S3
+     - pu falling in the last compete cycle lets the copy write zeros into code and
+       raise done.
+     - serious
+     - Copy and done only while a pu-valid flag, cleared asynchronously by pu low, is
+       still set.
+     - sequencer test: pu falling in every cycle of a decision
+   * - S4
+     - done stays high with the old code for two to three clocks after pu rises, so a
+       controller reads the old code as the new result.
+     - serious
+     - done, but not code, is cleared asynchronously while pu is low.
+     - sequencer test: second decision with a different winner, code read at the
+       first done

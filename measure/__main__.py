@@ -1,0 +1,74 @@
+"""Command line: python3 -m measure BENCH [FILE] prints the bench's figures."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import decide, loop, offset
+from .waves import MeasureError, column, read_wrdata
+
+DEFAULT_FILES = {"decide": "decide.txt", "offset": "offset.txt", "loop": "loop_gain.txt", "system": "system.txt"}
+
+
+def locate(name):
+    path = Path(name)
+    if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    return path
+
+
+def setting(arguments, name):
+    value = getattr(arguments, name)
+    if value is None:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"no {name}: give --{name} or set SIGNOFF_{name.upper()}")
+    return float(value)
+
+
+def run_decide(arguments, waves):
+    correct, t_decide = decide.from_waves(waves, setting(arguments, "vdd"))
+    print(f"correct = {int(correct)}")
+    if t_decide is not None:
+        print(f"t_decide_us = {t_decide * 1e6:.4f}")
+
+
+def run_offset(arguments, waves):
+    vdd = setting(arguments, "vdd")
+    vos = offset.offset_mv(column(waves, "v(score0)"), column(waves, "v(hot0)"), setting(arguments, "vrest"), vdd / 2)
+    print(f"vos_mv = {vos:.3f}")
+
+
+def run_loop(arguments, waves):
+    margin, f_unity = loop.phase_margin(column(waves, "frequency"), column(waves, "real(tloop)"),
+                                        column(waves, "imag(tloop)"))
+    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"f_unity_mhz = {f_unity / 1e6:.3f}")
+
+
+def run_system(arguments, waves):
+    from . import system
+    system.main(arguments, waves)
+
+
+COMMANDS = {"decide": run_decide, "offset": run_offset, "loop": run_loop, "system": run_system}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    parser.add_argument("file", nargs="?")
+    parser.add_argument("--vdd")
+    parser.add_argument("--vrest")
+    arguments = parser.parse_args(argv)
+    try:
+        waves = read_wrdata(locate(arguments.file or DEFAULT_FILES[arguments.bench]))
+        COMMANDS[arguments.bench](arguments, waves)
+    except MeasureError as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+"""Winner and decision time from the hot outputs of one transient."""
+import numpy as np
+
+from .waves import MeasureError, column, first_crossing, value_at
+
+CHANNELS = 8
+
+
+def code_at(t, hots, when, threshold):
+    code = 0
+    for bit, hot in enumerate(hots):
+        if value_at(t, hot, when) > threshold:
+            code |= 1 << bit
+    return code
+
+
+def codes(hots, threshold):
+    weights = (1 << np.arange(len(hots)))[:, None]
+    return np.sum((np.asarray(hots) > threshold) * weights, axis=0)
+
+
+def is_onehot(code):
+    return code > 0 and code & (code - 1) == 0
+
+
+def expected_code(t, sources, when):
+    levels = [value_at(t, source, when) for source in sources]
+    order = sorted(levels, reverse=True)
+    if order[0] - order[1] < 1e-6:
+        raise MeasureError("no single highest score")
+    return 1 << int(np.argmax(levels))
+
+
+def last_entry(t, hots, final, end, threshold):
+    """Time of the last entry into code final that holds up to end."""
+    states = codes(hots, threshold)
+    before = np.nonzero((t < end) & (states != final))[0]
+    if len(before) == 0:
+        return float(t[0])
+    i = before[-1]
+    later = min(i + 1, len(t) - 1)
+    entry = float(t[i])
+    for bit, hot in enumerate(hots):
+        if (states[i] >> bit & 1) == (final >> bit & 1):
+            continue
+        span = hot[later] - hot[i]
+        share = (threshold - hot[i]) / span if span else 1.0
+        entry = max(entry, float(t[i] + share * (t[later] - t[i])))
+    return min(entry, end)
+
+
+def decision(t, hots, compete, sources, vdd, window=1.4e-6):
+    """Return (correct, t_decide) with t_decide in seconds from compete, or None."""
+    threshold = vdd / 2
+    start = first_crossing(t, compete, threshold, +1)
+    end = start + window
+    final = code_at(t, hots, end, threshold)
+    correct = final == expected_code(t, sources, end)
+    if not correct:
+        return False, None
+    return True, last_entry(t, hots, final, end, threshold) - start
+
+
+def from_waves(waves, vdd, window=1.4e-6):
+    t = column(waves, "time")
+    hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
+    sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
+    return decision(t, hots, column(waves, "v(compete)"), sources, vdd, window)

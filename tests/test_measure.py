@@ -1,0 +1,203 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import decide, loop, offset
+from measure.__main__ import main
+from measure.waves import MeasureError, crossings, first_crossing, read_wrdata
+from measure.windows import mean_between, settled_mean
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+US = 1e-6
+
+
+# WAVEFORM FILES
+def test_reads_columns_by_name():
+    waves = read_wrdata(CASES / "waves_good.txt")
+    assert list(waves) == ["time", "v(a)", "v(b)"]
+    assert waves["v(a)"][2] == 2.0
+    assert waves["v(b)"][0] == 1.8
+
+
+@pytest.mark.parametrize("name", ["waves_garbled.txt", "waves_ragged.txt", "waves_headless.txt", "absent.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / name)
+
+
+def test_crossings_interpolate_and_keep_direction():
+    waves = read_wrdata(CASES / "waves_good.txt")
+    t = waves["time"]
+    assert crossings(t, waves["v(a)"], 0.5, +1) == pytest.approx([0.5 * US])
+    assert crossings(t, waves["v(a)"], 0.5, -1) == []
+    assert crossings(t, waves["v(b)"], 0.9, -1) == pytest.approx([1.5 * US])
+    with pytest.raises(MeasureError):
+        first_crossing(t, waves["v(b)"], 0.9, +1)
+
+
+# WINDOWS
+def test_mean_of_a_ramp_is_its_midpoint():
+    t = np.linspace(0, 10, 11)
+    assert mean_between(t, 2 * t, 2.5, 6.5) == pytest.approx(9.0)
+
+
+def test_window_outside_the_waveform_fails():
+    t = np.linspace(0, 10, 11)
+    with pytest.raises(MeasureError):
+        mean_between(t, t, 5, 11)
+    with pytest.raises(MeasureError):
+        mean_between(t, t, 5, 5)
+
+
+@pytest.mark.parametrize("levels", [(100e-9, 95e-9), (95e-9, 100e-9)])
+def test_settled_mean_gives_the_larger_window(levels):
+    t = np.linspace(0, 20e-6, 201)
+    y = np.where(t < 10e-6, levels[0], levels[1])
+    assert settled_mean(t, y, [(5e-6, 9e-6), (11e-6, 15e-6)]) == pytest.approx(100e-9)
+
+
+@pytest.mark.parametrize("levels", [(100e-9, 80e-9), (80e-9, 100e-9)])
+def test_unsettled_current_fails(levels):
+    t = np.linspace(0, 20e-6, 201)
+    y = np.where(t < 10e-6, levels[0], levels[1])
+    with pytest.raises(MeasureError):
+        settled_mean(t, y, [(5e-6, 9e-6), (11e-6, 15e-6)])
+
+
+# DECISION
+def edge(t, when, rising, width=10e-9):
+    level = np.clip((t - when) / width + 0.5, 0, 1)
+    return VDD * (level if rising else 1 - level)
+
+
+def decision_case(events, winner=3):
+    """events: {channel: [(time_us, rising), ...]} on hot outputs that start low."""
+    t = np.linspace(0, 4 * US, 4001)
+    hots = []
+    for channel in range(8):
+        hot = np.zeros_like(t)
+        for when, rising in events.get(channel, []):
+            hot = edge(t, when * US, True) if rising else np.minimum(hot, edge(t, when * US, False))
+        hots.append(hot)
+    compete = edge(t, 1 * US, True)
+    sources = [np.full_like(t, 1.4 - 0.03 * abs(channel - winner) - 0.001 * channel) for channel in range(8)]
+    return t, hots, compete, sources
+
+
+def test_decision_time_is_the_last_entry_into_the_final_code():
+    t, hots, compete, sources = decision_case({3: [(1.3, True)], 2: [(1.1, True), (1.6, False)]})
+    correct, t_decide = decide.decision(t, hots, compete, sources, VDD)
+    assert correct
+    assert t_decide == pytest.approx(0.6 * US, abs=2e-9)
+
+
+def test_decision_time_follows_the_later_edge_in_either_order():
+    t, hots, compete, sources = decision_case({3: [(1.5, True)], 2: [(1.1, True), (1.2, False)]})
+    correct, t_decide = decide.decision(t, hots, compete, sources, VDD)
+    assert correct
+    assert t_decide == pytest.approx(0.5 * US, abs=2e-9)
+
+
+def test_late_decision_after_the_window_gives_no_figure():
+    t, hots, compete, sources = decision_case({3: [(1.3, True)], 2: [(1.1, True), (2.5, False)]})
+    assert decide.decision(t, hots, compete, sources, VDD) == (False, None)
+
+
+def test_wrong_winner_is_not_correct():
+    t, hots, compete, sources = decision_case({2: [(1.3, True)]})
+    assert decide.decision(t, hots, compete, sources, VDD) == (False, None)
+
+
+def test_no_compete_edge_fails():
+    t, hots, compete, sources = decision_case({3: [(1.3, True)]})
+    with pytest.raises(MeasureError):
+        decide.decision(t, hots, np.zeros_like(t), sources, VDD)
+
+
+def test_onehot():
+    assert decide.is_onehot(8)
+    assert not decide.is_onehot(0)
+    assert not decide.is_onehot(12)
+
+
+# OFFSET
+def sweep_case(trip):
+    sweep = np.linspace(0.8, 1.0, 401)
+    return sweep, VDD / (1 + np.exp(-(sweep - trip) / 0.5e-3))
+
+
+@pytest.mark.parametrize("trip, expected", [(0.905, 5.0), (0.893, -7.0)])
+def test_offset_has_its_sign(trip, expected):
+    sweep, out = sweep_case(trip)
+    assert offset.offset_mv(sweep, out, 0.9, VDD / 2) == pytest.approx(expected, abs=0.05)
+
+
+def test_offset_needs_one_rising_trip():
+    sweep, out = sweep_case(0.9)
+    with pytest.raises(MeasureError):
+        offset.trip_point(sweep, VDD - out, VDD / 2)
+    with pytest.raises(MeasureError):
+        offset.trip_point(sweep, np.concatenate((out[:200], out[200:] * 0 + 0.1)), VDD / 2)
+
+
+# LOOP
+def two_pole(freq, gain, pole1, pole2, sign=1):
+    s = 1j * freq
+    value = sign * gain / ((1 + s / pole1) * (1 + s / pole2))
+    return value.real, value.imag
+
+
+def test_phase_margin_of_two_poles():
+    freq = np.logspace(2, 9, 701)
+    margin, f_unity = loop.phase_margin(freq, *two_pole(freq, 1000, 1e3, 2e6))
+    fine = np.logspace(5, 8, 300001)
+    exact = fine[np.argmin(abs(np.abs(1000 / ((1 + 1j * fine / 1e3) * (1 + 1j * fine / 2e6))) - 1))]
+    assert f_unity == pytest.approx(exact, rel=0.01)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(exact / 1e3) + np.arctan(exact / 2e6)), abs=0.3)
+
+
+def test_swapped_sign_fails():
+    freq = np.logspace(2, 9, 701)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(freq, *two_pole(freq, 1000, 1e3, 2e6, sign=-1))
+
+
+def test_gain_below_one_fails():
+    freq = np.logspace(2, 9, 701)
+    with pytest.raises(MeasureError):
+        loop.phase_margin(freq, *two_pole(freq, 0.5, 1e3, 2e6))
+
+
+@pytest.mark.parametrize("phases", [(-120, -150), (-150, -120)])
+def test_least_margin_of_several_crossings(phases):
+    freq = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8])
+    gain = np.array([10, 10, 0.1, 10, 0.1, 0.01])
+    phase = np.radians([0, phases[0], phases[0], phases[1], phases[1], phases[1]])
+    margin, _ = loop.phase_margin(freq, gain * np.cos(phase), gain * np.sin(phase))
+    assert margin == pytest.approx(30, abs=1e-6)
+
+
+# COMMAND LINE
+def write(path, names, columns):
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_command_prints_offset(tmp_path, capsys):
+    sweep, out = sweep_case(0.905)
+    write(tmp_path / "offset.txt", ["v-sweep", "v(score0)", "v(hot0)"], [sweep - 0.9, sweep, out])
+    assert main(["offset", str(tmp_path / "offset.txt"), "--vdd", "1.8", "--vrest", "0.9"]) == 0
+    assert capsys.readouterr().out.strip() == "vos_mv = 5.000"
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    assert main(["loop", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_command_needs_its_settings(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VREST", raising=False)
+    sweep, out = sweep_case(0.905)
+    write(tmp_path / "offset.txt", ["v-sweep", "v(score0)", "v(hot0)"], [sweep - 0.9, sweep, out])
+    assert main(["offset", str(tmp_path / "offset.txt"), "--vdd", "1.8"]) == 1

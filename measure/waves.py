@@ -10,11 +10,15 @@ class MeasureError(Exception):
 
 
 def read_wrdata(path):
-    """Read a file written with wr_singlescale and wr_vecnames into a dict of arrays."""
+    """Read a file written with wr_singlescale and wr_vecnames into a dict of arrays.
+
+    Lines starting with # are notes in hand-made test cases; ngspice writes none.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.split() for line in path.read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two data rows")
     names = lines[0]

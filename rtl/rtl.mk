@@ -1,0 +1,27 @@
+# SEQUENCER
+RTL_BUILD := build/rtl
+SEQ_RTL := rtl/bagwin_seq.sv
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: rtl cosim reset seq-test
+
+rtl: cosim
+
+# d_cosim loads this image, so the module is its only root
+cosim: $(RTL_BUILD)/bagwin_seq.vvp
+
+$(RTL_BUILD)/bagwin_seq.vvp: $(SEQ_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s bagwin_seq -o $@ $(SEQ_RTL)
+
+$(RTL_BUILD)/%_tb.vvp: tests/rtl/%_tb.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s $*_tb -o $@ $(SEQ_RTL) $<
+
+# TESTS
+# vvp -N turns the benches' $stop into a non-zero exit.
+reset: $(RTL_BUILD)/bagwin_seq_reset_tb.vvp
+	vvp -N $< </dev/null
+
+seq-test: $(RTL_BUILD)/bagwin_seq_tb.vvp
+	vvp -N $< </dev/null

@@ -4,7 +4,7 @@ LEAVES := bagwin_bias bagwin_ctrl bagwin_sampler bagwin_follower bagwin_ota bagw
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/bagwin.toml
 
-.PHONY: all netlists test pytest signoff clean
+.PHONY: all netlists demo test signoff clean
 
 all: netlists rtl
 
@@ -18,6 +18,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# One decision at tt on the schematic, with the sequencer in d_cosim
+demo: all
+	signoff sim $(CONFIG) system --corner tt
 
 # TESTS
 test: all

@@ -80,11 +80,13 @@ set num_threads=1
 save v(pu) v(core_pu) v(core_compete) v(done) v(tie)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) i(vdda)
++ v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 tran 2n 14u
 set wr_singlescale
 set wr_vecnames
 wrdata system.txt v(pu) v(core_pu) v(core_compete) v(done) v(tie)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) i(vdda)
++ v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 .endc
 .end

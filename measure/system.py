@@ -2,7 +2,7 @@
 import os
 import sys
 
-from .decide import CHANNELS, expected_code
+from .decide import CHANNELS, expected_code, last_entry
 from .waves import MeasureError, column, crossings, first_crossing, value_at
 from .windows import mean_between, settled_mean
 
@@ -35,6 +35,13 @@ def wake_time(t, pu, t_done, threshold):
     return t_done - rises[-1]
 
 
+def decision_time(t, hots, compete, code, threshold):
+    """Time from the rise of compete to the last entry into the latched code."""
+    start = first_crossing(t, compete, threshold, +1)
+    stop = first_crossing(t, compete, threshold, -1, after=start)
+    return last_entry(t, hots, code, stop, threshold) - start
+
+
 def active_current(t, supply, compete, threshold):
     """Mean supply current from the rise of compete to its next fall."""
     start = first_crossing(t, compete, threshold, +1)
@@ -62,13 +69,17 @@ def figures(waves, vdd):
     done = column(waves, "v(done)")
     codes = [column(waves, f"v(code{k})") for k in range(CHANNELS)]
     scores = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
+    hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
     supply = -column(waves, "i(vdda)")
 
     result = {}
     code, t_done = latched_code(t, done, codes, threshold)
     result["correct"] = int(code is not None and code == expected_code(t, scores, t_done))
+    if code is not None:
+        result["code"] = code
     if result["correct"]:
         result["t_wake_us"] = wake_time(t, pu, t_done, threshold) * 1e6
+        result["t_decide_us"] = decision_time(t, hots, compete, code, threshold) * 1e6
     result["i_active_ua"] = active_current(t, supply, compete, threshold) * 1e6
     try:
         result["i_down_na"] = down_current(t, supply, core_pu, threshold) * 1e9

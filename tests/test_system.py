@@ -17,6 +17,7 @@ HIGH = 1.8
 WAKE_US = 3.300
 ACTIVE_UA = 40.0
 DOWN_NA = 66.0
+DECIDE_US = 0.600   # hot2 leaves at 3.401 us, 0.600 us after compete
 
 
 def good():
@@ -36,12 +37,23 @@ def test_good_case_figures():
     assert result["t_wake_us"] == pytest.approx(WAKE_US, abs=1e-4)
     assert result["i_active_ua"] == pytest.approx(ACTIVE_UA, abs=1e-3)
     assert result["i_down_na"] == pytest.approx(DOWN_NA, abs=0.01)
+    assert result["t_decide_us"] == pytest.approx(DECIDE_US, abs=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(3.3, 3.4, 0.600), (3.5, 3.1, 0.700)])
+def test_decision_time_is_the_later_of_the_last_edges(rise, fall, expected):
+    waves = good()
+    t = waves["time"] * 1e6
+    waves["v(hot3)"] = np.interp(t, [0, rise, rise + 0.002, 4.4, 4.402, 13.5], [0, 0, HIGH, HIGH, 0, 0])
+    waves["v(hot2)"] = np.interp(t, [0, 2.9, 2.902, fall, fall + 0.002, 13.5], [0, 0, HIGH, HIGH, 0, 0])
+    assert system.figures(waves, VDD)["t_decide_us"] == pytest.approx(expected, abs=2e-3)
 
 
 def test_command_prints_every_figure(capsys):
     assert main(["system", str(CASES / "system_good.txt"), "--vdd", "1.8"]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "correct = 1", "t_wake_us = 3.3000", "i_active_ua = 40.0000", "i_down_na = 65.9970"]
+        "correct = 1", "code = 8", "t_wake_us = 3.3000", "t_decide_us = 0.6000", "i_active_ua = 40.0000",
+        "i_down_na = 65.9970"]
 
 
 # CODE AT DONE

@@ -11,6 +11,7 @@ Bagwin decide bench: one decision with the controls timed as the sequencer times
 * Rank r puts a score r steps below the winner.
 .param inner={vwin > 1.2 ? 1 : 0}
 .param step={step_mv*1m}
+.csparam inner_c={inner}
 .param level0={vwin - step*(inner ? 6 : 0)}
 .param level1={vwin - step*(inner ? 4 : 1)}
 .param level2={vwin - step*(inner ? 2 : 2)}
@@ -67,10 +68,24 @@ xload7 hot7 VDDD 0 bench_hot_load
 set num_threads=1
 save v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7)
++ v(VDDA) v(vin0) v(vin3) v(xcore.xarray.xcell0.g) v(xcore.xarray.xcell3.g)
++ v(xcore.xarray.xcell0.xota.tail) v(xcore.xarray.xcell3.xota.tail)
 tran 2n 3.1u
 set wr_singlescale
 set wr_vecnames
 wrdata decide.txt v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7)
+
+* WINNER'S HEADROOM
+* Read 50 ns before the end of the compete window.
+if inner_c > 0
+  let tail_vsd = v(VDDA) - v(xcore.xarray.xcell3.xota.tail)
+  let g_minus_vin = v(xcore.xarray.xcell3.g) - v(vin3)
+else
+  let tail_vsd = v(VDDA) - v(xcore.xarray.xcell0.xota.tail)
+  let g_minus_vin = v(xcore.xarray.xcell0.g) - v(vin0)
+end
+meas tran winner_tail_vsd_v find tail_vsd at=2.95u
+meas tran g_minus_vin_v find g_minus_vin at=2.95u
 .endc
 .end

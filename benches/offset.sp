@@ -54,14 +54,20 @@ xload5 hot5 VDDD 0 bench_hot_load
 xload6 hot6 VDDD 0 bench_hot_load
 xload7 hot7 VDDD 0 bench_hot_load
 
-* The flip-flop loads make each sweep point hard to converge; more iterations per point
-* avoid gmin stepping at every step.
+.csparam half={vdd/2}
 .option itl2=1000
 
 .control
 set num_threads=1
 save v(score0) v(hot0)
-dc vstep -40m 40m 0.25m
+
+* Each sweep point needs gmin stepping here, so a coarse sweep finds the trip and a
+* fine one reads it. The fine sweep alone is written and measured.
+dc vstep -40m 40m 4m
+meas dc coarse when v(hot0)=$&half rise=1
+let low = coarse - 4m
+let high = coarse + 4m
+dc vstep $&low $&high 0.2m
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(score0) v(hot0)

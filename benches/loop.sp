@@ -1,0 +1,117 @@
+Bagwin loop bench: winner loop broken at the winner OTA's inn input, seven losers at their operating point
+.include $ROOT/spice/bagwin_cell.spice
+.include $ROOT/benches/lib/bench_parts.spice
+
+.param vwin=0.9 step_mv=30
+.param step={step_mv*1m}
+
+* SCORES
+* The winner is channel 0. Loser k sits k steps below it.
+vscore0 score0 0 {vwin}
+vscore1 score1 0 {vwin - 1*step}
+vscore2 score2 0 {vwin - 2*step}
+vscore3 score3 0 {vwin - 3*step}
+vscore4 score4 0 {vwin - 4*step}
+vscore5 score5 0 {vwin - 5*step}
+vscore6 score6 0 {vwin - 6*step}
+vscore7 score7 0 {vwin - 7*step}
+rscore0 score0 vin0 10k
+rscore1 score1 vin1 10k
+rscore2 score2 vin2 10k
+rscore3 score3 vin3 10k
+rscore4 score4 vin4 10k
+rscore5 score5 vin5 10k
+rscore6 score6 vin6 10k
+rscore7 score7 vin7 10k
+
+* SUPPLIES AND REFERENCE
+vdda VDDA 0 {vdd}
+vref vref 0 {vdd}
+vddd VDDD 0 {vddd}
+xreference VDDA vref ibias bench_reference
+
+* CONTROLS
+* Powered, boost off, gates closed and compete on.
+vpu_in pu_in 0 {vddd}
+vsample_in sample_in 0 {vddd}
+vcompete_in compete_in 0 {vddd}
+xpu pu_in 0 0 VDDD VDDD pu sky130_fd_sc_hd__buf_2
+xboost 0 0 0 VDDD VDDD boost sky130_fd_sc_hd__buf_2
+xsample sample_in 0 0 VDDD VDDD sample sky130_fd_sc_hd__buf_2
+xcompete compete_in 0 0 VDDD VDDD compete sky130_fd_sc_hd__buf_2
+
+* BIAS AND CONTROL BUFFERS
+xbias VDDA 0 ibias pu pu_b boost vbn vbp bagwin_bias
+xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b bagwin_ctrl
+
+* WINNER
+* Built from its leaves with the cell's wire estimates, so that its inn input can be reached.
+xsampler0 VDDA 0 vin0 vh0 s s_b bagwin_sampler
+xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn bagwin_follower
+xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b bagwin_ota
+xsquarer0 VDDA 0 g0 hot0 bagwin_squarer
+cwire_vh0 vh0 0 4f
+cwire_vb0 vb0 0 4f
+cwire_g0 g0 0 6f
+
+* LOOP BREAK
+* The gate at inn0 draws nothing and vcom is driven from a low impedance, so a series
+* source breaks the loop there; the loop gain is -v(vcom)/v(inn0).
+vinject inn0 vcom dc 0 ac 1
+
+* LOSERS
+xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp_b bagwin_cell
+xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp_b bagwin_cell
+xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp_b bagwin_cell
+xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp_b bagwin_cell
+xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp_b bagwin_cell
+xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp_b bagwin_cell
+xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp_b bagwin_cell
+
+* ARRAY WIRE ESTIMATES
+* As in bagwin_array, which this bench replaces.
+cwire_vcom vcom 0 40f
+cwire_vbn vbn 0 40f
+cwire_vbp vbp 0 40f
+cwire_s s 0 40f
+cwire_s_b s_b 0 40f
+cwire_cmp_b cmp_b 0 40f
+
+* HOT LOADS
+xload0 hot0 VDDD 0 bench_hot_load
+xload1 hot1 VDDD 0 bench_hot_load
+xload2 hot2 VDDD 0 bench_hot_load
+xload3 hot3 VDDD 0 bench_hot_load
+xload4 hot4 VDDD 0 bench_hot_load
+xload5 hot5 VDDD 0 bench_hot_load
+xload6 hot6 VDDD 0 bench_hot_load
+xload7 hot7 VDDD 0 bench_hot_load
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let g_minus_vin_v = v(g0) - v(vh0)
+let tail_vsd_v = v(VDDA) - v(xota0.tail)
+let vcom_v = v(vcom)
+print g_minus_vin_v tail_vsd_v vcom_v
+
+* LOOP GAIN
+ac dec 50 1k 1G
+let tloop = -v(vcom)/v(inn0)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt real(tloop) imag(tloop)
+
+* CROSS-CHECK
+* measure prints the judged phase_margin_deg and f_unity_mhz from loop_gain.txt.
+let tloop_db = db(tloop)
+let tloop_deg = cph(tloop)*180/pi
+meas ac f_cross when tloop_db=0 fall=1
+meas ac phase_cross find tloop_deg at=f_cross
+let f_cross_mhz = f_cross/1e6
+let margin_cross_deg = 180 + phase_cross
+print f_cross_mhz margin_cross_deg
+.endc
+.end

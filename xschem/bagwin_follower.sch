@@ -1,0 +1,105 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {BUFFER} -300 -300 0 0 0.4 0.4 {}
+T {FOLLOWER DEVICE} 60 -300 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -560 -280 0 0 {name=p1 lab=VDDA}
+C {devices/iopin.sym} -560 -250 0 0 {name=p2 lab=VSSA}
+C {devices/ipin.sym} -540 -200 0 0 {name=p3 lab=vh}
+C {devices/ipin.sym} -540 -170 0 0 {name=p4 lab=g}
+C {devices/opin.sym} -500 -140 0 0 {name=p5 lab=vb}
+C {devices/iopin.sym} -560 -110 0 0 {name=p6 lab=vcom}
+C {devices/ipin.sym} -540 -80 0 0 {name=p7 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=Mb
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 -230 0 1 {name=l1 lab=VDDA}
+C {devices/lab_pin.sym} -220 -200 0 0 {name=l2 lab=vh}
+C {devices/lab_pin.sym} -180 -170 0 1 {name=l3 lab=vb}
+C {devices/lab_pin.sym} -180 -200 0 1 {name=l4 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -80 0 0 {name=Msb0
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 -110 0 1 {name=l5 lab=vb}
+C {devices/lab_pin.sym} -220 -80 0 0 {name=l6 lab=vbn}
+C {devices/lab_pin.sym} -180 -50 0 1 {name=l7 lab=sb}
+C {devices/lab_pin.sym} -180 -80 0 1 {name=l8 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} -200 40 0 0 {name=Msb1
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 10 0 1 {name=l9 lab=sb}
+C {devices/lab_pin.sym} -220 40 0 0 {name=l10 lab=vbn}
+C {devices/lab_pin.sym} -180 70 0 1 {name=l11 lab=VSSA}
+C {devices/lab_pin.sym} -180 40 0 1 {name=l12 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -200 0 0 {name=Mf
+W=20
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -230 0 1 {name=l13 lab=VDDA}
+C {devices/lab_pin.sym} 140 -200 0 0 {name=l14 lab=g}
+C {devices/lab_pin.sym} 180 -170 0 1 {name=l15 lab=vcom}
+C {devices/lab_pin.sym} 180 -200 0 1 {name=l16 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -80 0 0 {name=Msc
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -110 0 1 {name=l17 lab=vcom}
+C {devices/lab_pin.sym} 140 -80 0 0 {name=l18 lab=vbn}
+C {devices/lab_pin.sym} 180 -50 0 1 {name=l19 lab=VSSA}
+C {devices/lab_pin.sym} 180 -80 0 1 {name=l20 lab=VSSA}

@@ -61,12 +61,17 @@ xload7 hot7 VDDD 0 bench_hot_load
 set num_threads=1
 save v(score0) v(hot0)
 
-* Each sweep point needs gmin stepping here, so a coarse sweep finds the trip and a
-* fine one reads it. The fine sweep alone is written and measured.
-dc vstep -40m 40m 4m
+* Each sweep point needs gmin stepping here, so the trip is found in three sweeps of
+* falling step and only the last one is written and measured. A trip beyond 24 mV
+* gives no figure.
+dc vstep -24m 24m 8m
 meas dc coarse when v(hot0)=$&half rise=1
-let low = coarse - 4m
-let high = coarse + 4m
+let low = coarse - 8m
+let high = coarse + 8m
+dc vstep $&low $&high 1m
+meas dc medium when v(hot0)=$&half rise=1
+let low = medium - 1.2m
+let high = medium + 1.2m
 dc vstep $&low $&high 0.2m
 set wr_singlescale
 set wr_vecnames

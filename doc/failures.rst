@@ -65,3 +65,42 @@ Offset sweep slow to converge
 The offset sweep first took 2.5 minutes a run, because the flip-flop loads on the hot
 outputs forced gmin stepping at every one of the 321 points. With itl2 = 1000 each
 point converges directly and a run takes about 10 s.
+
+Decision time over its budget at ss_cold
+----------------------------------------
+
+The plan budgets 1.0 us for the decision at the worst corner. With the OTA sized for
+offset, the decide bench reads 1.09 us at ss_cold with a 1.4 V winner, inside the
+1.4 us window and the 1.5 us limit but 9 % over the budget. The runner-up falls on
+Gm times 25 mV into the compensation capacitor plus about 130 fF of squarer and Mf
+gate, so the time follows the total load on g. Smaller nfet mirrors (1/4) gave
+0.95 us at 4.6 mV of offset per cell, longer ones (1/6) 1.09 to 1.31 us at 3.6 mV.
+We kept 1/5 mirrors (3.96 mV in a 300-sample two-cell run). A lighter squarer input
+or more vcom sink current are the next steps.
+
+Offset above its budget
+-----------------------
+
+The kit's mismatch models give about 1.5 to 2 times the A_VT figures of the plan's
+budget. Per cell at the input, the nfet mirrors gave 2.8 mV at 1/4, the pfet mirror
+3.0 mV at 2/2, the pair 2.6 mV and the buffer 2.2 mV with one W=1 L=4 sink, 5.4 mV in
+all against the 3.3 mV budget. The mirrors are now longer (nfet 1/5, pfet 2/2.5), and
+the buffer sink is two W=1 L=4 devices in series, which brings the buffer to 1.4 mV.
+The offset bench reads 4.52 mV against the 6 mV limit. The stacked sinks put vbn at
+about 0.63 pF, over the 0.5 pF guide, and the bias still settles in 0.57 us.
+
+Loop margin against decision time
+---------------------------------
+
+With an output mirror ratio of 1 (OTA at 4 uA) the best sizing gave 56 degrees of
+margin but 1.20 us at ss_cold. The OTA now uses a ratio of 2 with the full 2 uA tail,
+5 uA in the winner and 2 uA in each loser, and a 50 kohm res_high_po in series with a
+15 x 15 um MIM capacitor. The series zero near 7 MHz cancels the lowest mirror pole,
+so the loop keeps 55 to 66 degrees at every corner.
+
+Kit width binning against the bias convention
+---------------------------------------------
+
+With the drawn bias, an nfet W=1 L=4 at vbn sinks 0.42 uA, not 0.5 uA, and a pfet W=4
+L=1 at vbp sources 1.54 uA, not 2 uA. The tail is built from two W=2 L=1 pfets, which
+match the bias diode and give 2.0 uA.

@@ -37,9 +37,52 @@ output, and the sequencer latches the hot vector into code.
 | bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom with wire estimates, the analog macro |
 | bagwin_seq | SystemVerilog | sequencer, capture rank and code registers |
 
+## Ports
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.7 to 1.9 V | analog core |
+| VDDD, VSSD | supply | 1.7 to 1.9 V | sequencer and flip-flops, measured apart from VDDA |
+| vin[7:0] | input | 0.9 to 1.4 V | class scores, each from a 10 kohm source |
+| ibias | input | 1.0 uA, +-10 % | reference current sunk by the macro, open in power-down |
+| clk | input | 10 MHz | sequencer clock |
+| rst_n | input | | asynchronous reset, released on the clock; clears code, done and tie |
+| pu | input | | power-up request; each rising edge runs one decision, and a low powers the core down at once, with or without the clock |
+| code[7:0] | output | | latched hot vector, one-hot for a valid decision; kept through power-down and an aborted decision |
+| done | output | | high from the copy into code until pu falls; cleared asynchronously while pu is low, so it never shows the old result after pu rises |
+| tie | output | | the latched vector was not exactly one-hot |
+| vcom | inout | | shared node, left open in single use |
+
+A decision takes 3.4 us at 10 MHz: 0.2 to 0.3 us to synchronise pu, 1.0 us of settle
+(boost for the first 0.4 us), 0.4 us of sampling, 0.1 us of hold, the 1.4 us compete
+window and 0.2 us to latch and copy. A pu low during a decision aborts it, keeps code
+and leaves done low.
+
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (the leaf netlists from xschem with junction
+areas, and the wire estimates in spice/), from one whole sign-off run,
+`signoff run signoff/bagwin.toml`, recorded in doc/runs.rst. Nothing is extracted
+yet. Corners are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA) and ff_hot
+(1.9 V, 70 C, 1.1 uA).
+
+| Row | Limit | Result | Worst at |
+|---|---|---|---|
+| function_typical, function_corners (system bench with the sequencer) | correct | correct at all three corners | |
+| winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
+| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 4.52 mV (4.42 mV at vrest 1.4) | tt, vrest 0.9 |
+| decision_time | at most 1.5 us | 1.09 us | ss_cold, vwin 1.4 |
+| wake_time | at most 4 us | 3.27 us | ss_cold |
+| active_current | at most 60 uA | 36.8 uA | tt |
+| powerdown_current | at most 200 nA | 57.0 nA | ff_hot |
+| loop_stability | at least 45 deg | 55.2 deg | ff_hot, vwin 1.4 |
+| sequencer_reset | 0 unknown outputs | 0 | |
+| bias_settle (project row) | at most 1.0 us | 0.57 us | ss_cold |
+| decision_time_fast (stretch) | at most 0.3 us | 0.87 us, missed | tt, vwin 1.4 |
+| resolution_15mv (stretch) | correct in every sample | 23 of 30 samples correct, missed | tt, vwin 1.15 |
+
+The model, the sequencer's bench against the model, the flow and the layout are not
+built yet. Their rows stand in signoff/pending with the reasons.
 
 ## Use
 

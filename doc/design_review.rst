@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had only the
-specification, the limits and the plan. Each finding below was worked as a concrete
-case. The plan carries every fix, and no limit was eased. A second reading of the
-plan found the cases S1 to S4. The last column names the test or run that covers
+The plan went through a review before any design work, against the specification
+and the limits alone. Each finding below is a concrete failing case. The plan
+carries every fix, and no limit was eased. A second reading of the plan gave the
+cases S1 to S4, which were worked from the plan without simulation and then checked
+against the sequencer as built. The last column names the test or run that covers
 each case now; where that run misses its limit, the row stands in signoff/pending.
 
 .. list-table::

@@ -86,7 +86,7 @@ budget. Per cell at the input, the nfet mirrors gave 2.8 mV at 1/4, the pfet mir
 3.0 mV at 2/2, the pair 2.6 mV and the buffer 2.2 mV with one W=1 L=4 sink, 5.4 mV in
 all against the 3.3 mV budget. The mirrors are now longer (nfet 1/5, pfet 2/2.5), and
 the buffer sink is two W=1 L=4 devices in series, which brings the buffer to 1.4 mV.
-The offset bench reads 4.52 mV against the 6 mV limit. The stacked sinks put vbn at
+The offset bench reads 4.48 mV against the 6 mV limit. The stacked sinks put vbn at
 about 0.63 pF, over the 0.5 pF guide, and the bias still settles in 0.57 us.
 
 Loop margin against decision time

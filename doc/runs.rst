@@ -8,11 +8,13 @@ layout is extracted yet.
 Whole sign-off run
 ------------------
 
-One whole run, ``signoff run signoff/bagwin.toml`` on 8 cores, took 37 minutes for the
-spec group and passed every built row. It failed only on the rows that have no bench
-yet (model, sequencer and flow), which stand in signoff/pending. The offset bench
-has since moved to a three-pass sweep, which took 40 s in place of 71 s for one run
-alone at tt.
+The figures below come from one run of ``.ci/run`` on a fresh clone of commit
+99ab5e6, with an empty HOME, on 8 cores. It ran ``make test``: 50 pytest cases and
+394 sequencer checks passed, and ``signoff run signoff/bagwin.toml`` ended SIGNOFF
+OPEN. Its spec group took 15.5 minutes and the whole script 19 minutes. Every built
+row was met at every corner, and the only failures were the rows that have no bench
+yet (model, sequencer and flow), which stand in signoff/pending. The planted fault
+failed decision_time as it must.
 
 .. list-table:: Per-corner figures of that run
    :header-rows: 1
@@ -54,8 +56,8 @@ alone at tt.
      - 0.566
      - 0.563
 
-The offset run gave a sigma of 4.52 mV at vrest 0.9 and 4.42 mV at vrest 1.4, each
-over 30 fixed-seed mismatch samples at tt, with means of 3.4 and 1.4 mV. The mean is
+The offset run gave a sigma of 4.48 mV at vrest 0.9 and 4.41 mV at vrest 1.4, each
+over 30 fixed-seed mismatch samples at tt, with means of 3.4 and 1.8 mV. The mean is
 positive because cell 0 must beat the highest of the seven others. The stretch row
 resolution_15mv was correct in 23 of 30 samples and decision_time_fast read 0.87 us,
 so both stretch rows are missed.
@@ -63,7 +65,7 @@ so both stretch rows are missed.
 Bench times
 -----------
 
-Times of one run of each bench in the whole run above, with all 8 cores busy.
+Times of one run of each bench in the same run, with all 8 cores busy.
 
 .. list-table::
    :header-rows: 1
@@ -73,24 +75,25 @@ Times of one run of each bench in the whole run above, with all 8 cores busy.
      - Time of one run
    * - system
      - 3
-     - about 2 minutes
+     - 110 to 132 s
    * - decide
      - 36 (6 corners and points, 30 mismatch samples of the stretch row)
-     - 10 to 18 s
+     - 8 to 12 s
    * - offset
      - 60 (30 samples at each vrest)
-     - 60 to 430 s, median 275 s, with the former two-pass sweep
+     - 21 to 187 s, median 122 s
    * - loop
      - 6
-     - 3 to 4 s
+     - 3 to 5 s
    * - bias
      - 3
-     - 9 to 10 s
+     - 7 s
    * - reset
      - 1
      - under 1 s
 
-The offset bench dominates. Each point of its DC sweep needs gmin stepping under the
+Alone on the machine, one decide run at tt took 9 s and one offset run 40 s. The
+offset bench dominates. Each point of its DC sweep needs gmin stepping under the
 HSPICE compatibility mode in which signoff runs ngspice for this kit, so the sweep
 looks for the trip in three passes of falling step (8 mV, 1 mV, 0.2 mV).
 

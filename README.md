@@ -61,8 +61,8 @@ and leaves done low.
 ## Results
 
 All figures come from the schematic (the leaf netlists from xschem with junction
-areas, and the wire estimates in spice/), from one whole sign-off run,
-`signoff run signoff/bagwin.toml`, recorded in doc/runs.rst. Nothing is extracted
+areas, and the wire estimates in spice/), from one run of `.ci/run` on a fresh clone,
+whose `signoff run signoff/bagwin.toml` is recorded in doc/runs.rst. Nothing is extracted
 yet. Corners are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA) and ff_hot
 (1.9 V, 70 C, 1.1 uA).
 
@@ -70,7 +70,7 @@ yet. Corners are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA) and ff_h
 |---|---|---|---|
 | function_typical, function_corners (system bench with the sequencer) | correct | correct at all three corners | |
 | winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
-| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 4.52 mV (4.42 mV at vrest 1.4) | tt, vrest 0.9 |
+| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 4.48 mV (4.41 mV at vrest 1.4) | tt, vrest 0.9 |
 | decision_time | at most 1.5 us | 1.09 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
 | active_current | at most 60 uA | 36.8 uA | tt |

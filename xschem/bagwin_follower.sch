@@ -6,6 +6,11 @@ S {}
 E {}
 T {BUFFER} -300 -300 0 0 0.4 0.4 {}
 T {FOLLOWER DEVICE} 60 -300 0 0 0.4 0.4 {}
+T {2/8, 16 um2 for offset; vb at most 0.64 V for a 1.4 V score} -160 -164 0 0 0.15 0.15 {}
+T {two 1/4 in series, about 0.2 uA, halve the sink offset} -160 -44 0 0 0.15 0.15 {}
+T {second series sink} -160 76 0 0 0.15 0.15 {}
+T {20/0.5 nf=2, weak inversion, gm for the vcom pole} 200 -164 0 0 0.15 0.15 {}
+T {1/4 at vbn, this cell's share of the vcom sink} 200 -44 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -560 -280 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -560 -250 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -540 -200 0 0 {name=p3 lab=vh}

@@ -9,6 +9,21 @@ T {INPUT PAIR} -200 -400 0 0 0.4 0.4 {}
 T {LOADS} -200 -160 0 0 0.4 0.4 {}
 T {OUTPUT} 520 -640 0 0 0.4 0.4 {}
 T {CLAMP AND COMPENSATION} 520 -160 0 0 0.4 0.4 {}
+T {two W=2 L=1 units give 2 uA at vbp; a single W=4 loses width} -120 -524 0 0 0.15 0.15 {}
+T {second tail unit} 40 -524 0 0 0.15 0.15 {}
+T {40/0.5 nf=4, wide and short for Vsg headroom at ss_cold} -80 -284 0 0 0.15 0.15 {}
+T {matched to Minp} 160 -284 0 0 0.15 0.15 {}
+T {1/5, long so its mismatch stays small at the input} -80 -44 0 0 0.15 0.15 {}
+T {matched diode} 160 -44 0 0 0.15 0.15 {}
+T {1/5 mirror into the pfet side} 320 -44 0 0 0.15 0.15 {}
+T {2/2.5 diode, long for offset, pole above 15 MHz} 560 -524 0 0 0.15 0.15 {}
+T {output ratio 2 from two repeated units} 720 -524 0 0 0.15 0.15 {}
+T {second output unit} 880 -524 0 0 0.15 0.15 {}
+T {output sink, ratio 2 from two units} 720 -284 0 0 0.15 0.15 {}
+T {second sink unit} 880 -284 0 0 0.15 0.15 {}
+T {0.5/0.5, holds g at VSSA, L for leakage} 560 -44 0 0 0.15 0.15 {}
+T {about 50 kohm, zero near 7 MHz over the lowest mirror pole} 720 -64 0 0 0.15 0.15 {}
+T {0.46 pF sets the loop unity gain near 8 MHz} 880 -64 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -560 -620 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -560 -590 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -540 -540 0 0 {name=p3 lab=inp}

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import decide, loop, offset
+from . import decide, loop, offset, system
 from .waves import MeasureError, column, read_wrdata
 
 DEFAULT_FILES = {"decide": "decide.txt", "offset": "offset.txt", "loop": "loop_gain.txt", "system": "system.txt"}
@@ -47,8 +47,8 @@ def run_loop(arguments, waves):
 
 
 def run_system(arguments, waves):
-    from . import system
-    system.main(arguments, waves)
+    for name, value in system.figures(waves, setting(arguments, "vdd")).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 COMMANDS = {"decide": run_decide, "offset": run_offset, "loop": run_loop, "system": run_system}

@@ -1,9 +1,8 @@
 """Decision, wake-up time and analog supply current of the system bench."""
-import os
 import sys
 
-from .decide import CHANNELS, expected_code, last_entry
-from .waves import MeasureError, column, crossings, first_crossing, value_at
+from .decide import CHANNELS, code_at, expected_code, last_entry
+from .waves import MeasureError, column, crossings, first_crossing
 from .windows import mean_between, settled_mean
 
 # After entry the nodes left floating draw a current that falls about as 1/t, so the
@@ -19,12 +18,7 @@ def latched_code(t, done, codes, threshold):
     edges = crossings(t, done, threshold, +1)
     if not edges:
         return None, None
-    when = edges[0]
-    code = 0
-    for bit, wave in enumerate(codes):
-        if value_at(t, wave, when + CODE_DELAY) > threshold:
-            code |= 1 << bit
-    return code, when
+    return code_at(t, codes, edges[0] + CODE_DELAY, threshold), edges[0]
 
 
 def wake_time(t, pu, t_done, threshold):
@@ -35,18 +29,16 @@ def wake_time(t, pu, t_done, threshold):
     return t_done - rises[-1]
 
 
-def decision_time(t, hots, compete, code, threshold):
+def compete_window(t, compete, threshold):
+    """The first rise of compete and its next fall."""
+    start = first_crossing(t, compete, threshold, +1)
+    return start, first_crossing(t, compete, threshold, -1, after=start)
+
+
+def decision_time(t, hots, window, code, threshold):
     """Time from the rise of compete to the last entry into the latched code."""
-    start = first_crossing(t, compete, threshold, +1)
-    stop = first_crossing(t, compete, threshold, -1, after=start)
+    start, stop = window
     return last_entry(t, hots, code, stop, threshold) - start
-
-
-def active_current(t, supply, compete, threshold):
-    """Mean supply current from the rise of compete to its next fall."""
-    start = first_crossing(t, compete, threshold, +1)
-    stop = first_crossing(t, compete, threshold, -1, after=start)
-    return mean_between(t, supply, start, stop)
 
 
 def down_current(t, supply, core_pu, threshold):
@@ -72,6 +64,7 @@ def figures(waves, vdd):
     hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
     supply = -column(waves, "i(vdda)")
 
+    window = compete_window(t, compete, threshold)
     result = {}
     code, t_done = latched_code(t, done, codes, threshold)
     result["correct"] = int(code is not None and code == expected_code(t, scores, t_done))
@@ -79,18 +72,11 @@ def figures(waves, vdd):
         result["code"] = code
     if result["correct"]:
         result["t_wake_us"] = wake_time(t, pu, t_done, threshold) * 1e6
-        result["t_decide_us"] = decision_time(t, hots, compete, code, threshold) * 1e6
-    result["i_active_ua"] = active_current(t, supply, compete, threshold) * 1e6
+        result["t_decide_us"] = decision_time(t, hots, window, code, threshold) * 1e6
+    result["i_active_ua"] = mean_between(t, supply, *window) * 1e6
     try:
         result["i_down_na"] = down_current(t, supply, core_pu, threshold) * 1e9
     except MeasureError as error:
         print(f"measure system: no i_down_na: {error}", file=sys.stderr)
     return result
 
-
-def main(arguments, waves):
-    vdd = arguments.vdd if arguments.vdd is not None else os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        raise MeasureError("no vdd: give --vdd or set SIGNOFF_VDD")
-    for name, value in figures(waves, float(vdd)).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -19,6 +19,21 @@ build/xschem/%.spice: xschem/%.sch
 	  -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/bagwin_array.gds
+
+.PHONY: layout
+layout: netlists $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/bagwin_array.tcl spice/bagwin_cell.spice $(NETLISTS)
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bagwin_array.tcl >build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	@grep '^bagwin_array:' build/layout/magic.log
+	@test -s $@
+
 # One decision at tt on the schematic, with the sequencer in d_cosim
 demo: all
 	signoff sim $(CONFIG) system --corner tt

@@ -10,7 +10,7 @@ T {BOOST} -40 160 0 0 0.3 0.3 {}
 T {opens ibias in power-down} -40 -100 0 0 0.15 0.15 {}
 T {vbn diode, 1 uA} 160 -100 0 0 0.15 0.15 {}
 T {copies ibias into the vbp diode} 360 -100 0 0 0.15 0.15 {}
-T {vbp diode, 1 uA} 560 -100 0 0 0.15 0.15 {}
+T {vbp diode, 1 uA, 4/0.5 unit of the tails} 560 -100 0 0 0.15 0.15 {}
 T {holds vbn at VSSA} 760 -100 0 0 0.15 0.15 {}
 T {holds vbp at VDDA} 960 -100 0 0 0.15 0.15 {}
 T {local boost_b, L 0.5 for leakage} 1160 -100 0 0 0.15 0.15 {}
@@ -19,10 +19,11 @@ T {vbn replica, four unit diodes} 160 200 0 0 0.15 0.15 {}
 T {minimum size to keep the kick on vbn small} 960 200 0 0 0.15 0.15 {}
 T {empties rep so the boost draws nothing} 1160 200 0 0 0.15 0.15 {}
 T {vbp replica legs, four unit nfets} -40 500 0 0 0.15 0.15 {}
-T {four unit pfet diodes} 760 500 0 0 0.15 0.15 {}
+T {four 4/0.5 unit pfet diodes} 760 500 0 0 0.15 0.15 {}
 T {minimum size, no DC current} 1560 500 0 0 0.15 0.15 {}
 T {Unit devices are repeated rather than widened, because nf and wide single devices
 fall into other model bins and would break the replica ratio.} -40 780 0 0 0.2 0.2 {}
+T {holds xp at VDDA while boost is low} 1840 556 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -100 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -400 -80 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -400 -60 0 0 {name=p3 lab=ibias}
@@ -31,6 +32,7 @@ C {devices/ipin.sym} -400 -20 0 0 {name=p5 lab=pu_b}
 C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=boost}
 C {devices/opin.sym} -400 20 0 0 {name=p7 lab=vbn}
 C {devices/opin.sym} -400 40 0 0 {name=p8 lab=vbp}
+C {devices/ipin.sym} -400 70 0 0 {name=p9 lab=enable}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Min L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,7 +57,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 lab=vbp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 lab=VSSA}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mdp L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=Mdp L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,7 +78,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l21 lab=VDDA}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=pu}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l22 lab=enable}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l23 lab=vbp}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l24 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mbip L=0.5 W=0.5 nf=1 mult=1
@@ -183,7 +185,7 @@ C {devices/lab_pin.sym} 620 570 0 0 {name=l73 lab=xp}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l74 lab=rep}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l75 lab=VSSA}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l76 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=Mbdp0 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=Mbdp0 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -191,7 +193,7 @@ C {devices/lab_pin.sym} 820 570 0 0 {name=l77 lab=VDDA}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l78 lab=xp}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l79 lab=xp}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l80 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=Mbdp1 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=Mbdp1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -199,7 +201,7 @@ C {devices/lab_pin.sym} 1020 570 0 0 {name=l81 lab=VDDA}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l82 lab=xp}
 C {devices/lab_pin.sym} 1020 630 0 0 {name=l83 lab=xp}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l84 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=Mbdp2 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=Mbdp2 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -207,7 +209,7 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l85 lab=VDDA}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l86 lab=xp}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l87 lab=xp}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l88 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=Mbdp3 L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1400 600 0 0 {name=Mbdp3 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -223,3 +225,21 @@ C {devices/lab_pin.sym} 1620 570 0 0 {name=l93 lab=xp}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l94 lab=boost}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l95 lab=vbp}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l96 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=Mxph
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1820 570 0 1 {name=l97 lab=VDDA}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l98 lab=boost}
+C {devices/lab_pin.sym} 1820 630 0 1 {name=l99 lab=xp}
+C {devices/lab_pin.sym} 1820 600 0 1 {name=l100 lab=VDDA}

@@ -10,7 +10,9 @@ T {2/8, 16 um2 for offset; vb at most 0.64 V for a 1.4 V score} -160 -164 0 0 0.
 T {two 1/4 in series, about 0.2 uA, halve the sink offset} -160 -44 0 0 0.15 0.15 {}
 T {second series sink} -160 76 0 0 0.15 0.15 {}
 T {20/0.5 nf=2, weak inversion, gm for the vcom pole} 200 -164 0 0 0.15 0.15 {}
-T {1/4 at vbn, this cell's share of the vcom sink} 200 -44 0 0 0.15 0.15 {}
+T {2/4 at vbn, this cell's share of the vcom sink, vcom pole for margin} 200 -44 0 0 0.15 0.15 {}
+T {holds vb at VDDA in power-down, Mb off} -160 116 0 0 0.15 0.15 {}
+T {holds vcom at VDDA in power-down, Mf off} 200 116 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -560 -280 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -560 -250 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -540 -200 0 0 {name=p3 lab=vh}
@@ -18,6 +20,7 @@ C {devices/ipin.sym} -540 -170 0 0 {name=p4 lab=g}
 C {devices/opin.sym} -500 -140 0 0 {name=p5 lab=vb}
 C {devices/iopin.sym} -560 -110 0 0 {name=p6 lab=vcom}
 C {devices/ipin.sym} -540 -80 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -540 -50 0 0 {name=p8 lab=enable}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=Mb
 W=2
 L=8
@@ -91,7 +94,7 @@ C {devices/lab_pin.sym} 140 -200 0 0 {name=l14 lab=g}
 C {devices/lab_pin.sym} 180 -170 0 1 {name=l15 lab=vcom}
 C {devices/lab_pin.sym} 180 -200 0 1 {name=l16 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -80 0 0 {name=Msc
-W=1
+W=2
 L=4
 nf=1
 mult=1
@@ -108,3 +111,39 @@ C {devices/lab_pin.sym} 180 -110 0 1 {name=l17 lab=vcom}
 C {devices/lab_pin.sym} 140 -80 0 0 {name=l18 lab=vbn}
 C {devices/lab_pin.sym} 180 -50 0 1 {name=l19 lab=VSSA}
 C {devices/lab_pin.sym} 180 -80 0 1 {name=l20 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} -200 160 0 0 {name=Mvbh
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 130 0 1 {name=l21 lab=VDDA}
+C {devices/lab_pin.sym} -220 160 0 0 {name=l22 lab=enable}
+C {devices/lab_pin.sym} -180 190 0 1 {name=l23 lab=vb}
+C {devices/lab_pin.sym} -180 160 0 1 {name=l24 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 160 160 0 0 {name=Mvch
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 130 0 1 {name=l25 lab=VDDA}
+C {devices/lab_pin.sym} 140 160 0 0 {name=l26 lab=enable}
+C {devices/lab_pin.sym} 180 190 0 1 {name=l27 lab=vcom}
+C {devices/lab_pin.sym} 180 160 0 1 {name=l28 lab=VDDA}

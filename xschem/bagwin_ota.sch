@@ -9,7 +9,7 @@ T {INPUT PAIR} -200 -400 0 0 0.4 0.4 {}
 T {LOADS} -200 -160 0 0 0.4 0.4 {}
 T {OUTPUT} 520 -640 0 0 0.4 0.4 {}
 T {CLAMP AND COMPENSATION} 520 -160 0 0 0.4 0.4 {}
-T {two W=2 L=1 units give 2 uA at vbp; a single W=4 loses width} -120 -524 0 0 0.15 0.15 {}
+T {three 4/0.5 units of the vbp diode, 3 uA, low Vdsat for a 1.4 V winner} -120 -524 0 0 0.15 0.15 {}
 T {second tail unit} 40 -524 0 0 0.15 0.15 {}
 T {40/0.5 nf=4, wide and short for Vsg headroom at ss_cold} -80 -284 0 0 0.15 0.15 {}
 T {matched to Minp} 160 -284 0 0 0.15 0.15 {}
@@ -22,8 +22,12 @@ T {second output unit} 880 -524 0 0 0.15 0.15 {}
 T {output sink, ratio 2 from two units} 720 -284 0 0 0.15 0.15 {}
 T {second sink unit} 880 -284 0 0 0.15 0.15 {}
 T {0.5/0.5, holds g at VSSA, L for leakage} 560 -44 0 0 0.15 0.15 {}
-T {about 50 kohm, zero near 7 MHz over the lowest mirror pole} 720 -64 0 0 0.15 0.15 {}
+T {about 40 kohm, zero near the lowest mirror pole} 720 -64 0 0 0.15 0.15 {}
 T {0.46 pF sets the loop unity gain near 8 MHz} 880 -64 0 0 0.15 0.15 {}
+T {holds dp at VSSA off compete, takes the tail current} -80 116 0 0 0.15 0.15 {}
+T {holds dn at VSSA, so no output current fights the clamp} 160 116 0 0 0.15 0.15 {}
+T {holds pm at VDDA, output pull-up off} 320 116 0 0 0.15 0.15 {}
+T {third tail unit} 200 -604 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -560 -620 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -560 -590 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -540 -540 0 0 {name=p3 lab=inp}
@@ -31,9 +35,10 @@ C {devices/ipin.sym} -540 -510 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -500 -480 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -540 -450 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -540 -420 0 0 {name=p7 lab=cmp_b}
+C {devices/ipin.sym} -540 -390 0 0 {name=p8 lab=cmp}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -560 0 0 {name=Mtail0
-W=2
-L=1
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -50,8 +55,8 @@ C {devices/lab_pin.sym} -180 -560 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} -140 -590 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} -140 -560 0 1 {name=l4 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=Mtail1
-W=2
-L=1
+W=4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,7 +272,7 @@ C {devices/lab_pin.sym} 540 -50 0 1 {name=l55 lab=VSSA}
 C {devices/lab_pin.sym} 540 -80 0 1 {name=l56 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 680 -100 0 0 {name=Rcomp
 W=0.35
-L=50
+L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -277,3 +282,75 @@ C {devices/lab_pin.sym} 660 -100 0 0 {name=l59 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -100 0 0 {name=Ccomp model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -130 0 1 {name=l60 lab=cz}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l61 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} -120 160 0 0 {name=Mdph
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -100 130 0 1 {name=l62 lab=dp}
+C {devices/lab_pin.sym} -140 160 0 0 {name=l63 lab=cmp_b}
+C {devices/lab_pin.sym} -100 190 0 1 {name=l64 lab=VSSA}
+C {devices/lab_pin.sym} -100 160 0 1 {name=l65 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 120 160 0 0 {name=Mdnh
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 130 0 1 {name=l66 lab=dn}
+C {devices/lab_pin.sym} 100 160 0 0 {name=l67 lab=cmp_b}
+C {devices/lab_pin.sym} 140 190 0 1 {name=l68 lab=VSSA}
+C {devices/lab_pin.sym} 140 160 0 1 {name=l69 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 280 160 0 0 {name=Mpmh
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 130 0 1 {name=l70 lab=VDDA}
+C {devices/lab_pin.sym} 260 160 0 0 {name=l71 lab=cmp}
+C {devices/lab_pin.sym} 300 190 0 1 {name=l72 lab=pm}
+C {devices/lab_pin.sym} 300 160 0 1 {name=l73 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -560 0 0 {name=Mtail2
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -590 0 1 {name=l74 lab=VDDA}
+C {devices/lab_pin.sym} 140 -560 0 0 {name=l75 lab=vbp}
+C {devices/lab_pin.sym} 180 -530 0 1 {name=l76 lab=tail}
+C {devices/lab_pin.sym} 180 -560 0 1 {name=l77 lab=VDDA}

@@ -13,22 +13,10 @@ xreference VDDA vref ibias bench_reference
 
 * SCORES
 * Staggered 30 mV below a 1.4 V winner, which leaves the OTA tails the least headroom.
-vscore0 score0 0 1.4
-vscore1 score1 0 1.37
-vscore2 score2 0 1.34
-vscore3 score3 0 1.31
-vscore4 score4 0 1.28
-vscore5 score5 0 1.25
-vscore6 score6 0 1.22
-vscore7 score7 0 1.19
-rscore0 score0 vin0 10k
-rscore1 score1 vin1 10k
-rscore2 score2 vin2 10k
-rscore3 score3 vin3 10k
-rscore4 score4 vin4 10k
-rscore5 score5 vin5 10k
-rscore6 score6 vin6 10k
-rscore7 score7 vin7 10k
+xscores score0 score1 score2 score3 score4 score5 score6 score7
++ vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 0 bench_scores
++ level0=1.4 level1=1.37 level2=1.34 level3=1.31 level4=1.28 level5=1.25 level6=1.22 level7=1.19
++ start_low=0
 
 * CONTROLS
 * The settle phase starts at 1 us, with pu and sample rising together and boost high for 0.4 us.
@@ -39,10 +27,10 @@ xsample sample VDDD 0 bench_control t_rise=1u t_fall=10u
 xcompete compete VDDD 0 bench_control t_rise=10u t_fall=11u
 
 * BIAS, CONTROL BUFFERS AND ARRAY
-xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b bagwin_ctrl
-xbias VDDA 0 ibias pu pu_b boost vbn vbp bagwin_bias
+xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
+xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
 xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
-+ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp_b bagwin_array
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b enable bagwin_array
 
 .control
 set num_threads=1

@@ -7,22 +7,11 @@ Bagwin loop bench: winner loop broken at the winner OTA's inn input, seven loser
 
 * SCORES
 * The winner is channel 0. Loser k sits k steps below it.
-vscore0 score0 0 {vwin}
-vscore1 score1 0 {vwin - 1*step}
-vscore2 score2 0 {vwin - 2*step}
-vscore3 score3 0 {vwin - 3*step}
-vscore4 score4 0 {vwin - 4*step}
-vscore5 score5 0 {vwin - 5*step}
-vscore6 score6 0 {vwin - 6*step}
-vscore7 score7 0 {vwin - 7*step}
-rscore0 score0 vin0 10k
-rscore1 score1 vin1 10k
-rscore2 score2 vin2 10k
-rscore3 score3 vin3 10k
-rscore4 score4 vin4 10k
-rscore5 score5 vin5 10k
-rscore6 score6 vin6 10k
-rscore7 score7 vin7 10k
+xscores score0 score1 score2 score3 score4 score5 score6 score7
++ vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 0 bench_scores
++ level0={vwin} level1={vwin - 1*step} level2={vwin - 2*step} level3={vwin - 3*step}
++ level4={vwin - 4*step} level5={vwin - 5*step} level6={vwin - 6*step} level7={vwin - 7*step}
++ start_low=0
 
 * SUPPLIES AND REFERENCE
 vdda VDDA 0 {vdd}
@@ -41,14 +30,14 @@ xsample sample_in 0 0 VDDD VDDD sample sky130_fd_sc_hd__buf_2
 xcompete compete_in 0 0 VDDD VDDD compete sky130_fd_sc_hd__buf_2
 
 * BIAS AND CONTROL BUFFERS
-xbias VDDA 0 ibias pu pu_b boost vbn vbp bagwin_bias
-xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b bagwin_ctrl
+xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
+xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
 
 * WINNER
 * Built from its leaves with the cell's wire estimates, so that its inn input can be reached.
 xsampler0 VDDA 0 vin0 vh0 s s_b bagwin_sampler
-xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn bagwin_follower
-xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b bagwin_ota
+xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn enable bagwin_follower
+xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp bagwin_ota
 xsquarer0 VDDA 0 g0 hot0 bagwin_squarer
 cwire_vh0 vh0 0 4f
 cwire_vb0 vb0 0 4f
@@ -60,13 +49,13 @@ cwire_g0 g0 0 6f
 vinject inn0 vcom dc 0 ac 1
 
 * LOSERS
-xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp_b bagwin_cell
-xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp_b bagwin_cell
-xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp_b bagwin_cell
-xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp_b bagwin_cell
-xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp_b bagwin_cell
-xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp_b bagwin_cell
-xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp_b bagwin_cell
+xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
+xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
+xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
+xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
+xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
+xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
+xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
 
 * ARRAY WIRE ESTIMATES
 * As in bagwin_array, which this bench replaces.
@@ -78,14 +67,7 @@ cwire_s_b s_b 0 40f
 cwire_cmp_b cmp_b 0 40f
 
 * HOT LOADS
-xload0 hot0 VDDD 0 bench_hot_load
-xload1 hot1 VDDD 0 bench_hot_load
-xload2 hot2 VDDD 0 bench_hot_load
-xload3 hot3 VDDD 0 bench_hot_load
-xload4 hot4 VDDD 0 bench_hot_load
-xload5 hot5 VDDD 0 bench_hot_load
-xload6 hot6 VDDD 0 bench_hot_load
-xload7 hot7 VDDD 0 bench_hot_load
+xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 
 .control
 set num_threads=1

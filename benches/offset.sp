@@ -8,23 +8,11 @@ Bagwin offset bench: DC sweep of vin0 against the other seven held at vrest
 
 * SCORES
 * vin0 is vrest plus the swept step; the DC current through the 10 kohm sources is zero.
-vrest0 rest0 0 {vrest}
-vstep score0 rest0 0
-vscore1 score1 0 {vrest}
-vscore2 score2 0 {vrest}
-vscore3 score3 0 {vrest}
-vscore4 score4 0 {vrest}
-vscore5 score5 0 {vrest}
-vscore6 score6 0 {vrest}
-vscore7 score7 0 {vrest}
-rscore0 score0 vin0 10k
-rscore1 score1 vin1 10k
-rscore2 score2 vin2 10k
-rscore3 score3 vin3 10k
-rscore4 score4 vin4 10k
-rscore5 score5 vin5 10k
-rscore6 score6 vin6 10k
-rscore7 score7 vin7 10k
+vstep shift 0 0
+xscores score0 score1 score2 score3 score4 score5 score6 score7
++ vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 shift bench_scores
++ level0={vrest} level1={vrest} level2={vrest} level3={vrest}
++ level4={vrest} level5={vrest} level6={vrest} level7={vrest} start_low=0
 
 * SUPPLIES AND REFERENCE
 vdda VDDA 0 {vdd}
@@ -45,14 +33,7 @@ xcompete compete_in 0 0 VDDD VDDD compete sky130_fd_sc_hd__buf_2
 * MACRO
 xcore VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 ibias pu boost sample compete
 + hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom bagwin_core
-xload0 hot0 VDDD 0 bench_hot_load
-xload1 hot1 VDDD 0 bench_hot_load
-xload2 hot2 VDDD 0 bench_hot_load
-xload3 hot3 VDDD 0 bench_hot_load
-xload4 hot4 VDDD 0 bench_hot_load
-xload5 hot5 VDDD 0 bench_hot_load
-xload6 hot6 VDDD 0 bench_hot_load
-xload7 hot7 VDDD 0 bench_hot_load
+xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 
 .csparam half={vdd/2}
 .option itl2=1000

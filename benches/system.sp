@@ -5,7 +5,9 @@ Bagwin system bench: bagwin_core with bagwin_seq in d_cosim, one decision then p
 .include $ROOT/spice/bagwin_core.spice
 .include $ROOT/benches/lib/bench_parts.spice
 
-.param vwin=1.15 step=0.03
+.param vwin=1.15 step=0.03 down_us=9
+.param t_down={down_us*1u}
+.csparam t_stop={5.032u + t_down}
 
 * SUPPLIES AND REFERENCE
 vdda VDDA 0 {vdd}
@@ -15,28 +17,17 @@ xreference VDDA vref ibias bench_reference
 
 * SCORES
 * Winner on channel 3, the others 30 mV apart in order of distance.
-vscore0 score0 0 PWL(0 0 50n 0 60n {vwin - 5 * step})
-vscore1 score1 0 PWL(0 0 50n 0 60n {vwin - 3 * step})
-vscore2 score2 0 PWL(0 0 50n 0 60n {vwin - 1 * step})
-vscore3 score3 0 PWL(0 0 50n 0 60n {vwin})
-vscore4 score4 0 PWL(0 0 50n 0 60n {vwin - 2 * step})
-vscore5 score5 0 PWL(0 0 50n 0 60n {vwin - 4 * step})
-vscore6 score6 0 PWL(0 0 50n 0 60n {vwin - 6 * step})
-vscore7 score7 0 PWL(0 0 50n 0 60n {vwin - 7 * step})
-rscore0 score0 vin0 10k
-rscore1 score1 vin1 10k
-rscore2 score2 vin2 10k
-rscore3 score3 vin3 10k
-rscore4 score4 vin4 10k
-rscore5 score5 vin5 10k
-rscore6 score6 vin6 10k
-rscore7 score7 vin7 10k
+xscores score0 score1 score2 score3 score4 score5 score6 score7
++ vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 0 bench_scores
++ level0={vwin - 5 * step} level1={vwin - 3 * step} level2={vwin - 1 * step} level3={vwin}
++ level4={vwin - 2 * step} level5={vwin - 4 * step} level6={vwin - 6 * step} level7={vwin - 7 * step}
++ t_start=50n
 
 * CLOCK, RESET AND POWER-UP REQUEST
 vclk clk_source 0 PULSE(0 {vddd} 0 2n 2n 48n 100n)
 xclk clk_source 0 0 VDDD VDDD clk sky130_fd_sc_hd__buf_2
 vrst rst_n 0 PWL(0 0 350n 0 352n {vddd})
-* pu falls after the decision and leaves about 9 us of power-down.
+* pu falls after the decision and leaves down_us of power-down.
 vpu pu 0 PWL(0 0 1.03u 0 1.032u {vddd} 5.03u {vddd} 5.032u 0)
 
 * SEQUENCER
@@ -66,25 +57,18 @@ xcore VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 ibias core_pu core_boost co
 + hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom bagwin_core
 
 * HOT LOADS
-xload0 hot0 VDDD 0 bench_hot_load
-xload1 hot1 VDDD 0 bench_hot_load
-xload2 hot2 VDDD 0 bench_hot_load
-xload3 hot3 VDDD 0 bench_hot_load
-xload4 hot4 VDDD 0 bench_hot_load
-xload5 hot5 VDDD 0 bench_hot_load
-xload6 hot6 VDDD 0 bench_hot_load
-xload7 hot7 VDDD 0 bench_hot_load
+xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 
 .control
 set num_threads=1
-save v(pu) v(core_pu) v(core_compete) v(done) v(tie)
+save v(pu) v(core_pu) v(core_boost) v(core_sample) v(core_compete) v(done) v(tie)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) i(vdda)
 + v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
-tran 2n 14u
+tran 2n $&t_stop
 set wr_singlescale
 set wr_vecnames
-wrdata system.txt v(pu) v(core_pu) v(core_compete) v(done) v(tie)
+wrdata system.txt v(pu) v(core_pu) v(core_boost) v(core_sample) v(core_compete) v(done) v(tie)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) i(vdda)
 + v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)

@@ -5,8 +5,10 @@ set leaf_dir build/xschem
 # GRID AND RULES
 set track_width 0.3
 set track_space 0.3
-set wide_tracks {vcom 0.8 VSSA 0.8 VDDA 0.8}
+set wide_tracks {VSSA 0.8 VDDA 0.8}
 set vcom_space 1.2  ;# keeps the supply rails off the winner loop's node
+set vcom_width 0.4
+set vcom_band 2.4  ;# empty band between c2 and c3 for the vcom strap
 set strap_width 0.23
 set column_width 0.4
 set column_pitch 0.9
@@ -119,24 +121,28 @@ foreach port $cell_ports {
     if {$port ni {vin hot}} { lappend globals $port }
 }
 
+# vcom is the winner loop's common node. It runs on its own metal4 strap
+# rather than a full-length track, so it is no rail of the channels.
+set rails [lsearch -all -inline -not -exact $globals vcom]
+
 # PLACEMENT
 # Rows from left to right. "tap" is a body tie, "gap" separates two n-wells,
 # and "pair" interleaves the OTA input pair with a dummy finger at each end.
 set row_n {
     tap sampler.Mdummyn sampler.Mgaten tap follower.Mb follower.Msb0 follower.Msb1 tap
-    follower.Mf follower.Msc tap ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh tap
+    ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh tap follower.Mf follower.Msc tap
     ota.Mon0 ota.Mon1 ota.Mclamp tap squarer.Mtrip squarer.Moutn tap
 }
 set row_p {
-    tap sampler.Mdummyp sampler.Mgatep tap follower.Mvbh follower.Mvch ota.Mtail0 ota.Mtail1 ota.Mtail2 tap
-    ota.Mdpp ota.Mpmh ota.Mop0 ota.Mop1 tap squarer.Mweak0 squarer.Mweak1 squarer.Moutp tap
-    gap pair
+    tap sampler.Mdummyp sampler.Mgatep tap ota.Mdpp ota.Mpmh ota.Mop0 ota.Mop1 tap
+    squarer.Mweak0 squarer.Mweak1 squarer.Moutp tap follower.Mvbh follower.Mvch
+    ota.Mtail0 ota.Mtail1 ota.Mtail2 tap gap pair
 }
 set pair {ota.Minp ota.Minn}
 set bottom {sampler.Chold ota.Ccomp ota.Rcomp}
 set dummy_devices {follower.Mb follower.Mf pair}
 
-# Track order in every channel, from the bottom. The hold capacitors sit below
+# Track order in every channel from the bottom, vcom aside. The hold capacitors sit below
 # the first channel, and s and s_b take the row side of the gate channels while
 # g takes the far side, so neither comes near the switch controls.
 set track_order {
@@ -373,7 +379,15 @@ proc stack_channel {channel y} {
     foreach net [array names channel_of] {
         if {$channel in $channel_of($net)} { lappend nets $net }
     }
-    foreach net [lsort -command by_order $nets] {
+    set nets [lsort -command by_order $nets]
+
+    # vcom takes the track next to the row it serves, which keeps its
+    # straps and its column short.
+    if {"vcom" in $nets} {
+        set nets [lsearch -all -inline -not -exact $nets vcom]
+        set nets [expr {$channel eq "c4" ? [linsert $nets 0 vcom] : [linsert $nets end vcom]}]
+    }
+    foreach net $nets {
         set width [track_width_of $net]
         set space [expr {$net eq "vcom" ? $vcom_space : $track_space}]
         if {$net eq "vcom"} { set y [expr {$y + $vcom_space - $track_space}] }
@@ -389,7 +403,8 @@ set y [expr {$bottom_base + $bottom_height + 1.0}]
 set y [stack_channel c1 $y]
 set row_n_top [expr {$y + 0.9 + $max_w_n}]
 set y [stack_channel c2 [expr {$row_n_top + 0.9}]]
-set y [stack_channel c3 [expr {$y + 0.6}]]
+set vcom_y [expr {$y + $vcom_band / 2.0}]
+set y [stack_channel c3 [expr {$y + $vcom_band}]]
 set row_p_top [expr {$y + 1.2 + $max_w_p}]
 set y [stack_channel c4 [expr {$row_p_top + 1.0}]]
 set height [expr {$y + 0.5}]
@@ -401,11 +416,32 @@ foreach net [lsort -command by_order [array names channel_of]] {
 }
 set row_width [expr {max($width_n, $width_p, $width_bottom)}]
 set link_start [expr {$width_bottom + 0.6}]
-set pitch [expr {max($row_width, $link_start + [llength $link_nets] * $column_pitch) + 1.2}]
-set column 0
+set link_count [llength $link_nets]
+set pitch [expr {max($row_width, $link_start + $link_count * $column_pitch) + 1.2}]
+
+# The columns spread over the room the rows leave them, so that neighbours
+# couple less. vcom takes the slot
+# nearest the gap before the input pair, where neither row has a device.
+set spread [expr {($pitch - 1.2 - $link_start - $column_width) / max(1, $link_count - 1)}]
+set column_pitch [expr {max($column_pitch, $spread)}]
+foreach item $cell_p {
+    if {[dict exists $item gap]} { set gap_x [expr {[dict get $item x] - $well_margin - 0.7}] }
+}
+set slots {}
+for {set column 0} {$column < $link_count} {incr column} {
+    lappend slots [expr {$link_start + $column * $column_pitch + $column_width / 2.0}]
+}
+if {"vcom" in $link_nets} {
+    set nearest 0
+    foreach slot $slots {
+        if {abs($slot - $gap_x) < abs([lindex $slots $nearest] - $gap_x)} { set nearest [lsearch -exact $slots $slot] }
+    }
+    set link_x(vcom) [lindex $slots $nearest]
+    set slots [lreplace $slots $nearest $nearest]
+}
 foreach net $link_nets {
-    set link_x($net) [expr {$link_start + $column * $column_pitch + $column_width / 2.0}]
-    incr column
+    if {$net eq "vcom"} continue
+    set slots [lassign $slots link_x($net)]
 }
 
 # DRAWING
@@ -572,9 +608,9 @@ proc bottom_draw {items x0} {
 }
 
 # One cell: rows, wells, bottom devices, links and its local tracks.
-proc cell_draw {index x0 items_n items_p items_bottom renames} {
-    global row_n_top row_p_top max_w_n max_w_p attach track_y channel_of link_x globals
-    global column_width track_space label_at
+proc cell_draw {x0 items_n items_p items_bottom renames} {
+    global row_n_top row_p_top max_w_n max_w_p attach track_y channel_of link_x rails
+    global column_width track_space label_at vcom_y vcom_taps
     array unset attach
     row_draw $items_n n $x0 $row_n_top c1 c2
     row_draw $items_p p $x0 $row_p_top c3 c4
@@ -586,7 +622,7 @@ proc cell_draw {index x0 items_n items_p items_bottom renames} {
     foreach net [lsort [array names link_x]] {
         set channels {}
         foreach channel $channel_of($net) {
-            set home [expr {$net in $globals && $channel eq [lindex $channel_of($net) 0]}]
+            set home [expr {$net in $rails && $channel eq [lindex $channel_of($net) 0]}]
             if {$home || [info exists attach($channel,$net)]} { lappend channels $channel }
         }
         if {[llength $channels] < 2} continue
@@ -597,6 +633,10 @@ proc cell_draw {index x0 items_n items_p items_bottom renames} {
             via2_at $x $track_y($channel,$net)
             lappend attach($channel,$net) $x
         }
+        if {$net eq "vcom"} {
+            lappend ys $vcom_y
+            lappend vcom_taps $x
+        }
         set half [expr {$column_width / 2.0}]
         rect m3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
@@ -605,14 +645,14 @@ proc cell_draw {index x0 items_n items_p items_bottom renames} {
     # Track pieces inside the cell; the home tracks of global nets come later.
     foreach key [array names attach] {
         lassign [split $key ,] channel net
-        if {$net in $globals && $channel eq [lindex $channel_of($net) 0]} continue
+        if {$net in $rails && $channel eq [lindex $channel_of($net) 0]} continue
         set width [track_width_of $net]
         set xs $attach($key)
         set y $track_y($key)
         rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $width / 2.0}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + $width / 2.0}]
         if {[dict exists $renames $net] && ![info exists label_at([dict get $renames $net])]} {
-            set label_at([dict get $renames $net]) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $y $width]
+            set label_at([dict get $renames $net]) [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $y $width metal2]
         }
     }
 }
@@ -628,25 +668,33 @@ drc off
 set dummy_n [dummy_row $cell_n VSSA VDDA]
 set dummy_p [dummy_row $cell_p VDDA VDDA]
 set total [expr {($cells + 2) * $pitch}]
+set vcom_taps {}
 for {set slot 0} {$slot < $cells + 2} {incr slot} {
     set x0 [expr {$slot * $pitch}]
     if {$slot == 0 || $slot == $cells + 1} {
-        cell_draw $slot $x0 $dummy_n $dummy_p {} {}
+        cell_draw $x0 $dummy_n $dummy_p {} {}
     } else {
         set k [expr {$slot - 1}]
-        cell_draw $slot $x0 $cell_n $cell_p $bottom_items [list vin vin$k hot hot$k]
+        cell_draw $x0 $cell_n $cell_p $bottom_items [list vin vin$k hot hot$k]
     }
 }
 
-# Global nets run the whole row in their home channel.
-foreach net $globals {
+# Rails run the whole row in their home channel. The vcom strap joins only
+# the columns of the eight cells.
+foreach net $rails {
     if {![info exists channel_of($net)] || [llength $channel_of($net)] == 0} continue
     set key [lindex $channel_of($net) 0],$net
     set width [track_width_of $net]
     set y $track_y($key)
     rect m2 0 [expr {$y - $width / 2.0}] $total [expr {$y + $width / 2.0}]
-    set label_at($net) [list 0 $y $width]
+    set label_at($net) [list 0 $y $width metal2]
 }
+if {[llength $vcom_taps] != $cells} { fail "vcom reaches [llength $vcom_taps] of $cells cells" }
+set vcom_left [expr {[tcl::mathfunc::min {*}$vcom_taps] - 0.25}]
+rect m4 $vcom_left [expr {$vcom_y - $vcom_width / 2.0}] [expr {[tcl::mathfunc::max {*}$vcom_taps] + 0.25}] \
+    [expr {$vcom_y + $vcom_width / 2.0}]
+foreach x $vcom_taps { via3_at $x $vcom_y }
+set label_at(vcom) [list $vcom_left $vcom_y $vcom_width metal4]
 
 # PORTS
 set array_ports {VDDA VSSA}
@@ -656,9 +704,9 @@ foreach net $globals { if {$net ni $array_ports} { lappend array_ports $net } }
 set order 1
 foreach net $array_ports {
     if {![info exists label_at($net)]} { fail "port $net has no metal" }
-    lassign $label_at($net) x y width
+    lassign $label_at($net) x y width layer
     box [um $x] [um [expr {$y - $width / 2.0}]] [um [expr {$x + 0.3}]] [um [expr {$y + $width / 2.0}]]
-    label $net c metal2
+    label $net c $layer
     port make $order
     port use [expr {$net in {VDDA} ? "power" : ($net eq "VSSA" ? "ground" : "signal")}]
     incr order

@@ -27,10 +27,21 @@ def setting(arguments, name):
 
 
 def run_decide(arguments, waves):
-    correct, t_decide = decide.from_waves(waves, setting(arguments, "vdd"))
+    vdd = setting(arguments, "vdd")
+    correct, t_decide = decide.from_waves(waves, vdd)
     print(f"correct = {int(correct)}")
     if t_decide is not None:
         print(f"t_decide_us = {t_decide * 1e6:.4f}")
+
+    # The overshoot is a cross-check, so a step that can't be read is noted and leaves
+    # the judged figures standing. A missing column still fails.
+    inputs = decide.overshoot_inputs(waves)
+    try:
+        overshoot = decide.vcom_overshoot(*inputs, vdd)
+    except MeasureError as error:
+        print(f"measure decide: no vcom_overshoot_pct: {error}", file=sys.stderr)
+    else:
+        print(f"vcom_overshoot_pct = {overshoot:.2f}")
 
 
 def run_offset(arguments, waves):

@@ -66,3 +66,34 @@ def from_waves(waves, vdd, window=1.4e-6):
     hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
     sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
     return decision(t, hots, column(waves, "v(compete)"), sources, vdd, window)
+
+
+def vcom_overshoot(t, vcom, compete, sources, vdd, window=1.4e-6, lead=20e-9):
+    """Overshoot of vcom in percent after the winner's score steps up past the judged window.
+
+    vcom is read before the step at its 10 % point and finally lead before compete falls.
+    """
+    threshold = vdd / 2
+    end = first_crossing(t, compete, threshold, +1) + window
+    stop = first_crossing(t, compete, threshold, -1, after=end) - lead
+    if not stop > end:
+        raise MeasureError("compete falls before the step can settle")
+    winner = sources[int(np.argmax([value_at(t, source, end) for source in sources]))]
+    base = value_at(t, winner, end)
+    lift = value_at(t, winner, stop) - base
+    if lift < 1e-3:
+        raise MeasureError(f"the winner's score rises {lift * 1e3:.3g} mV after the window, not a step")
+    start = first_crossing(t, winner, base + 0.1 * lift, +1, after=end)
+    before = value_at(t, vcom, start)
+    final = value_at(t, vcom, stop)
+    if final - before < 0.1 * lift:
+        raise MeasureError(f"vcom moves {(final - before) * 1e3:.3g} mV for a {lift * 1e3:.3g} mV step")
+    inside = (t > start) & (t < stop)
+    peak = float(np.max(vcom[inside], initial=final))
+    return 100 * (peak - final) / (final - before)
+
+
+def overshoot_inputs(waves):
+    """Columns for vcom_overshoot, in its order."""
+    sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
+    return column(waves, "time"), column(waves, "v(vcom)"), column(waves, "v(compete)"), sources

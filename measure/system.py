@@ -5,12 +5,13 @@ from .decide import CHANNELS, code_at, expected_code, last_entry
 from .waves import MeasureError, column, crossings, first_crossing
 from .windows import mean_between, settled_mean
 
-# After entry the nodes left floating draw a current that falls about as 1/t, so the
-# power-down reading waits 8 us and its two 0.5 us windows (five clock periods) must
-# agree within 10 %.
-DOWN_DELAY = 8e-6
+# Power-down holds every node, so the reading waits 5 us after entry and its two 0.5 us
+# windows (five clock periods) must agree within 10 %.
+DOWN_DELAY = 5e-6
 DOWN_WINDOW = 0.5e-6
+SAMPLE_SPAN = 0.4e-6    # four clock periods before the gates open
 CODE_DELAY = 10e-9      # code is read this long after done rises
+PHASES = ("boost", "settle", "sample", "hold", "compete")
 
 
 def latched_code(t, done, codes, threshold):
@@ -41,14 +42,46 @@ def decision_time(t, hots, window, code, threshold):
     return last_entry(t, hots, code, stop, threshold) - start
 
 
-def down_current(t, supply, core_pu, threshold):
-    """Supply current in power-down, from two windows after entry that must agree."""
+def phase_windows(t, core_pu, boost, sample, compete, threshold):
+    """Windows of the five phases of the first decision, in order, from the core's controls."""
+    power_up = first_crossing(t, core_pu, threshold, +1)
+    boost_end = first_crossing(t, boost, threshold, -1, after=power_up)
+    sample_end = first_crossing(t, sample, threshold, -1, after=boost_end)
+    compete_start = first_crossing(t, compete, threshold, +1, after=sample_end)
+    compete_end = first_crossing(t, compete, threshold, -1, after=compete_start)
+    sample_start = sample_end - SAMPLE_SPAN
+    if sample_start <= boost_end:
+        raise MeasureError(f"sampling at {sample_start:g} starts before boost ends at {boost_end:g}")
+    edges = (power_up, boost_end, sample_start, sample_end, compete_start, compete_end)
+    return dict(zip(PHASES, zip(edges[:-1], edges[1:])))
+
+
+def powered_window(t, core_pu, threshold):
+    """The first rise of core_pu and its next fall."""
+    start = first_crossing(t, core_pu, threshold, +1)
+    return start, first_crossing(t, core_pu, threshold, -1, after=start)
+
+
+def down_entry(t, core_pu, threshold):
     entry = crossings(t, core_pu, threshold, -1)
     if not entry:
         raise MeasureError("the core never powers down")
-    start = entry[-1] + DOWN_DELAY
+    return entry[-1]
+
+
+def down_current(t, supply, entry):
+    """Supply current in power-down, from two windows after entry that must agree."""
+    start = entry + DOWN_DELAY
     windows = [(start, start + DOWN_WINDOW), (start + DOWN_WINDOW, start + 2 * DOWN_WINDOW)]
     return settled_mean(t, supply, windows)
+
+
+def down_end_current(t, supply, entry):
+    """Supply current over the last window of the run, which must lie in power-down."""
+    start = t[-1] - DOWN_WINDOW
+    if start < entry:
+        raise MeasureError(f"the last window starts at {start:g}, before power-down at {entry:g}")
+    return mean_between(t, supply, start, t[-1])
 
 
 def figures(waves, vdd):
@@ -57,6 +90,8 @@ def figures(waves, vdd):
     t = column(waves, "time")
     pu = column(waves, "v(pu)")
     core_pu = column(waves, "v(core_pu)")
+    boost = column(waves, "v(core_boost)")
+    sample = column(waves, "v(core_sample)")
     compete = column(waves, "v(core_compete)")
     done = column(waves, "v(done)")
     codes = [column(waves, f"v(code{k})") for k in range(CHANNELS)]
@@ -73,10 +108,17 @@ def figures(waves, vdd):
     if result["correct"]:
         result["t_wake_us"] = wake_time(t, pu, t_done, threshold) * 1e6
         result["t_decide_us"] = decision_time(t, hots, window, code, threshold) * 1e6
-    result["i_active_ua"] = mean_between(t, supply, *window) * 1e6
-    try:
-        result["i_down_na"] = down_current(t, supply, core_pu, threshold) * 1e9
-    except MeasureError as error:
-        print(f"measure system: no i_down_na: {error}", file=sys.stderr)
-    return result
+    result["i_active_ua"] = mean_between(t, supply, *powered_window(t, core_pu, threshold)) * 1e6
+    phases = {name: mean_between(t, supply, *span) * 1e6
+              for name, span in phase_windows(t, core_pu, boost, sample, compete, threshold).items()}
+    result["i_phase_max_ua"] = max(phases.values())
+    for name, value in phases.items():
+        result[f"i_{name}_ua"] = value
 
+    entry = down_entry(t, core_pu, threshold)
+    for name, reading in (("i_down_na", down_current), ("i_down_end_na", down_end_current)):
+        try:
+            result[name] = reading(t, supply, entry) * 1e9
+        except MeasureError as error:
+            print(f"measure system: no {name}: {error}", file=sys.stderr)
+    return result

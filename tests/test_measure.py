@@ -122,6 +122,60 @@ def test_onehot():
     assert not decide.is_onehot(12)
 
 
+# VCOM OVERSHOOT
+ZETA = 0.5
+OVERSHOOT_PCT = 100 * np.exp(-np.pi * ZETA / np.sqrt(1 - ZETA**2))   # 16.30 %
+
+
+def overshoot_case(response, winner=0, lift=5e-3, follow=0.8):
+    """Compete 1.6 to 3.9 us, the winner's score up by lift at 3.3 us, vcom following."""
+    t = np.linspace(0, 4 * US, 8001)
+    compete = edge(t, 1.6 * US, True) * (t < 3.0 * US) + edge(t, 3.9 * US, False) * (t >= 3.0 * US)
+    sources = [np.full_like(t, 0.9 - 0.03 * abs(channel - winner)) for channel in range(8)]
+    sources[winner] = sources[winner] + lift * np.clip((t - 3.3 * US) / 10e-9, 0, 1)
+    vcom = 0.5 + follow * lift * response(np.maximum(t - 3.301 * US, 0))
+    return t, vcom, compete, sources
+
+
+def second_order(elapsed):
+    omega = 2 * np.pi * 10e6
+    damped = omega * np.sqrt(1 - ZETA**2)
+    decay = np.exp(-ZETA * omega * elapsed)
+    return 1 - decay * (np.cos(damped * elapsed) + ZETA / np.sqrt(1 - ZETA**2) * np.sin(damped * elapsed))
+
+
+def first_order(elapsed):
+    return 1 - np.exp(-elapsed / 30e-9)
+
+
+@pytest.mark.parametrize("winner", [0, 3])
+def test_overshoot_of_a_second_order_step(winner):
+    assert OVERSHOOT_PCT == pytest.approx(16.30, abs=0.01)
+    t, vcom, compete, sources = overshoot_case(second_order, winner)
+    assert decide.vcom_overshoot(t, vcom, compete, sources, VDD) == pytest.approx(OVERSHOOT_PCT, abs=0.1)
+
+
+def test_monotonic_step_has_no_overshoot():
+    t, vcom, compete, sources = overshoot_case(first_order)
+    assert decide.vcom_overshoot(t, vcom, compete, sources, VDD) == 0
+
+
+def test_overshoot_follows_the_winner_of_the_judged_window():
+    t, vcom, compete, sources = overshoot_case(second_order, winner=3)
+    sources[5] = sources[5] + 100e-3 * np.clip((t - 3.3 * US) / 10e-9, 0, 1)
+    assert decide.vcom_overshoot(t, vcom, compete, sources, VDD) == pytest.approx(OVERSHOOT_PCT, abs=0.1)
+
+
+@pytest.mark.parametrize("case", ["no step", "vcom still", "vcom falls", "compete stays high"])
+def test_unreadable_overshoot_fails(case):
+    t, vcom, compete, sources = overshoot_case(second_order, lift=0 if case == "no step" else 5e-3,
+                                               follow={"vcom still": 0, "vcom falls": -0.8}.get(case, 0.8))
+    if case == "compete stays high":
+        compete = edge(t, 1.6 * US, True)
+    with pytest.raises(MeasureError):
+        decide.vcom_overshoot(t, vcom, compete, sources, VDD)
+
+
 # OFFSET
 def sweep_case(trip):
     sweep = np.linspace(0.8, 1.0, 401)
@@ -190,6 +244,44 @@ def test_command_prints_offset(tmp_path, capsys):
     write(tmp_path / "offset.txt", ["v-sweep", "v(score0)", "v(hot0)"], [sweep - 0.9, sweep, out])
     assert main(["offset", str(tmp_path / "offset.txt"), "--vdd", "1.8", "--vrest", "0.9"]) == 0
     assert capsys.readouterr().out.strip() == "vos_mv = 5.000"
+
+
+def decide_file(path, vcom=True, response=second_order):
+    t, vcom_wave, compete, sources = overshoot_case(response)
+    hot0 = edge(t, 2.0 * US, True)
+    names = ["time", "v(compete)"] + [f"v(hot{k})" for k in range(8)] + [f"v(score{k})" for k in range(8)]
+    columns = [t, compete, hot0] + [np.zeros_like(t)] * 7 + sources
+    if vcom:
+        names.append("v(vcom)")
+        columns.append(vcom_wave)
+    write(path, names, columns)
+
+
+def test_command_prints_decision_and_overshoot(tmp_path, capsys):
+    decide_file(tmp_path / "decide.txt")
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
+    assert capsys.readouterr().out.splitlines() == ["correct = 1", "t_decide_us = 0.4000", "vcom_overshoot_pct = 16.30"]
+
+
+def test_command_keeps_the_decision_without_a_step(tmp_path, capsys):
+    decide_file(tmp_path / "decide.txt", response=lambda elapsed: 0 * elapsed)
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == ["correct = 1", "t_decide_us = 0.4000"]
+    assert "no vcom_overshoot_pct" in captured.err
+
+
+def test_command_fails_without_vcom(tmp_path):
+    decide_file(tmp_path / "decide.txt", vcom=False)
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 1
+
+
+def test_command_fails_on_a_garbled_decide_file(tmp_path):
+    decide_file(tmp_path / "decide.txt")
+    lines = (tmp_path / "decide.txt").read_text().splitlines()
+    lines[4000] = lines[4000].replace("e", "x", 3)
+    (tmp_path / "decide.txt").write_text("\n".join(lines) + "\n")
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 1
 
 
 def test_command_fails_on_a_missing_file(tmp_path):

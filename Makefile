@@ -3,10 +3,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := bagwin_bias bagwin_ctrl bagwin_sampler bagwin_follower bagwin_ota bagwin_squarer
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/bagwin.toml
+ARRAY_CONFIG := signoff/bagwin_array.toml
 
 .PHONY: all netlists demo test signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 -include rtl/rtl.mk
 
@@ -34,9 +35,21 @@ $(LAYOUT_GDS): layout/bagwin_array.tcl spice/bagwin_cell.spice $(NETLISTS)
 	@grep '^bagwin_array:' build/layout/magic.log
 	@test -s $@
 
-# One decision at tt on the schematic, with the sequencer in d_cosim
+# One decision at tt on the extracted array, with the sequencer in d_cosim
 demo: all
 	signoff sim $(CONFIG) system --corner tt
+
+# CROSSINGS
+# Run by hand and never in CI, on at most four cores. Every set runs even after an
+# earlier one misses a row, and the target still fails at the end.
+CROSSINGS := benches/crossings
+
+.PHONY: crossings
+crossings: all
+	status=0; \
+	signoff sim $(CROSSINGS)/crossings.toml bias loop decide -j 4 --out build/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS)/crossings.toml system -j 4 --out build/crossings/system || status=1; \
+	exit $$status
 
 # TESTS
 test: all
@@ -44,9 +57,11 @@ test: all
 	$(MAKE) -s seq-test
 	$(MAKE) signoff
 
-# The whole sign-off; only SIGNOFF PASS is signed off, and SIGNOFF FAIL fails the build.
+# The whole sign-off of both configurations; only SIGNOFF PASS is signed off, and
+# SIGNOFF FAIL fails the build.
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending
+	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 
 clean:

@@ -1,6 +1,7 @@
 Bagwin bias bench: bias lines from power-down into the array's load
-.include $ROOT/spice/bagwin_cell.spice
 .include $ROOT/spice/bagwin_array.spice
+.include $ROOT/build/xschem/bagwin_bias.spice
+.include $ROOT/build/xschem/bagwin_ctrl.spice
 .include $ROOT/benches/lib/bench_parts.spice
 
 .param vdd=1.8 vddd=1.8 iref_ua=1.0
@@ -30,18 +31,24 @@ xcompete compete VDDD 0 bench_control t_rise=10u t_fall=11u
 xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
 xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
 xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
-+ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b enable bagwin_array
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_array
+
+* TAIL PROBE
+* The drawn array's devices carry no names to read, so a ninth OTA from the leaf stands
+* for one tail, with its supply current read through vprobe. It adds one tail to vbp.
+* Its inputs sit at the buffer level of a 1.4 V score, so only the bias lines move it.
+vprobe VDDA probe_vdda 0
+vprobe_in probe_in 0 0.64
+xprobe probe_vdda 0 probe_in probe_in probe_out vbp cmp_b cmp bagwin_ota
 
 .control
 set num_threads=1
 save v(VDDA) v(VDDD) v(pu) v(vbn) v(vbp)
-+ @m.xarray.xcell0.xota.xmtail0.msky130_fd_pr__pfet_01v8[id] @m.xarray.xcell0.xota.xmtail1.msky130_fd_pr__pfet_01v8[id]
++ i(vprobe)
 tran 1n 4u
 
 * FINAL VALUES
-* The tail of cell 0's OTA is two unit pfets, Mtail0 and Mtail1.
-let tail = @m.xarray.xcell0.xota.xmtail0.msky130_fd_pr__pfet_01v8[id]
-let tail = tail + @m.xarray.xcell0.xota.xmtail1.msky130_fd_pr__pfet_01v8[id]
+let tail = i(vprobe)
 let last = length(time) - 1
 let vbn_v = v(vbn)[last]
 let vbp_v = v(vbp)[last]

@@ -1,5 +1,4 @@
 Bagwin decide bench: one decision with the controls timed as the sequencer times them
-.include $ROOT/spice/bagwin_cell.spice
 .include $ROOT/spice/bagwin_array.spice
 .include $ROOT/spice/bagwin_core.spice
 .include $ROOT/build/xschem/bagwin_bias.spice
@@ -51,8 +50,8 @@ xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 set num_threads=1
 save v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) v(vcom)
-+ v(VDDA) v(vin0) v(vin3) v(xcore.xarray.xcell0.g) v(xcore.xarray.xcell3.g)
-+ v(xcore.xarray.xcell0.xota.tail) v(xcore.xarray.xcell3.xota.tail) v(xcore.xarray.xcell1.vb)
++ v(VDDA) v(vin0) v(vin3) v(xcore.xarray.xcell0_g) v(xcore.xarray.xcell3_g)
++ v(xcore.xarray.xcell0_xota_tail) v(xcore.xarray.xcell3_xota_tail) v(xcore.xarray.xcell1_vb)
 tran 2n 3.95u
 set wr_singlescale
 set wr_vecnames
@@ -60,15 +59,16 @@ wrdata decide.txt v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(h
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) v(vcom)
 
 * WINNER'S HEADROOM
+* Inner nets carry the extracted array's flat names, so these lines need the layout.
 * Read 50 ns before the end of the judged compete window. The tail is printed for the
 * inner winner at vwin 1.4 and the runner-up's buffer sink for the end winner at 0.9.
 if inner_c > 0
-  let tail_vsd = v(VDDA) - v(xcore.xarray.xcell3.xota.tail)
-  let g_minus_vin = v(xcore.xarray.xcell3.g) - v(vin3)
+  let tail_vsd = v(VDDA) - v(xcore.xarray.xcell3_xota_tail)
+  let g_minus_vin = v(xcore.xarray.xcell3_g) - v(vin3)
   meas tran winner_tail_vsd_v find tail_vsd at=2.95u
 else
-  let g_minus_vin = v(xcore.xarray.xcell0.g) - v(vin0)
-  meas tran runnerup_sink_vds_v find v(xcore.xarray.xcell1.vb) at=2.95u
+  let g_minus_vin = v(xcore.xarray.xcell0_g) - v(vin0)
+  meas tran runnerup_sink_vds_v find v(xcore.xarray.xcell1_vb) at=2.95u
 end
 meas tran g_minus_vin_v find g_minus_vin at=2.95u
 .endc

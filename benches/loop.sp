@@ -34,14 +34,14 @@ xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
 xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
 
 * WINNER
-* Built from its leaves with the cell's wire estimates, so that its inn input can be reached.
+* Built from its leaves, so that its inn input can be reached. Its g and vb carry the
+* drawn wiring of one cell, and the shared lines that of the whole row.
 xsampler0 VDDA 0 vin0 vh0 s s_b bagwin_sampler
-xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn enable bagwin_follower
+xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn enable pu_b bagwin_follower
 xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp bagwin_ota
 xsquarer0 VDDA 0 g0 hot0 bagwin_squarer
-cwire_vh0 vh0 0 4f
-cwire_vb0 vb0 0 4f
-cwire_g0 g0 0 6f
+cwire_vb0 vb0 0 {wire_vb}
+cwire_g0 g0 0 {wire_g}
 
 * LOOP BREAK
 * The gate at inn0 draws nothing and vcom is driven from a low impedance, so a series
@@ -49,22 +49,20 @@ cwire_g0 g0 0 6f
 vinject inn0 vcom dc 0 ac 1
 
 * LOSERS
-xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
-xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
-xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
-xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
-xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
-xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
-xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp cmp_b enable bagwin_cell
+xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
+xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
+xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
+xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
+xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
+xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
+xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
 
-* ARRAY WIRE ESTIMATES
-* As in bagwin_array, which this bench replaces.
-cwire_vcom vcom 0 40f
-cwire_vbn vbn 0 40f
-cwire_vbp vbp 0 40f
-cwire_s s 0 40f
-cwire_s_b s_b 0 40f
-cwire_cmp_b cmp_b 0 40f
+* DRAWN WIRING
+* Read from the extracted array by benches/loop_wiring.py, zero on the schematic.
+.param wire_vcom=0 wire_vbn=0 wire_vbp=0 wire_g=0 wire_vb=0
+cwire_vcom vcom 0 {wire_vcom}
+cwire_vbn vbn 0 {wire_vbn}
+cwire_vbp vbp 0 {wire_vbp}
 
 * HOT LOADS
 xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads

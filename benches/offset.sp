@@ -1,6 +1,7 @@
 Bagwin offset bench: DC sweep of vin0 against the other seven held at vrest
-.include $ROOT/spice/bagwin_cell.spice
 .include $ROOT/spice/bagwin_array.spice
+.include $ROOT/build/xschem/bagwin_bias.spice
+.include $ROOT/build/xschem/bagwin_ctrl.spice
 .include $ROOT/spice/bagwin_core.spice
 .include $ROOT/benches/lib/bench_parts.spice
 
@@ -42,18 +43,24 @@ xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 set num_threads=1
 save v(score0) v(hot0)
 
-* Each sweep point needs gmin stepping here, so the trip is found in three sweeps of
-* falling step and only the last one is written and measured. A trip beyond 24 mV
-* gives no figure.
-dc vstep -24m 24m 8m
-meas dc coarse when v(hot0)=$&half rise=1
-let low = coarse - 8m
-let high = coarse + 8m
-dc vstep $&low $&high 1m
-meas dc medium when v(hot0)=$&half rise=1
-let low = medium - 1.2m
-let high = medium + 1.2m
-dc vstep $&low $&high 0.2m
+* BISECTION
+* Every DC point needs gmin stepping here, so the trip is bracketed by bisection of the
+* step over +-40 mV, and only the last bracket is swept, written and measured. A trip
+* outside the range leaves no crossing in that bracket and so gives no figure.
+set low = -40m
+set high = 40m
+repeat 10
+  let middle = ($low + $high) / 2
+  alter vstep dc = $&middle
+  op
+  if v(hot0) > half
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+end
+let span = $high - $low
+dc vstep $low $high $&span
 set wr_singlescale
 set wr_vecnames
 wrdata offset.txt v(score0) v(hot0)

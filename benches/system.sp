@@ -1,7 +1,8 @@
 Bagwin system bench: bagwin_core with bagwin_seq in d_cosim, one decision then power-down
 
-.include $ROOT/spice/bagwin_cell.spice
 .include $ROOT/spice/bagwin_array.spice
+.include $ROOT/build/xschem/bagwin_bias.spice
+.include $ROOT/build/xschem/bagwin_ctrl.spice
 .include $ROOT/spice/bagwin_core.spice
 .include $ROOT/benches/lib/bench_parts.spice
 

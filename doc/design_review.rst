@@ -139,3 +139,87 @@ each case now; where that run misses its limit, the row stands in signoff/pendin
      - done, but not code, is cleared asynchronously while pu is low.
      - sequencer test: second decision with a different winner, code read at the
        first done
+
+Second round
+------------
+
+The first circuit was read again with its waveforms, its per-phase supply current, a
+long power-down run and crossing runs, together with the plan for the drawn array.
+The cases below were added to the plan and worked into the circuit, the benches and
+the layout. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At tt every OTA drove its full output current into its own clamp on g while
+       compete was low, so the core drew 61.6 uA from power-up to compete and 67 uA
+       through sample and hold, against 36.8 uA during compete.
+     - serious
+     - While compete is low, dp and dn are held at VSSA and pm at VDDA, so the tail
+       current flows through the pair into the holds and the output devices are off.
+       active_current now reads the mean over the whole decision.
+     - system prints i_active_ua and the mean of each phase; project row
+       phase_current (i_phase_max_ua at most 60 uA at tt)
+   * - M2
+     - vh, vb, vcom and the OTA mirror nodes floated in power-down, so the supply
+       current fell as 1/t and two windows 10 % apart passed on a decay.
+     - serious
+     - The sampling gates stay closed in power-down, vb is held at VSSA with the
+       drain of Mb opened, vcom is held at VDDA, the mirror nodes are held by the
+       compete holds, and the boost replica node xp is held at VDDA.
+     - system at every corner (i_down_na from two windows 5 us after entry, and
+       i_down_end_na); one 100 us run at ff_hot recorded in doc/runs.rst
+   * - M3
+     - A 1.4 V winner at ss_cold left its tail 0.145 V of Vsd against about
+       0.12 V of saturation voltage.
+     - serious
+     - Tail of three 4/0.5 units of the vbp diode, whose saturation voltage is
+       70 mV at ss_cold.
+     - decide prints winner_tail_vsd_v and runnerup_sink_vds_v; project rows
+       winner_tail_* and runnerup_sink_* hold each 50 mV above the device's
+       saturation voltage at that corner
+   * - M4
+     - The slowest decision of the first circuit was at ss, 70 C, 1.7 V with high
+       resistors and capacitors, not at ss_cold.
+     - minor
+     - The crossing is run on the extracted array with a 1.2 us bound.
+     - make crossings (benches/crossings/crossings.toml), recorded in doc/runs.rst
+   * - M5
+     - Once the array is drawn, a fault planted in a leaf would not reach the
+       simulated circuit if the layout typed its own sizes.
+     - serious
+     - layout/bagwin_array.tcl takes every device and size from the built leaf
+       netlists, and the circuit fault rebuilds the netlists and the layout.
+     - the faults check of signoff/bagwin.toml
+   * - M6
+     - With bagwin_array listed alone, decks and the array's schematic could not
+       find bias, ctrl and bagwin_cell.
+     - serious
+     - spice/bagwin_array.spice includes bagwin_cell and the four leaves, and the
+       decks include the bias and ctrl netlists.
+     - drc, lvs, pex and array_winner_30mv in signoff/bagwin_array.toml
+   * - M7
+     - The loop bench never saw the drawn vcom strap.
+     - serious
+     - The loop bench is a command bench that reads the wiring on vcom, one g, one
+       vb, vbn and vbp from the extracted array and loads the leaf-built loop with
+       it. decide prints the vcom overshoot after a 5 mV step of the winner.
+     - loop_stability; vcom_overshoot_pct in decide; tests/test_loop_wiring.py
+   * - M8
+     - A faithful model tracks a circuit slip, so model_agreement can't catch it.
+     - serious
+     - A project row on the model's own decision time, with the model.
+     - not built yet; listed in signoff/pending
+   * - M9
+     - Every g rises at the start of compete and the runner-up then slides down,
+       which sets decision time and resolution.
+     - minor
+     - None yet. The drawn array makes the slide longer, see doc/failures.rst.
+     - decide; stretch rows resolution_15mv and decision_time_fast

@@ -104,3 +104,76 @@ Kit width binning against the bias convention
 With the drawn bias, an nfet W=1 L=4 at vbn sinks 0.42 uA, not 0.5 uA, and a pfet W=4
 L=1 at vbp sources 1.54 uA, not 2 uA. The tail is built from two W=2 L=1 pfets, which
 match the bias diode and give 2.0 uA.
+
+OTAs fighting their clamps before compete
+-----------------------------------------
+
+With compete low each g was clamped to VSSA while its OTA, biased and seeing vcom at
+VSSA below its vb, pushed its whole output current into the clamp. The core drew
+61.6 uA from power-up to compete at tt and 67 uA through sample and hold. dp and dn
+are now held at VSSA and pm at VDDA while compete is low (Mdph, Mdnh, Mpmh), so the
+tail current flows through the pair into the holds and neither output device conducts.
+The clamp on g stays, and fights nothing.
+
+Power-down current read on a decay
+----------------------------------
+
+vh, vb, vcom and the mirror and replica nodes floated in power-down, and the current
+fell as 1/t for tens of us. Every node is now held: the sampling gates stay closed
+(s is sample or pu_b), vcom is held at VDDA, the mirror nodes by the compete holds,
+and the boost replica node xp at VDDA while boost is low. vb was first held at VDDA,
+which failed on the drawn array, as the next entry says.
+
+vb kicked above VDDA at power-up on the drawn array
+---------------------------------------------------
+
+With vb held at VDDA in power-down, the pair was off when its tail current turned on,
+and the tail node, rising by about 1 V, lifted vb through the pair's gate-to-well
+capacitance to 2.2 V. Only the 0.17 uA buffer sink could bring vb down, so at
+ss_cold on the extracted array vb was still at 0.94 V when compete began. It then fell
+during compete and pulled the held vh down by 53 mV through the gate of Mb. Decisions
+took 1.07 us (vwin 0.9) and 1.32 us (vwin 1.4) at ss_cold, and at ss, 70 C, 1.7 V the
+array failed to decide. The schematic hid this, because its smaller parasitics moved
+the kick earlier. vb is now held at VSSA with a switch that opens the drain of Mb
+(Mbd, Mvbl), so the pair is on when its tail turns on and vb rises through Mb to its
+level from below. On the extracted array the decisions at ss_cold now take 0.64 and
+1.16 us.
+
+Tail headroom against decision time
+-----------------------------------
+
+A tail of two 4/0.5 units brought its saturation voltage from 116 to 70 mV at ss_cold,
+but with the compete holds the decision at ss_cold with vwin 1.4 rose from 1.09 to
+1.21 us. The short tail loses current as its Vsd falls (0.78 uA a unit at 0.15 V
+against 0.85 uA at 0.56 V), and the mirrors now start from their rails. The tail is
+three units (3 uA), which gives 0.89 us on the schematic. The faster OTA left 48 deg of
+margin at ff_hot, so the series resistor went from 50 to 40 kohm and each cell's share
+of the vcom sink from 1/4 to 2/4, which raised the vcom pole and gave 56 deg.
+
+Decision slowed by the drawn wiring
+-----------------------------------
+
+The first drawn array put 377 fF on vcom (a full-length 0.8 um strap on metal2 crossed
+by the supply straps) and 40 to 75 fF on each OTA's tail, dp, dn, pm and g, because
+every finger is drawn as its own device with long straps to the channels. vcom moved
+to a 0.4 um metal4 strap and now carries 230 fF. The OTA's inner nodes did not get
+smaller. Loading the schematic with the same capacitances slows the decision at
+ss_cold with vwin 1.4 from 0.88 to 1.00 us, and the extracted array takes 1.16 us.
+Shorter local wiring with shared diffusion in the OTA is the next step.
+
+Offset sweep slow to converge, again
+------------------------------------
+
+Every point of the offset sweep needs gmin stepping (37 in a run of three sweeps), and
+a run took 4 minutes with the machine loaded. The sweep was replaced by a bisection of
+the step over +-40 mV in ten operating points, followed by a two-point sweep across
+the last bracket, which the measurement reads. A run takes about a minute, and the
+trip agreed with the three-sweep method within 0.05 mV.
+
+Bias bench probing devices by name
+----------------------------------
+
+The bias bench read one OTA tail through device names, which the extracted array does
+not keep, and it summed two tail units where there are now three. It now reads a ninth
+OTA built from the leaf, whose supply current is the tail current and whose inputs sit
+at a fixed buffer level, so only the bias lines move it.

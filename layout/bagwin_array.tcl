@@ -129,13 +129,13 @@ set rails [lsearch -all -inline -not -exact $globals vcom]
 # Rows from left to right. "tap" is a body tie, "gap" separates two n-wells,
 # and "pair" interleaves the OTA input pair with a dummy finger at each end.
 set row_n {
-    tap sampler.Mdummyn sampler.Mgaten tap follower.Mb follower.Msb0 follower.Msb1 tap
+    tap sampler.Mdummyn sampler.Mgaten tap follower.Mb follower.Msb0 follower.Msb1 follower.Mvbl tap
     ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh tap follower.Mf follower.Msc tap
     ota.Mon0 ota.Mon1 ota.Mclamp tap squarer.Mtrip squarer.Moutn tap
 }
 set row_p {
     tap sampler.Mdummyp sampler.Mgatep tap ota.Mdpp ota.Mpmh ota.Mop0 ota.Mop1 tap
-    squarer.Mweak0 squarer.Mweak1 squarer.Moutp tap follower.Mvbh follower.Mvch
+    squarer.Mweak0 squarer.Mweak1 squarer.Moutp tap follower.Mbd follower.Mvch
     ota.Mtail0 ota.Mtail1 ota.Mtail2 tap gap pair
 }
 set pair {ota.Minp ota.Minn}
@@ -146,7 +146,7 @@ set dummy_devices {follower.Mb follower.Mf pair}
 # the first channel, and s and s_b take the row side of the gate channels while
 # g takes the far side, so neither comes near the switch controls.
 set track_order {
-    VSSA VDDA s s_b vcom cmp_b cmp enable vbn vbp vin vh sb vb tail dp dn pm cz weak
+    VSSA VDDA s s_b vcom cmp_b cmp enable pu_b vbn vbp vin vh mbd sb vb tail dp dn pm cz weak
     OTHER g_b hot g
 }
 

@@ -50,7 +50,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -90 0 0 {name=l9 lab=VDDA}
-C {devices/lab_pin.sym} 380 -60 0 0 {name=l10 lab=sample}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l10 lab=pu_b}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l11 lab=sample_mid}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l12 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=Msamplen L=0.5 W=0.5 nf=1 mult=1
@@ -82,7 +82,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -90 0 0 {name=l25 lab=VDDA}
-C {devices/lab_pin.sym} 780 -60 0 0 {name=l26 lab=sample}
+C {devices/lab_pin.sym} 780 -60 0 0 {name=l26 lab=pu_b}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l27 lab=s_b_mid}
 C {devices/lab_pin.sym} 820 -60 0 0 {name=l28 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=Ms_bn L=0.5 W=2 nf=1 mult=1
@@ -160,7 +160,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 310 0 1 {name=l49 lab=sample_mid}
-C {devices/lab_pin.sym} 380 340 0 0 {name=l50 lab=pu_b}
+C {devices/lab_pin.sym} 380 340 0 0 {name=l50 lab=sample}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l51 lab=sample_inverted}
 C {devices/lab_pin.sym} 420 340 0 1 {name=l52 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=Msamplen2
@@ -196,7 +196,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 310 0 1 {name=l57 lab=s_b_mid}
-C {devices/lab_pin.sym} 780 340 0 0 {name=l58 lab=pu_b}
+C {devices/lab_pin.sym} 780 340 0 0 {name=l58 lab=sample}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l59 lab=s_b}
 C {devices/lab_pin.sym} 820 340 0 1 {name=l60 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=Ms_bn2

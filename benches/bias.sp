@@ -39,7 +39,7 @@ xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
 * Its inputs sit at the buffer level of a 1.4 V score, so only the bias lines move it.
 vprobe VDDA probe_vdda 0
 vprobe_in probe_in 0 0.64
-xprobe probe_vdda 0 probe_in probe_in probe_out vbp cmp_b cmp bagwin_ota
+xprobe probe_vdda 0 probe_in probe_in probe_out vbp cmp_b cmp pu_b bagwin_ota
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
 * drawn wiring of one cell, and the shared lines that of the whole row.
 xsampler0 VDDA 0 vin0 vh0 s s_b bagwin_sampler
 xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn enable pu_b bagwin_follower
-xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp bagwin_ota
+xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp pu_b bagwin_ota
 xsquarer0 VDDA 0 g0 hot0 bagwin_squarer
 cwire_vb0 vb0 0 {wire_vb}
 cwire_g0 g0 0 {wire_g}

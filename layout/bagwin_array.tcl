@@ -130,7 +130,7 @@ set rails [lsearch -all -inline -not -exact $globals vcom]
 # and "pair" interleaves the OTA input pair with a dummy finger at each end.
 set row_n {
     tap sampler.Mdummyn sampler.Mgaten tap follower.Mb follower.Msb0 follower.Msb1 follower.Mvbl tap
-    ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh tap follower.Mf follower.Msc tap
+    ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh ota.Mtailh tap follower.Mf follower.Msc tap
     ota.Mon0 ota.Mon1 ota.Mclamp tap squarer.Mtrip squarer.Moutn tap
 }
 set row_p {

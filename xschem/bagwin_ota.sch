@@ -28,6 +28,7 @@ T {holds dp at VSSA off compete, takes the tail current} -80 116 0 0 0.15 0.15 {
 T {holds dn at VSSA, so no output current fights the clamp} 160 116 0 0 0.15 0.15 {}
 T {holds pm at VDDA, output pull-up off} 320 116 0 0 0.15 0.15 {}
 T {third tail unit} 200 -604 0 0 0.15 0.15 {}
+T {holds the tail and the pair well at VSSA in power-down} 480 116 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -560 -620 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -560 -590 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -540 -540 0 0 {name=p3 lab=inp}
@@ -36,6 +37,7 @@ C {devices/opin.sym} -500 -480 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -540 -450 0 0 {name=p6 lab=vbp}
 C {devices/ipin.sym} -540 -420 0 0 {name=p7 lab=cmp_b}
 C {devices/ipin.sym} -540 -390 0 0 {name=p8 lab=cmp}
+C {devices/ipin.sym} -540 -360 0 0 {name=p9 lab=pu_b}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -560 0 0 {name=Mtail0
 W=4
 L=0.5
@@ -354,3 +356,21 @@ C {devices/lab_pin.sym} 180 -590 0 1 {name=l74 lab=VDDA}
 C {devices/lab_pin.sym} 140 -560 0 0 {name=l75 lab=vbp}
 C {devices/lab_pin.sym} 180 -530 0 1 {name=l76 lab=tail}
 C {devices/lab_pin.sym} 180 -560 0 1 {name=l77 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 440 160 0 0 {name=Mtailh
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 460 130 0 1 {name=l78 lab=tail}
+C {devices/lab_pin.sym} 420 160 0 0 {name=l79 lab=pu_b}
+C {devices/lab_pin.sym} 460 190 0 1 {name=l80 lab=VSSA}
+C {devices/lab_pin.sym} 460 160 0 1 {name=l81 lab=VSSA}

@@ -15,6 +15,12 @@ The winner closes a unity-gain loop with vcom equal to its vb, while every other
 rails its g to ground. A squarer skewed to 0.45 V turns each g into a full-swing hot
 output, and the sequencer latches the hot vector into code.
 
+Before compete each g is clamped to VSSA, and the OTA's mirror nodes are held (dp and
+dn at VSSA, pm at VDDA), so the tail current flows into the holds and no output device
+drives the clamp. In power-down every node sits at a rail or at its input: the sampling
+gates stay closed, vb is held at VSSA with the drain of Mb opened, vcom is held at VDDA,
+and the bias lines and the boost replica nodes are clamped.
+
 ```
             10k       bagwin_sampler          bagwin_follower              bagwin_ota
  vin[k] ──/\/\── vin ──[TG]── vh ──┬── Mb ── vb ──────────────────────► + ┐
@@ -23,18 +29,19 @@ output, and the sequencer latches the hot vector into code.
                           │        │          Mf ───────┘ (shared by 8 cells)   │
                         VSSA       │           ▲ gate = g ◄─────────────────────┘
                                    │
- bagwin_bias (vbn, vbp, boost)   bagwin_ctrl (pu_b, s, s_b, cmp_b)   bagwin_seq (sequence, code, done, tie)
+ bagwin_bias (vbn, vbp, boost)   bagwin_ctrl (pu_b, enable, s, s_b, cmp, cmp_b) bagwin_seq (sequence, code, done, tie)
 ```
 
 | Block | View | Contents |
 |---|---|---|
 | bagwin_bias | xschem | reference diode, vbp mirror, start-up boost, power-down switches |
-| bagwin_ctrl | xschem | VDDA-domain buffers for pu_b, s, s_b and cmp_b |
+| bagwin_ctrl | xschem | VDDA-domain buffers for pu_b, enable, s, s_b, cmp and cmp_b; s stays high in power-down |
 | bagwin_sampler | xschem | transmission gate with half-size dummies, 133 fF MIM hold capacitor |
-| bagwin_follower | xschem | buffer Mb with its sink, follower device Mf with its share of the vcom sink |
-| bagwin_ota | xschem | pfet-input wide-range OTA, output clamp, series RC compensation |
+| bagwin_follower | xschem | buffer Mb with its sink and power-down switches, follower device Mf with its share of the vcom sink and the vcom hold |
+| bagwin_ota | xschem | pfet-input wide-range OTA with a three-unit tail, output clamp, mirror holds, series RC compensation |
 | bagwin_squarer | xschem | inverter skewed to 0.45 V, then an inverter |
-| bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom with wire estimates, the analog macro |
+| bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom, the analog macro |
+| bagwin_array layout | Magic Tcl | layout/bagwin_array.tcl draws the eight cells and two end dummies from the built leaf netlists |
 | bagwin_seq | SystemVerilog | sequencer, capture rank and code registers |
 
 ## Ports
@@ -93,13 +100,18 @@ make demo    # one decision at tt: prints the code, the decision time and the cu
 make test    # the Python and logic tests, then the whole sign-off
 ```
 
-`make test` runs `signoff run signoff/bagwin.toml`, the project's sign-off, whole. Only
-a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+`make test` runs the project's sign-off, `signoff`, whole on both configurations:
+signoff/bagwin_array.toml (kind analog: DRC, LVS and extraction of the drawn array, with
+array_winner_30mv) and signoff/bagwin.toml (every other row, on the extracted array).
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending, which the run prints. SIGNOFF
 FAIL fails the build.
 
-Tools the project needs: `signoff`, ngspice 45 with XSPICE and d_cosim, xschem, Icarus
-Verilog, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest.
+Tools the project needs: `signoff`, ngspice 45 with XSPICE and d_cosim, xschem, Magic,
+Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and
+pytest. doc/layout.png is made by `$PYTHON_EXE layout/plot_layout.py` with KLayout's
+Python module, outside CI. `make crossings` runs the benches at the crossings of the
+specification's ranges, outside CI.
 `.ci/run` installs the Debian and Python packages and checks that the rest is present.
 
 ## Layout of the repository
@@ -109,7 +121,8 @@ Verilog, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and
 | xschem/ | leaf cells |
 | spice/ | hand-written levels above the leaves |
 | rtl/ | sequencer and its make rules |
-| benches/ | ngspice benches run by signoff |
+| layout/ | Magic Tcl script of the drawn array and its plot script |
+| benches/ | ngspice benches run by signoff; crossings/ holds the configuration of the crossing runs |
 | measure/ | Python measurements that the benches call |
 | tests/ | pytest and Icarus tests; cases/ holds their inputs |
 | signoff/ | sign-off configuration, the locked limits and the open items |

@@ -31,7 +31,7 @@ xcompete compete VDDD 0 bench_control t_rise=10u t_fall=11u
 xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
 xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
 xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
-+ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_array
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_array
 
 * TAIL PROBE
 * The drawn array's devices carry no names to read, so a ninth OTA from the leaf stands

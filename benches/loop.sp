@@ -37,7 +37,7 @@ xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
 * Built from its leaves, so that its inn input can be reached. Its g and vb carry the
 * drawn wiring of one cell, and the shared lines that of the whole row.
 xsampler0 VDDA 0 vin0 vh0 s s_b bagwin_sampler
-xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn enable pu_b bagwin_follower
+xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn pu_b bagwin_follower
 xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp pu_b bagwin_ota
 xsquarer0 VDDA 0 g0 hot0 bagwin_squarer
 cwire_vb0 vb0 0 {wire_vb}
@@ -49,13 +49,13 @@ cwire_g0 g0 0 {wire_g}
 vinject inn0 vcom dc 0 ac 1
 
 * LOSERS
-xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
-xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
-xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
-xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
-xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
-xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
-xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp cmp_b enable pu_b bagwin_cell
+xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
+xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
+xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
+xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
+xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
+xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
+xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
 
 * DRAWN WIRING
 * Read from the extracted array by benches/loop_wiring.py, zero on the schematic.

@@ -172,8 +172,8 @@ the layout. No limit was eased.
        current fell as 1/t and two windows 10 % apart passed on a decay.
      - serious
      - The sampling gates stay closed in power-down, vb is held at VSSA with the
-       drain of Mb opened, vcom is held at VDDA, the mirror nodes are held by the
-       compete holds, and the boost replica node xp is held at VDDA.
+       drain of Mb opened, vcom and the OTA tail are held at VSSA, the mirror
+       nodes by the compete holds, and the boost replica node xp at VDDA.
      - system at every corner (i_down_na from two windows 5 us after entry, and
        i_down_end_na); one 100 us run at ff_hot recorded in doc/runs.rst
    * - M3

@@ -124,6 +124,20 @@ fell as 1/t for tens of us. Every node is now held: the sampling gates stay clos
 and the boost replica node xp at VDDA while boost is low. vb was first held at VDDA,
 which failed on the drawn array, as the next entry says.
 
+With vb held at VSSA, the OTA tail node was the last one left floating. It discharged
+through the pair, and its fall reached vcom, held at VDDA, through the gate of Minn, so
+the supply current still fell as 1/t (12.5 nA 5 us after entry and 7.1 nA at 9 us at
+ff_hot on the extracted array). Mtailh now holds the tail, and with it the pair's well,
+at VSSA in power-down.
+
+vcom, held at VDDA in power-down, then had to fall 1.7 V through the vcom sinks after
+power-up, and its fall through the OTA tails kept vbp 1 % high until 0.8 us after boost,
+so the bias bench settled in 1.013 us at ss_cold against its 1.0 us row. vcom is now
+held at VSSA (Mvch), where it waits for compete anyway. Mf then sees no gate drive and
+no drain-source voltage change at power-up, and the bias settles in 0.64 us at ss_cold.
+On the extracted array at ff_hot the macro draws 1.09 nA 1.8 us after entry and 0.93 nA
+at 7.8 us, of which the array is a steady 0.84 nA.
+
 vb kicked above VDDA at power-up on the drawn array
 ---------------------------------------------------
 

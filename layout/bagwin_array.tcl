@@ -130,12 +130,12 @@ set rails [lsearch -all -inline -not -exact $globals vcom]
 # and "pair" interleaves the OTA input pair with a dummy finger at each end.
 set row_n {
     tap sampler.Mdummyn sampler.Mgaten tap follower.Mb follower.Msb0 follower.Msb1 follower.Mvbl tap
-    ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh ota.Mtailh tap follower.Mf follower.Msc tap
+    ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh ota.Mtailh tap follower.Mf follower.Msc follower.Mvch tap
     ota.Mon0 ota.Mon1 ota.Mclamp tap squarer.Mtrip squarer.Moutn tap
 }
 set row_p {
     tap sampler.Mdummyp sampler.Mgatep tap ota.Mdpp ota.Mpmh ota.Mop0 ota.Mop1 tap
-    squarer.Mweak0 squarer.Mweak1 squarer.Moutp tap follower.Mbd follower.Mvch
+    squarer.Mweak0 squarer.Mweak1 squarer.Moutp tap follower.Mbd
     ota.Mtail0 ota.Mtail1 ota.Mtail2 tap gap pair
 }
 set pair {ota.Minp ota.Minn}

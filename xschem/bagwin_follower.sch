@@ -12,7 +12,7 @@ T {second series sink} -160 76 0 0 0.15 0.15 {}
 T {20/0.5 nf=2, weak inversion, gm for the vcom pole} 200 -164 0 0 0.15 0.15 {}
 T {2/4 at vbn, this cell's share of the vcom sink, vcom pole for margin} 200 -44 0 0 0.15 0.15 {}
 T {opens the drain of Mb in power-down} -160 116 0 0 0.15 0.15 {}
-T {holds vcom at VDDA in power-down, Mf off} 200 116 0 0 0.15 0.15 {}
+T {holds vcom at VSSA in power-down, where it waits for compete} 200 116 0 0 0.15 0.15 {}
 T {holds vb at VSSA in power-down, so vb rises through Mb at power-up} -160 236 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -560 -280 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -560 -250 0 0 {name=p2 lab=VSSA}
@@ -21,7 +21,6 @@ C {devices/ipin.sym} -540 -170 0 0 {name=p4 lab=g}
 C {devices/opin.sym} -500 -140 0 0 {name=p5 lab=vb}
 C {devices/iopin.sym} -560 -110 0 0 {name=p6 lab=vcom}
 C {devices/ipin.sym} -540 -80 0 0 {name=p7 lab=vbn}
-C {devices/ipin.sym} -540 -50 0 0 {name=p8 lab=enable}
 C {devices/ipin.sym} -540 -20 0 0 {name=p9 lab=pu_b}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=Mb
 W=2
@@ -131,7 +130,7 @@ C {devices/lab_pin.sym} -180 130 0 1 {name=l21 lab=VDDA}
 C {devices/lab_pin.sym} -220 160 0 0 {name=l22 lab=pu_b}
 C {devices/lab_pin.sym} -180 190 0 1 {name=l23 lab=mbd}
 C {devices/lab_pin.sym} -180 160 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 160 160 0 0 {name=Mvch
+C {sky130_fd_pr/nfet_01v8.sym} 160 160 0 0 {name=Mvch
 W=0.42
 L=0.5
 nf=1
@@ -142,13 +141,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 180 130 0 1 {name=l25 lab=VDDA}
-C {devices/lab_pin.sym} 140 160 0 0 {name=l26 lab=enable}
-C {devices/lab_pin.sym} 180 190 0 1 {name=l27 lab=vcom}
-C {devices/lab_pin.sym} 180 160 0 1 {name=l28 lab=VDDA}
+C {devices/lab_pin.sym} 180 130 0 1 {name=l25 lab=vcom}
+C {devices/lab_pin.sym} 140 160 0 0 {name=l26 lab=pu_b}
+C {devices/lab_pin.sym} 180 190 0 1 {name=l27 lab=VSSA}
+C {devices/lab_pin.sym} 180 160 0 1 {name=l28 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} -200 280 0 0 {name=Mvbl
 W=0.42
 L=0.5

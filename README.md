@@ -18,8 +18,9 @@ output, and the sequencer latches the hot vector into code.
 Before compete each g is clamped to VSSA, and the OTA's mirror nodes are held (dp and
 dn at VSSA, pm at VDDA), so the tail current flows into the holds and no output device
 drives the clamp. In power-down every node sits at a rail or at its input: the sampling
-gates stay closed, vb is held at VSSA with the drain of Mb opened, vcom is held at VDDA,
-and the bias lines and the boost replica nodes are clamped.
+gates stay closed, vb is held at VSSA with the drain of Mb opened, vcom is held at VSSA,
+the OTA tail and the pair's well are held at VSSA, and the bias lines and the boost
+replica nodes are clamped.
 
 ```
             10k       bagwin_sampler          bagwin_follower              bagwin_ota

@@ -120,9 +120,28 @@ Power-down current read on a decay
 
 vh, vb, vcom and the mirror and replica nodes floated in power-down, and the current
 fell as 1/t for tens of us. Every node is now held: the sampling gates stay closed
-(s is sample or pu_b), vcom is held at VDDA, the mirror nodes by the compete holds,
-and the boost replica node xp at VDDA while boost is low. vb was first held at VDDA,
-which failed on the drawn array, as the next entry says.
+(s is sample or pu_b), the mirror nodes are held by the compete holds, and the boost
+replica node xp is held at VDDA while boost is low. vb and vcom were first held at
+VDDA, and the tail was left free. Each of these failed in turn, as the entries below
+say, and all three are now held at VSSA.
+
+vb kicked above VDDA at power-up on the drawn array
+---------------------------------------------------
+
+With vb held at VDDA in power-down, the pair was off when its tail current turned on,
+and the tail node, rising by about 1 V, lifted vb through the pair's gate-to-well
+capacitance to 2.2 V. Only the 0.17 uA buffer sink could bring vb down, so at
+ss_cold on the extracted array vb was still at 0.94 V when compete began. It then fell
+during compete and pulled the held vh down by 53 mV through the gate of Mb. Decisions
+took 1.07 us (vwin 0.9) and 1.32 us (vwin 1.4) at ss_cold, and at ss, 70 C, 1.7 V the
+array failed to decide. The schematic hid this, because its smaller parasitics moved
+the kick earlier. vb is now held at VSSA with a switch that opens the drain of Mb
+(Mbd, Mvbl), so the pair is on when its tail turns on and vb rises through Mb to its
+level from below. After this change the extracted array decided in 0.64 and 1.16 us
+at ss_cold.
+
+Tail and vcom left to move in power-down
+----------------------------------------
 
 With vb held at VSSA, the OTA tail node was the last one left floating. It discharged
 through the pair, and its fall reached vcom, held at VDDA, through the gate of Minn, so
@@ -137,21 +156,6 @@ held at VSSA (Mvch), where it waits for compete anyway. Mf then sees no gate dri
 no drain-source voltage change at power-up, and the bias settles in 0.64 us at ss_cold.
 On the extracted array at ff_hot the macro draws 1.09 nA 1.8 us after entry and 0.93 nA
 at 7.8 us, of which the array is a steady 0.84 nA.
-
-vb kicked above VDDA at power-up on the drawn array
----------------------------------------------------
-
-With vb held at VDDA in power-down, the pair was off when its tail current turned on,
-and the tail node, rising by about 1 V, lifted vb through the pair's gate-to-well
-capacitance to 2.2 V. Only the 0.17 uA buffer sink could bring vb down, so at
-ss_cold on the extracted array vb was still at 0.94 V when compete began. It then fell
-during compete and pulled the held vh down by 53 mV through the gate of Mb. Decisions
-took 1.07 us (vwin 0.9) and 1.32 us (vwin 1.4) at ss_cold, and at ss, 70 C, 1.7 V the
-array failed to decide. The schematic hid this, because its smaller parasitics moved
-the kick earlier. vb is now held at VSSA with a switch that opens the drain of Mb
-(Mbd, Mvbl), so the pair is on when its tail turns on and vb rises through Mb to its
-level from below. On the extracted array the decisions at ss_cold now take 0.64 and
-1.16 us.
 
 Tail headroom against decision time
 -----------------------------------
@@ -172,8 +176,9 @@ by the supply straps) and 40 to 75 fF on each OTA's tail, dp, dn, pm and g, beca
 every finger is drawn as its own device with long straps to the channels. vcom moved
 to a 0.4 um metal4 strap and now carries 230 fF. The OTA's inner nodes did not get
 smaller. Loading the schematic with the same capacitances slows the decision at
-ss_cold with vwin 1.4 from 0.88 to 1.00 us, and the extracted array takes 1.16 us.
-Shorter local wiring with shared diffusion in the OTA is the next step.
+ss_cold with vwin 1.4 from 0.88 to 1.00 us, and the extracted array takes longer
+still (doc/runs.rst). Shorter local wiring with shared diffusion in the OTA is the next
+step.
 
 Offset sweep slow to converge, again
 ------------------------------------
@@ -191,3 +196,24 @@ The bias bench read one OTA tail through device names, which the extracted array
 not keep, and it summed two tail units where there are now three. It now reads a ninth
 OTA built from the leaf, whose supply current is the tail current and whose inputs sit
 at a fixed buffer level, so only the bias lines move it.
+
+Decision at the slow hot crossing over its 1.2 us bound
+-------------------------------------------------------
+
+The first circuit's slowest decision was at ss, 70 C, 1.7 V with high resistors and
+capacitors and a 1.4 V winner, and the project bounds it at 1.2 us on the extracted
+array. The limit of 1.5 us is met. The bound is still missed after three attempts,
+each a ``make crossings`` run on the extracted array:
+
+1. The drawn array with vcom on its metal4 strap and vb held at VDDA in power-down
+   (commit b376822): no one-hot result within the window.
+2. vb held at VSSA with the drain of Mb opened (commit 1185380): 1.178 us, met.
+3. The tail and vcom held at VSSA in power-down, which the power-down current and the
+   bias bench needed (commits 222f64b and 706a03a): 1.230 us, missed by 30 ns. The
+   array is also wider (79.3 um a cell against 76.5 um), which lengthens every shared
+   line.
+
+The decision there is set by the slide of the losers after every g has risen at the
+start of compete, and by the drawn wiring on the OTA's inner nodes, which the schematic
+does not have. The next step is shorter local wiring in the OTA, with devices that share
+diffusion. The case stands in signoff/pending.

@@ -68,29 +68,37 @@ and leaves done low.
 
 ## Results
 
-All figures come from the schematic (the leaf netlists from xschem with junction
-areas, and the wire estimates in spice/), from one run of `.ci/run` on a fresh clone,
-whose `signoff run signoff/bagwin.toml` is recorded in doc/runs.rst. Nothing is extracted
-yet. Corners are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA) and ff_hot
-(1.9 V, 70 C, 1.1 uA).
+The figures come from one run of `.ci/run` on a fresh clone of commit 706a03a, recorded
+in doc/runs.rst. Every bench simulates the drawn array, extracted with its wiring
+capacitance (bias and ctrl from their schematics), except the loop bench, which loads
+the winner built from its leaves with the wiring read from the extracted array. Corners
+are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_hot
+(1.9 V, 70 C, 1.1 uA, low R and C).
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | function_typical, function_corners (system bench with the sequencer) | correct | correct at all three corners | |
 | winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
-| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 4.48 mV (4.41 mV at vrest 1.4) | tt, vrest 0.9 |
-| decision_time | at most 1.5 us | 1.09 us | ss_cold, vwin 1.4 |
+| array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | |
+| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 5.36 mV (5.25 mV at vrest 1.4) | tt, vrest 0.9 |
+| decision_time | at most 1.5 us | 1.22 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
-| active_current | at most 60 uA | 36.8 uA | tt |
-| powerdown_current | at most 200 nA | 57.0 nA | ff_hot |
-| loop_stability | at least 45 deg | 55.2 deg | ff_hot, vwin 1.4 |
+| active_current, mean over a decision | at most 60 uA | 40.3 uA | tt |
+| powerdown_current | at most 200 nA | 0.95 nA | ff_hot |
+| loop_stability | at least 45 deg | 55.7 deg | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
-| bias_settle (project row) | at most 1.0 us | 0.57 us | ss_cold |
-| decision_time_fast (stretch) | at most 0.3 us | 0.87 us, missed | tt, vwin 1.4 |
-| resolution_15mv (stretch) | correct in every sample | 23 of 30 samples correct, missed | tt, vwin 1.15 |
+| bias_settle (project row) | at most 1.0 us | 0.64 us | ss_cold |
+| phase_current (project row), largest phase mean | at most 60 uA at tt | 53.3 uA (compete) | tt |
+| winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.123, 0.267, 0.439 V | ss_cold |
+| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.17, 0.185, 0.205 V | 0.202, 0.223, 0.249 V | ss_cold |
+| decision_time_fast (stretch) | at most 0.3 us | 0.95 us, missed | tt, vwin 1.4 |
+| resolution_15mv (stretch) | correct in every sample | 19 of 30 samples correct, missed | tt, vwin 1.15 |
 
-The model, the sequencer's bench against the model, the flow and the layout are not
-built yet. Their rows stand in signoff/pending with the reasons.
+The drawn array passes DRC and LVS, and its layout fault is caught. The crossing runs
+outside CI (`make crossings`) meet every limit, and miss the project's 1.2 us bound on
+the decision at ss, 70 C, 1.7 V with high R and C (1.23 us). The model, the sequencer's
+bench against the model, the flow and the datasheet are not built yet. Their rows stand
+in signoff/pending with the reasons.
 
 ## Use
 

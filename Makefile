@@ -51,6 +51,11 @@ crossings: all
 	signoff sim $(CROSSINGS)/crossings.toml system -j 4 --out build/crossings/system || status=1; \
 	exit $$status
 
+# 100 us in power-down at ff_hot, outside CI
+.PHONY: powerdown-record
+powerdown-record: all
+	signoff sim $(CROSSINGS)/crossings.toml powerdown --corner ff_hot --out build/crossings/powerdown
+
 # TESTS
 test: all
 	python3 -m pytest -q tests

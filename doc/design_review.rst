@@ -175,7 +175,8 @@ the layout. No limit was eased.
        drain of Mb opened, vcom and the OTA tail are held at VSSA, the mirror
        nodes by the compete holds, and the boost replica node xp at VDDA.
      - system at every corner (i_down_na from two windows 5 us after entry, and
-       i_down_end_na); one 100 us run at ff_hot recorded in doc/runs.rst
+       i_down_end_na); make powerdown-record, 100 us at ff_hot, recorded in
+       doc/runs.rst
    * - M3
      - A 1.4 V winner at ss_cold left its tail 0.145 V of Vsd against about
        0.12 V of saturation voltage.

@@ -124,14 +124,31 @@ room left.
 Power-down record
 -----------------
 
-The system bench at ff_hot with pu low for 100 us after the decision
-(``signoff sim signoff/bagwin.toml system --corner ff_hot --at down_us=100``, commit
-706a03a) had not finished when this record was written, so the 100 us reading is not
-shown. Shorter runs on the same circuit read a settled current: CI's system run at
-ff_hot gives 0.950 nA from the two windows 5 us after entry and 0.932 nA over the last
-0.5 us of its 9 us of power-down, and a decide bench run aborted into power-down (a
-scratch deck with separate supplies for bias, ctrl and array) gave 1.09 nA 1.8 us after
-entry and 0.93 nA at 7.8 us, of which the array drew a steady 0.84 nA.
+The system bench cannot hold power-down for 100 us: with the sequencer clocked in
+d_cosim the run had not finished after 60 minutes, and signoff stopped it. The record
+was therefore made with ``make powerdown-record`` (benches/powerdown.sp in
+benches/crossings/crossings.toml, commit 706a03a's circuit), which runs the same
+extracted array, bias and ctrl through one decision from bench-timed controls and then
+holds pu low for 105 us. VDDA's current at ff_hot, each mean over 0.5 us from the given
+time after pu falls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - After entry
+     - 5 us
+     - 10 us
+     - 50 us
+     - 100 us
+   * - i_down (nA)
+     - 0.941
+     - 0.921
+     - 0.906
+     - 0.903
+
+The array draws 0.84 nA of it. CI's reading at ff_hot, 0.950 nA 5 us after entry, is
+5 % above the current at 100 us, inside the 10 % that the reading's two windows are held
+to.
 
 Bench times
 -----------

@@ -84,7 +84,7 @@ are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_
 | decision_time | at most 1.5 us | 1.22 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
 | active_current, mean over a decision | at most 60 uA | 40.3 uA | tt |
-| powerdown_current | at most 200 nA | 0.95 nA | ff_hot |
+| powerdown_current | at most 200 nA | 0.95 nA (0.90 nA after 100 us, `make powerdown-record`) | ff_hot |
 | loop_stability | at least 45 deg | 55.7 deg | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
 | bias_settle (project row) | at most 1.0 us | 0.64 us | ss_cold |
@@ -120,7 +120,8 @@ Tools the project needs: `signoff`, ngspice 45 with XSPICE and d_cosim, xschem, 
 Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and
 pytest. doc/layout.png is made by `$PYTHON_EXE layout/plot_layout.py` with KLayout's
 Python module, outside CI. `make crossings` runs the benches at the crossings of the
-specification's ranges, outside CI.
+specification's ranges, and `make powerdown-record` holds power-down for 100 us at
+ff_hot, both outside CI.
 `.ci/run` installs the Debian and Python packages and checks that the rest is present.
 
 ## Layout of the repository

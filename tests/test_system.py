@@ -60,6 +60,11 @@ def with_supply(waves, points):
     return result
 
 
+def cut_at(waves, stop_us):
+    keep = rows(waves, 0, stop_us)
+    return {name: wave[keep] for name, wave in waves.items()}
+
+
 # THE GOOD CASE
 def test_good_case_figures():
     result = system.figures(good(), VDD)
@@ -216,18 +221,14 @@ def test_down_current_waits_five_microseconds():
 
 
 def test_short_power_down_gives_no_figure():
-    waves = good()
-    keep = rows(waves, 0, 10.0)
-    waves = {name: wave[keep] for name, wave in waves.items()}
+    waves = cut_at(good(), 10.0)
     result = system.figures(waves, VDD)
     assert "i_down_na" not in result
     assert result["i_down_end_na"] == pytest.approx(DOWN_NA, abs=0.02)
 
 
 def test_end_window_must_lie_in_power_down():
-    waves = good()
-    keep = rows(waves, 0, 4.6)
-    waves = {name: wave[keep] for name, wave in waves.items()}
+    waves = cut_at(good(), 4.6)
     result = system.figures(waves, VDD)
     assert "i_down_end_na" not in result
     assert "i_down_na" not in result

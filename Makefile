@@ -7,9 +7,11 @@ ARRAY_CONFIG := signoff/bagwin_array.toml
 
 .PHONY: all netlists demo test signoff clean
 
-all: netlists layout rtl
+all: netlists layout rtl model
 
 -include rtl/rtl.mk
+-include model/model.mk
+-include flow/flow.mk
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -71,3 +73,14 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# Outside CI. The offset samples come from the last whole sign-off run in build/signoff/bagwin.
+PLOTS := build/plots
+
+.PHONY: plots
+plots: all
+	signoff sim $(CONFIG) decide --corner tt --samples 0 --at vwin=1.4 --at step_mv=5,10,15,20,25,30,40 -j 4 \
+	  --out $(PLOTS)/decide
+	signoff sim $(CONFIG) system --corner tt --samples 0 --out $(PLOTS)/system
+	python3 doc/plots.py --run-model --runs $(PLOTS) --out doc

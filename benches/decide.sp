@@ -50,13 +50,17 @@ xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 set num_threads=1
 save v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) v(vcom)
-+ v(VDDA) v(vin0) v(vin3) v(xcore.xarray.xcell0_g) v(xcore.xarray.xcell3_g)
++ v(VDDA) v(vin0) v(vin3) v(xcore.xarray.xcell0_g) v(xcore.xarray.xcell1_g) v(xcore.xarray.xcell2_g)
++ v(xcore.xarray.xcell3_g) v(xcore.xarray.xcell4_g) v(xcore.xarray.xcell5_g) v(xcore.xarray.xcell6_g)
++ v(xcore.xarray.xcell7_g)
 + v(xcore.xarray.xcell0_xota_tail) v(xcore.xarray.xcell3_xota_tail) v(xcore.xarray.xcell1_vb)
 tran 2n 3.95u
 set wr_singlescale
 set wr_vecnames
 wrdata decide.txt v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) v(vcom)
++ v(xcore.xarray.xcell0_g) v(xcore.xarray.xcell1_g) v(xcore.xarray.xcell2_g) v(xcore.xarray.xcell3_g)
++ v(xcore.xarray.xcell4_g) v(xcore.xarray.xcell5_g) v(xcore.xarray.xcell6_g) v(xcore.xarray.xcell7_g)
 
 * WINNER'S HEADROOM
 * Inner nets carry the extracted array's flat names, so these lines need the layout.

@@ -217,3 +217,89 @@ The decision there is set by the slide of the losers after every g has risen at 
 start of compete, and by the drawn wiring on the OTA's inner nodes, which the schematic
 does not have. The next step is shorter local wiring in the OTA, with devices that share
 diffusion. The case stands in signoff/pending.
+
+Flow metrics with one slack for all corners
+-------------------------------------------
+
+The stock flow's metrics keep one worst setup and one worst hold slack over both
+corners, and this OpenROAD's ``report_worst_slack`` takes no corner. A hook after the
+final report (flow/corner_report.tcl) now writes ``report_checks -corner`` for each
+corner and check, and flow/figures.py reads that file.
+
+Output delay charged against the pu path bound
+----------------------------------------------
+
+``set_max_delay`` to an output port has the port's output delay subtracted, so the first
+10 ns bound on pu to the analog controls gave -10.37 ns of slack. That path's bound now
+adds the 20 ns output delay back, which leaves 10 ns inside the block.
+
+Asynchronous inputs without an input delay
+------------------------------------------
+
+The flow's ``check_setup`` warned that rst_n and pu had no input delay. Both now get a
+zero input delay on clk, and the path bound and the hold false path decide their timing.
+
+Sequencer bench too slow
+------------------------
+
+The first run of the sequencer bench took 6 minutes, because XSPICE forces trtol to 1
+and the eight kit flip-flops of the hot loads dominate each step. ``set xtrtol=7``, a
+10 ns step limit and the cases split over two decks bring it to 74 s, with reltol kept
+at 1e-4.
+
+Last check outside the waveform
+-------------------------------
+
+The first sequencer run stopped at its last check time, which rounding then put past
+the end of the waveform. The run now goes on one clock period after the last check.
+
+Missing co-simulation image passed without an error
+---------------------------------------------------
+
+With no bagwin_seq.vvp, d_cosim only warns that it cannot open its input and that the
+input counts differ, and ngspice exits 0. The sequencer bench now checks that the image
+exists and treats those lines as a failed run.
+
+Model deciding 26 % early with a static squarer
+-----------------------------------------------
+
+With the squarer as a static threshold, the model decided in 0.702 us against the
+transistors' 0.947 us at tt. The squarer's weak pull-up lets hot fall about 140 ns after
+a slowly sliding g crosses 0.457 V. The squarer's first stage is now a node of its own,
+with its capacitance fitted on a falling ramp of g, and the error fell to 10.7 %.
+
+OTA start slower in the array than in one cell
+----------------------------------------------
+
+The OTA reached its full current 64 ns after compete in a lone cell but about 110 ns in
+the array, because cmp couples 30 fF into vbp at compete and cuts every tail current for
+a while. The start bench now keeps the shared lines' couplings and loads them with
+seven more OTAs and followers. The start reads 113 ns, and the model decides in
+0.915 us against 0.947 us (3.3 %).
+
+Follower device fitted with one slope factor
+--------------------------------------------
+
+An EKV fit of Mf with one slope factor missed its current by 24 % rms, because its
+source (vcom) moves its bulk term. The source now has its own weight (mf_body 1.19
+against a slope factor of 1.37), and the fit is within 6 % rms.
+
+Block sweeps needing gmin stepping
+----------------------------------
+
+The model's DC sweeps needed gmin stepping at nearly every point (95 s), because vb was
+joined to the OTA's input. The OTA input is now held at the buffer's level by its own
+source, which is exact at DC, and the sweeps take 12 s.
+
+Gate resistance from a step ill-conditioned
+-------------------------------------------
+
+The sampling gate's resistance read from a step through 10 kohm swung from 861 to 109
+ohm with the time step. It is now read from a DC sweep across the open gate (2.78 kohm
+at 1.15 V).
+
+Hold capacitance rising with frequency
+--------------------------------------
+
+The capacitance at vh rose from 217 to 241 fF above 3 MHz, because the buffer's gate is
+bootstrapped at low frequency. Capacitances are now read below 1 MHz.

@@ -1,0 +1,4 @@
+# FLOW
+.PHONY: flow
+flow:
+	python3 -m flow.run

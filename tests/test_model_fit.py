@@ -1,0 +1,290 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.waves import MeasureError, read_wrdata
+from model import bench, fit, netlist
+
+CASES = Path(__file__).parent / "cases"
+NS = 1e-9
+
+
+# BUFFER
+@pytest.mark.parametrize("gain", [0.83, -0.83])
+def test_line_keeps_gain_and_its_sign(gain):
+    x = np.linspace(0.9, 1.4, 51)
+    assert fit.fit_line(x, gain * x - 0.5) == pytest.approx((gain, -0.5))
+
+
+def test_bent_line_fails():
+    x = np.linspace(0.9, 1.4, 51)
+    with pytest.raises(MeasureError):
+        fit.fit_line(x, (x - 0.9) ** 4)
+
+
+# OTA
+def test_tanh_from_a_sweep_file():
+    waves = read_wrdata(CASES / "model_ota.txt")
+    full, slope, centre = fit.fit_tanh(waves["v(inp)"] - waves["v-sweep"], waves["i(vg)"])
+    assert full == pytest.approx(5e-6, rel=1e-3)
+    assert slope == pytest.approx(0.1, rel=1e-3)
+    assert centre == pytest.approx(5e-3, abs=1e-5)
+
+
+def test_tanh_with_the_output_reversed_fails():
+    waves = read_wrdata(CASES / "model_ota.txt")
+    with pytest.raises(MeasureError):
+        fit.fit_tanh(waves["v(inp)"] - waves["v-sweep"], -waves["i(vg)"])
+
+
+def test_garbled_sweep_file_fails():
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / "model_ota_garbled.txt")
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_tanh_with_a_value_missing_fails(bad):
+    x = np.linspace(-0.3, 0.3, 61)
+    y = 5e-6 * np.tanh(x / 0.1)
+    y[30] = bad
+    with pytest.raises(MeasureError):
+        fit.fit_tanh(x, y)
+
+
+def test_tanh_that_is_a_step_fails_its_tolerance():
+    x = np.linspace(-0.3, 0.3, 61)
+    with pytest.raises(MeasureError):
+        fit.fit_tanh(x, 5e-6 * np.sign(x - 0.001) * (1 - 0.5 * np.abs(x)))
+
+
+@pytest.mark.parametrize("full", [5e-6, -5e-6])
+def test_rail_width_towards_either_rail(full):
+    v = np.linspace(0, 1.8, 37)
+    headroom = 1.8 - v if full > 0 else v
+    i = full * (1 - np.exp(-headroom / 0.12))
+    assert fit.fit_rail(v, i, full, 1.8) == pytest.approx(0.12, rel=1e-3)
+
+
+def test_rail_towards_the_wrong_rail_fails():
+    v = np.linspace(0, 1.8, 37)
+    with pytest.raises(MeasureError):
+        fit.fit_rail(v, 5e-6 * (1 - np.exp(-v / 0.12)), 5e-6, 1.8)
+
+
+def test_start_delay_and_rise():
+    t = np.arange(0, 400e-9, 0.5e-9)
+    edge = 50e-9
+    current = 6e-6 / (1 + np.exp(-(t - edge - 100e-9) / (20e-9 / (2 * np.log(9)))))
+    current[t < edge] = 0
+    delay, rise = fit.start_delay(t, current, edge)
+    assert delay == pytest.approx(100e-9, abs=0.5e-9)
+    assert rise == pytest.approx(20e-9, abs=0.5e-9)
+
+
+def test_current_that_never_starts_fails():
+    t = np.arange(0, 400e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        fit.start_delay(t, np.full_like(t, 1e-9), 50e-9)
+
+
+# FOLLOWER DEVICE
+def ekv_sweeps(sources):
+    gates = np.tile(np.arange(0, 1.81, 0.05), len(sources))
+    levels = np.repeat(sources, len(gates) // len(sources))
+    return gates, levels, fit.ekv_current(gates, levels, 30e-6, 0.62, 1.37, 1.19)
+
+
+def test_ekv_recovers_its_four_parameters():
+    gates, levels, currents = ekv_sweeps([0.36, 0.66, 0.96])
+    specific, threshold, slope, body = fit.fit_ekv(gates, levels, currents)
+    assert specific == pytest.approx(30e-6, rel=0.01)
+    assert threshold == pytest.approx(0.62, abs=2e-3)
+    assert slope == pytest.approx(1.37, rel=0.01)
+    assert body == pytest.approx(1.19, rel=0.01)
+
+
+def test_ekv_at_one_source_level_fails():
+    with pytest.raises(MeasureError):
+        fit.fit_ekv(*ekv_sweeps([0.66]))
+
+
+def test_ekv_thermal_voltage_follows_temperature():
+    assert fit.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+    assert fit.thermal_voltage(70) / fit.thermal_voltage(0) == pytest.approx(343.15 / 273.15)
+
+
+# SHARED NODE
+def test_sink_current_and_width():
+    v = np.linspace(0, 1.2, 61)
+    assert fit.fit_sink(v, 1.0e-6 * np.tanh(v / 0.08)) == pytest.approx((1.0e-6, 0.08), rel=1e-3)
+
+
+def test_sink_that_never_saturates_fails():
+    v = np.linspace(0, 1.2, 61)
+    with pytest.raises(MeasureError):
+        fit.fit_sink(v, 1e-6 * v)
+
+
+# CAPACITANCE AND ADMITTANCE
+def test_capacitance_of_a_node():
+    frequency = np.geomspace(1e5, 1e9, 41)
+    imag = 2 * np.pi * frequency * 60e-15
+    assert fit.capacitance(frequency, np.full_like(frequency, 1e-8), imag) == pytest.approx(60e-15)
+
+
+def test_capacitance_that_moves_with_frequency_fails():
+    frequency = np.geomspace(1e5, 1e9, 41)
+    imag = 2 * np.pi * frequency * 60e-15 * (1 + frequency / 1e5)
+    with pytest.raises(MeasureError):
+        fit.capacitance(frequency, np.zeros_like(frequency), imag)
+
+
+def test_series_rc_at_g():
+    frequency = np.geomspace(1e5, 1e9, 41)
+    admittance = fit.series_rc_admittance(frequency, 1e-7, 150e-15, 40e3, 500e-15)
+    shunt, resistance, series = fit.fit_series_rc(frequency, admittance.real, admittance.imag)
+    assert shunt == pytest.approx(150e-15, rel=0.01)
+    assert resistance == pytest.approx(40e3, rel=0.01)
+    assert series == pytest.approx(500e-15, rel=0.01)
+
+
+def test_plain_capacitor_has_no_series_rc():
+    frequency = np.geomspace(1e5, 1e9, 41)
+    with pytest.raises(MeasureError):
+        fit.fit_series_rc(frequency, np.zeros_like(frequency), 2 * np.pi * frequency * 150e-15)
+
+
+# TIME RESPONSE
+def test_rise_time_of_an_exponential():
+    t = np.arange(0, 2e-6, 1e-9)
+    y = np.where(t < 0.1e-6, 0.0, 3e-6 * (1 - np.exp(-(t - 0.1e-6) / 200e-9)))
+    assert fit.rise_time(t, y, 0.1e-6) == pytest.approx(200e-9, abs=1e-9)
+
+
+def test_rise_time_of_a_flat_line_fails():
+    t = np.arange(0, 2e-6, 1e-9)
+    with pytest.raises(MeasureError):
+        fit.rise_time(t, np.ones_like(t), 0.1e-6)
+
+
+# SQUARER
+SQUARER = (0.455, 170e-9, 0.039, 0.19)
+
+
+def squarer_sweep():
+    g = np.arange(0.2, 0.8, 0.005)
+    down, up = fit.squarer_currents(g, *SQUARER)
+    hot = np.where(g > SQUARER[0], 1.8, 0.0)
+    return g, hot, np.minimum(down, up)
+
+
+def test_squarer_from_its_supply_current():
+    threshold, current, trip, pull = fit.fit_squarer(*squarer_sweep(), 1.8)
+    assert threshold == pytest.approx(0.455, abs=5e-3)
+    assert current == pytest.approx(170e-9, rel=0.05)
+    assert trip == pytest.approx(0.039, rel=0.01)
+    assert pull == pytest.approx(0.19, rel=0.01)
+
+
+def test_squarer_with_hot_inverted_fails():
+    g, hot, supply = squarer_sweep()
+    with pytest.raises(MeasureError):
+        fit.fit_squarer(g, 1.8 - hot, supply, 1.8)
+
+
+def falling_ramp(capacitance):
+    t = np.arange(0, 700e-9, 0.5e-9)
+    g = np.interp(t, [0, 200e-9, 700e-9], [1.0, 1.0, 0.0])
+    trip = fit.squarer_trip(t, g, 1.8, *SQUARER, [capacitance])[0]
+    return t, g, np.where(t < trip, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("capacitance", [30e-15, 60e-15])
+def test_squarer_capacitance_from_the_fall_of_hot(capacitance):
+    t, g, hot = falling_ramp(capacitance)
+    assert fit.fit_squarer_capacitance(t, g, hot, 1.8, *SQUARER) == pytest.approx(capacitance, rel=0.05)
+
+
+def test_larger_capacitance_trips_later():
+    late = [np.argmax(falling_ramp(c)[2] == 0) for c in (30e-15, 60e-15)]
+    assert late[1] > late[0]
+
+
+def test_hot_that_never_falls_fails():
+    t, g, hot = falling_ramp(60e-15)
+    with pytest.raises(MeasureError):
+        fit.fit_squarer_capacitance(t, g, np.full_like(hot, 1.8), 1.8, *SQUARER)
+
+
+def test_resistance_and_its_sign():
+    v = np.array([0.0, 0.05])
+    assert fit.resistance(v, v / 5e3) == pytest.approx(5e3)
+    with pytest.raises(MeasureError):
+        fit.resistance(v, -v / 5e3)
+
+
+# WIRING
+def test_wiring_goes_to_the_leaf_that_reaches_both_ends():
+    wiring = netlist.split((CASES / "model_wiring.spice").read_text())
+    assert wiring.leaves["xota"][("pm", "vbp")] == pytest.approx(2e-15)
+    assert wiring.leaves["xota"][("inp", "out")] == pytest.approx(1e-15)
+    assert wiring.leaves["xota"][("dp", "VSSA")] == pytest.approx(0.5e-15)
+    assert wiring.leaves["xfollower"][("g", "mbd")] == pytest.approx(0.8e-15)
+    assert wiring.leaves["xsampler"][("vh", "vin")] == pytest.approx(1.5e-15)
+    assert wiring.leaves["xsquarer"][("g_b", "VSSA")] == pytest.approx(3e-15)
+
+
+def test_wiring_of_the_cell_and_shared_lines():
+    wiring = netlist.split((CASES / "model_wiring.spice").read_text())
+    assert wiring.cell["g"] == pytest.approx(10.5e-15)
+    assert wiring.cell["vh"] == pytest.approx(4e-15)
+    assert wiring.shared[("cmp", "vbp")] == pytest.approx(30e-15)
+    assert wiring.shared[("vbn", "VSSA")] == pytest.approx(50.5e-15)
+    assert wiring.com() == pytest.approx(109e-15)
+
+
+def test_wired_leaves_carry_their_capacitors():
+    text = (CASES / "model_wiring.spice").read_text()
+    wired = netlist.wired_leaves(text, netlist.split(text))
+    ota = wired[wired.index(".subckt bagwin_ota"):wired.index(".ends bagwin_ota")]
+    assert "cwire2 pm vbp 2e-15" in ota
+    shared = wired[wired.index(".subckt bagwin_wiring"):]
+    assert "cmp vbp 3e-14" in shared and "vcom" not in shared
+
+
+def test_array_with_a_cell_missing_fails():
+    text = "\n".join(line for line in (CASES / "model_wiring.spice").read_text().splitlines()
+                     if "xcell5_" not in line)
+    with pytest.raises(MeasureError):
+        netlist.split(text)
+
+
+def test_leaf_without_the_drawn_net_fails():
+    text = (CASES / "model_wiring.spice").read_text()
+    wiring = netlist.split(text)
+    with pytest.raises(MeasureError):
+        netlist.wired_leaves(text.replace("XMdpp pm pm", "XMdpp pz pz"), wiring)
+
+
+# DECKS
+def test_model_deck_takes_the_place_of_the_core():
+    template = Path("benches/decide.sp").read_text()
+    deck = bench.model_deck(template, ["header.spice"], {"vwin": 1.4}, {"ota_slope": 0.12})
+    card = next(line for line in deck.splitlines() if line.startswith("ncore"))
+    assert len(card.split()) == 26 and card.split()[-1] == "wta"
+    assert ".model wta bagwin_wta ota_slope=0.12" in deck
+    assert "bagwin_core" not in deck and "xcore" not in deck.lower().replace("ncore", "")
+    assert ".param vwin=1.4" in deck and "wrdata decide.txt" in deck
+
+
+def test_transistor_deck_keeps_the_core_and_drops_listed_blocks():
+    template = Path("benches/decide.sp").read_text()
+    deck = bench.transistor_deck(template, ["header.spice", "cells.spice"], {"vwin": 1.4})
+    assert "bagwin_core.spice" in deck and "xschem" not in deck and "bagwin_array.spice" not in deck
+    assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+
+
+def test_deck_without_the_core_fails():
+    with pytest.raises(MeasureError):
+        bench.model_deck("title\nr1 a 0 1k\n.control\n.endc\n.end\n", [], {}, {})

@@ -44,6 +44,7 @@ replica nodes are clamped.
 | bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom, the analog macro |
 | bagwin_array layout | Magic Tcl | layout/bagwin_array.tcl draws the eight cells and two end dummies from the built leaf netlists |
 | bagwin_seq | SystemVerilog | sequencer, capture rank and code registers |
+| bagwin_wta | Verilog-A | behavioural model of bagwin_core, fitted from block benches at the corner |
 
 ## Ports
 
@@ -87,6 +88,12 @@ are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_
 | powerdown_current | at most 200 nA | 0.95 nA (0.90 nA after 100 us, `make powerdown-record`) | ff_hot |
 | loop_stability | at least 45 deg | 55.7 deg | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
+| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 3.35 % (model 0.915 us, transistors 0.947 us) | tt |
+| sequencer_bench, bagwin_seq in d_cosim around the model | 0 failures | 0 of 166 checks | |
+| flow_routing | 0 violations | 0 | |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 8.79 ns, 0.367 ns | |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 9.59 ns, 0.095 ns | |
+| model_decision (project row), the model's own decision time | at most 1.0 us at tt | 0.915 us | tt |
 | bias_settle (project row) | at most 1.0 us | 0.64 us | ss_cold |
 | phase_current (project row), largest phase mean | at most 60 uA at tt | 53.3 uA (compete) | tt |
 | winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.123, 0.267, 0.439 V | ss_cold |
@@ -96,9 +103,9 @@ are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_
 
 The drawn array passes DRC and LVS, and its layout fault is caught. The crossing runs
 outside CI (`make crossings`) meet every limit, and miss the project's 1.2 us bound on
-the decision at ss, 70 C, 1.7 V with high R and C (1.23 us). The model, the sequencer's
-bench against the model, the flow and the datasheet are not built yet. Their rows stand
-in signoff/pending with the reasons.
+the decision at ss, 70 C, 1.7 V with high R and C (1.23 us), which stands in
+signoff/pending. doc/datasheet.md gives every row with its source and run, and the main
+curves.
 
 ## Use
 
@@ -116,13 +123,20 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everythi
 failed is on the list of open items in signoff/pending, which the run prints. SIGNOFF
 FAIL fails the build.
 
-Tools the project needs: `signoff`, ngspice 45 with XSPICE and d_cosim, xschem, Magic,
-Icarus Verilog, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and
-pytest. doc/layout.png is made by `$PYTHON_EXE layout/plot_layout.py` with KLayout's
-Python module, outside CI. `make crossings` runs the benches at the crossings of the
-specification's ranges, and `make powerdown-record` holds power-down for 100 us at
-ff_hot, both outside CI.
+Tools the project needs: `signoff`, ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF,
+xschem, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and
+Yosys, the sky130A PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest.
 `.ci/run` installs the Debian and Python packages and checks that the rest is present.
+
+Targets outside CI:
+
+| Target | Runs |
+|---|---|
+| `make flow` | the stock OpenROAD flow on bagwin_seq alone, into build/flow |
+| `make resolution` | the model over separations of 2 to 40 mV with offset draws, into build/resolution |
+| `make plots` | the runs behind the datasheet's curves, then doc/plots.py (needs matplotlib, and KLayout's Python module in `$PYTHON_EXE` for the layout) |
+| `make crossings` | the benches at the crossings of the specification's ranges |
+| `make powerdown-record` | 100 us of power-down at ff_hot |
 
 ## Layout of the repository
 
@@ -131,9 +145,11 @@ ff_hot, both outside CI.
 | xschem/ | leaf cells |
 | spice/ | hand-written levels above the leaves |
 | rtl/ | sequencer and its make rules |
+| model/ | Verilog-A model bagwin_wta, its fit and bench, and the resolution sweep |
+| flow/ | OpenROAD flow script and constraints for bagwin_seq |
 | layout/ | Magic Tcl script of the drawn array and its plot script |
 | benches/ | ngspice benches run by signoff; crossings/ holds the configuration of the crossing runs |
 | measure/ | Python measurements that the benches call |
 | tests/ | pytest and Icarus tests; cases/ holds their inputs |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review, failures and run records |
+| doc/ | datasheet and its plot script, design review, failures and run records |

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -308,6 +309,7 @@ def simulate(folders, runs, header, netlist):
         folder.mkdir(exist_ok=True)
         (folder / "stimulus.spice").write_text(stimulus(decisions))
         (folder / "sequencer.sp").write_text(text)
+        shutil.copyfile(IMAGE, folder / IMAGE.name)
         with open(folder / "sequencer.log", "w") as log:
             jobs.append((folder, subprocess.Popen(["ngspice", "-b", "sequencer.sp"], cwd=folder,
                                                   stdout=log, stderr=subprocess.STDOUT)))

@@ -39,7 +39,8 @@ aseq [dclk drst_n dpu dhot7 dhot6 dhot5 dhot4 dhot3 dhot2 dhot1 dhot0]
 actl [dana_pu dana_boost dana_sample dana_compete] [ana_pu ana_boost ana_sample ana_compete] vddd_out
 ares [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 ddone dtie]
 + [code7 code6 code5 code4 code3 code2 code1 code0 done tie] vddd_out
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bagwin_seq.vvp"] delay=0.3n
+* ngspice lowercases the path in sim_args, so the image is copied into the run folder.
+.model sequencer d_cosim simulation="ivlng" sim_args=["./bagwin_seq.vvp"] delay=0.3n
 .model vddd_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=0.1n fall_delay=0.1n
 .model vdda_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.1n fall_delay=0.1n
 .model vddd_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=0.3n t_fall=0.3n

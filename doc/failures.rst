@@ -303,3 +303,11 @@ Hold capacitance rising with frequency
 
 The capacitance at vh rose from 217 to 241 fF above 3 MHz, because the buffer's gate is
 bootstrapped at low frequency. Capacitances are now read below 1 MHz.
+
+Co-simulation image not found from a folder with capitals
+---------------------------------------------------------
+
+The sequencer bench wrote the absolute path of bagwin_seq.vvp into its deck, and ngspice
+lowercased it, so d_cosim could not open the image when the checkout's path had
+capitals, as in CI's clone. The bench now copies the image into each run folder and
+names it there.

@@ -11,16 +11,22 @@ array.
 Whole sign-off run
 ------------------
 
-The figures below come from one run of ``.ci/run`` on a fresh clone of commit 706a03a,
-with an empty HOME, on 8 cores that were shared for part of the run with the crossing
-runs and the long power-down run below. It ran ``make test``: 80 pytest cases and 394
-sequencer checks passed. ``signoff run signoff/bagwin_array.toml`` ended SIGNOFF PASS
-(DRC, LVS with 304 devices and 27 ports, extraction with 4638 fF of wiring,
-array_winner_30mv correct at all six points, and the layout fault caught by LVS).
-``signoff run signoff/bagwin.toml`` ended SIGNOFF OPEN: every built row was met, and the
-seven items that failed are the model, sequencer and flow rows in signoff/pending. The
-circuit fault failed decision_time as it must. The whole script took 42 minutes, its
-spec group 38 minutes.
+The figures below come from one run of ``.ci/run`` on a fresh clone of commit c1876d1,
+with an empty HOME, on 8 cores. It ran ``make test``: 196 pytest cases and 394 sequencer
+checks passed. ``signoff run signoff/bagwin_array.toml`` ended SIGNOFF PASS (DRC, LVS,
+extraction, array_winner_30mv correct at all six points, and the layout fault caught by
+LVS). ``signoff run signoff/bagwin.toml`` ended SIGNOFF FAIL on one bench alone. The
+sequencer bench wrote the absolute path of its co-simulation image into its deck, and
+ngspice lowercased it, so d_cosim could not open the image under the clone's folder,
+whose name has capitals. Without a figure from the clean tree, its planted logic fault
+could catch nothing and failed too. Every other row was met, both circuit faults failed
+their rows, and the figures of every circuit bench are those of the earlier run of commit
+706a03a to the last digit. The whole script took 24 minutes, its spec group 21 minutes,
+with the KLU solver that every simulation now uses.
+
+The bench now copies the image into its run folder. ``signoff sim`` of the mended bench
+on the same tree, under a folder whose name has capitals, gave 166 checks and no
+failure.
 
 .. list-table:: Per-corner figures of that run
    :header-rows: 1
@@ -153,7 +159,9 @@ to.
 Bench times
 -----------
 
-Times of one run of each bench in the whole sign-off run above, with every core busy.
+Times of one run of each bench in the whole sign-off run of commit 706a03a, with every
+core busy and the sparse solver that ngspice uses by default. With KLU, one offset run
+at tt took 64 s against 85 s and one decide run 41 s against 43 s, alone on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +253,204 @@ limit of 1.5 us is met at every crossing.
    * - i_down_na, i_down_end_na
      - 0.362, 0.344
      - 0.296, 0.278
+
+Model fit
+---------
+
+The model bench (model/bench.py) fits bagwin_wta from block benches on the leaf cells,
+loaded with the wiring that it reads from the extracted array, and then runs the model
+and the transistors on the decide bench's stimulus at vwin 1.4. Its run at tt with
+``signoff sim`` on the tree of commit c1876d1 gave a model decision of 0.915 us against
+0.947 us on the extracted array, an error of 3.35 %. The model's defaults in
+model/bagwin_wta.va are this fit.
+
+.. list-table:: Fitted parameters at tt
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Parameter
+     - Value
+   * - sample_resistance
+     - 2.78 kohm
+     - mf_current
+     - 28.4 uA
+   * - hold_capacitance
+     - 217 fF
+     - mf_threshold
+     - 0.622 V
+   * - buffer_gain
+     - 0.833
+     - mf_slope, mf_body
+     - 1.37, 1.19
+   * - buffer_shift
+     - 0.507 V
+     - sink_current
+     - 8.00 uA
+   * - ota_full_current
+     - 5.58 uA
+     - sink_width
+     - 82 mV
+   * - ota_slope
+     - 119 mV
+     - com_capacitance
+     - 738 fF
+   * - ota_centre
+     - 0.27 mV
+     - squarer_threshold
+     - 0.458 V
+   * - ota_delay, ota_rise
+     - 113 ns, 15 ns
+     - squarer_current
+     - 172 nA
+   * - g_capacitance
+     - 146 fF
+     - squarer_capacitance
+     - 66 fF
+   * - comp_resistance, comp_capacitance
+     - 38.3 kohm, 503 fF
+     - bias_time
+     - 217 ns
+   * - clamp_resistance
+     - 5.10 kohm
+     - active_current
+     - 50.2 uA
+
+The model's decision at vwin 0.9, which no row holds, was 0.575 us against the
+transistors' 0.544 us in the whole sign-off run above.
+
+With the planted tail fault (Mtail2 drawn with L=5, the layout rebuilt from it), the fit
+gave an OTA full current of 3.82 uA, the model decided in 1.251 us and the transistors in
+1.306 us. model_agreement still held at 4.24 %, and the project row model_decision (at
+most 1.0 us) failed, as it must.
+
+Decision time against separation
+--------------------------------
+
+``make plots`` ran the decide bench at tt with vwin 1.4 over separations of 5 to 40 mV,
+with no mismatch, and the model with its tt defaults on the same stimulus (tree of commit
+c1876d1). Below 20 mV neither resolved within the 1.4 us window. At 15 mV the runner-up
+was still hot at the end of the window and fell 0.5 us later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Separation (mV)
+     - 15
+     - 20
+     - 25
+     - 30
+     - 40
+   * - Extracted array (us)
+     - not resolved
+     - 1.246
+     - 1.066
+     - 0.947
+     - 0.800
+   * - Model (us)
+     - not resolved
+     - 1.202
+     - 1.030
+     - 0.915
+     - 0.767
+
+Resolution sweep
+----------------
+
+``make resolution`` ran the model over separations of 2 to 40 mV with the winner at
+1.15 V and 100 draws of Gaussian offsets per separation (seed 1, the same draws at every
+separation), with a sigma of 5.36 mV per cell from the offset row at vrest 0.9 of the CI
+run of commit 706a03a. It used the model of commit c1876d1 and took 17 minutes on two
+cores.
+
+.. list-table:: Probability of a correct decision (model)
+   :header-rows: 1
+
+   * - Separation (mV)
+     - 2
+     - 4
+     - 6
+     - 8
+     - 10
+     - 12
+     - 15
+     - 20
+     - 25
+     - 30
+     - 40
+   * - Correct of 100
+     - 0
+     - 5
+     - 8
+     - 22
+     - 34
+     - 46
+     - 70
+     - 95
+     - 99
+     - 100
+     - 100
+
+At 15 mV the model is right in 70 % of draws, and the transistors were right in 19 of
+30 mismatch samples (63 %) in the stretch row resolution_15mv. The decision is lost
+below 20 mV mostly because the runner-up is still falling at the end of the window, not
+because of the offset alone.
+
+Sequencer bench
+---------------
+
+The sequencer bench (benches/sequencer.py) runs bagwin_seq in d_cosim around the model,
+driven through kit buffers and loaded by kit flip-flops, in two decks. Its run with
+``signoff sim`` on the tree of commit c1876d1 made 166 checks over 17 decisions with no
+failure, in 74 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Decisions
+     - Result
+   * - staggered, winner on each channel in turn
+     - 8
+     - one-hot on every channel, done 3.27 us after pu
+   * - exact tie, channels 2 and 5
+     - 1
+     - code 00100100, tie 1
+   * - near tie, channel 5 2 mV below channel 6
+     - 1
+     - code 01100000, tie 1
+   * - pu falls in compete
+     - 2
+     - code kept, done low, core powered down at once
+   * - clock stopped while pu falls
+     - 3
+     - done and the analog controls clear without a clock, next decision right
+   * - back to back, winner moving
+     - 2
+     - 00000100, then 00100000
+
+The planted logic fault (the analog controls no longer gated by pu) gave 4 failures, in
+the cases where pu falls in compete and where the clock stops. The reset test does not
+catch it, and the Icarus bench ``make seq-test`` does.
+
+OpenROAD flow
+-------------
+
+``make flow`` (flow/run.py) runs the stock OpenROAD flow on bagwin_seq with
+sky130_fd_sc_hd at 10 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+libraries and a 5 % derate. Its run on the tree of commit c1876d1 took 2 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route_violations
+     - 0
+   * - setup slack, slow and fast
+     - 8.79 ns, 9.59 ns
+   * - hold slack, slow and fast
+     - 0.367 ns, 0.095 ns
+
+Setup at both corners is set by pu to ana_pu against its own path bound. Hold at the fast
+corner is the removal check of the reset synchroniser's output into the phase register.

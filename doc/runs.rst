@@ -28,6 +28,14 @@ The bench now copies the image into its run folder. ``signoff sim`` of the mende
 on the same tree, under a folder whose name has capitals, gave 166 checks and no
 failure.
 
+The next run of ``.ci/run``, on a fresh clone of commit 71739f7 with the mended bench,
+ended SIGNOFF PASS on both configurations in 26 minutes (spec group 23 minutes, faults
+2 minutes). Every figure equalled that of the run above, the sequencer bench gave no
+failure in 166 checks, and all four planted faults were caught: the OTA compensation
+fault by decision_time, the tail fault by model_decision, the layout fault by LVS and
+the logic fault by sequencer_bench. The two stretch rows were missed as before and gate
+nothing.
+
 .. list-table:: Per-corner figures of that run
    :header-rows: 1
 

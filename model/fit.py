@@ -19,6 +19,15 @@ def _finite(*arrays, least=3):
     return out
 
 
+def _after(t, y, start, event):
+    """The part of a waveform from start on, which must hold three points or more."""
+    t, y = _finite(t, y)
+    after = t >= start
+    if np.count_nonzero(after) < 3:
+        raise MeasureError(f"no waveform after the {event}")
+    return t[after], y[after]
+
+
 def least_squares(residual, start, iterations=200):
     """Levenberg-Marquardt with a forward-difference Jacobian; returns the parameters."""
     parameters = np.asarray(start, dtype=float)
@@ -116,11 +125,7 @@ def fit_rail(v, i, full, supply, tolerance=0.05):
 
 def start_delay(t, i, edge):
     """(delay, rise) of a current that starts after edge: 50 % time and 10 to 90 % time."""
-    t, i = _finite(t, i)
-    after = t >= edge
-    if np.count_nonzero(after) < 3:
-        raise MeasureError("no waveform after the edge")
-    t, i = t[after], i[after]
+    t, i = _after(t, i, edge, "edge")
     final = i[-1]
     if abs(final) <= 10 * abs(i[0]):
         raise MeasureError("the current does not start after the edge")
@@ -235,11 +240,7 @@ def fit_series_rc(frequency, real, imag, tolerance=0.05):
 # TIME RESPONSE
 def rise_time(t, y, start, share=1 - np.exp(-1)):
     """Time from start until y first reaches share of the way to its final value."""
-    t, y = _finite(t, y)
-    after = t >= start
-    if np.count_nonzero(after) < 3:
-        raise MeasureError("no waveform after the start")
-    t, y = t[after], y[after]
+    t, y = _after(t, y, start, "start")
     final = y[-1]
     if final == y[0]:
         raise MeasureError("the waveform does not move")

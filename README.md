@@ -71,7 +71,8 @@ and leaves done low.
 
 The figures come from one run of `.ci/run` on a fresh clone of commit c1876d1, recorded
 in doc/runs.rst, except the sequencer bench's, which comes from `signoff sim` of the
-mended bench on the same tree. Every bench simulates the drawn array, extracted with its wiring
+mended bench on the same tree. The whole run of commit 71739f7 ended SIGNOFF PASS on both
+configurations and gave every figure again. Every bench simulates the drawn array, extracted with its wiring
 capacitance (bias and ctrl from their schematics), except the loop bench, which loads
 the winner built from its leaves with the wiring read from the extracted array. Corners
 are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_hot

@@ -97,9 +97,10 @@ tie = 1 with the tied channels in code, or a zero code with tie = 1.
 Every figure below comes from the whole sign-off run of `.ci/run` on a fresh clone of
 commit c1876d1, recorded in doc/runs.rst. In that run the sequencer bench could not load
 its co-simulation image from a path with capitals. Its figure comes from `signoff sim` of
-the mended bench on the same tree. Source
-names the netlist that was simulated. "Extracted" is the drawn array with its wiring
-capacitance, with bias and ctrl from their schematics. "Leaves and wiring" is the winner
+the mended bench on the same tree. The whole run of commit 71739f7 with the mended bench
+ended SIGNOFF PASS and gave every figure below again. Source names the netlist that was simulated.
+"Extracted" is the drawn array with its wiring capacitance, with bias and ctrl from their
+schematics. "Leaves and wiring" is the winner
 built from its leaf schematics and loaded with the wiring read from the extraction,
 because the loop can't be broken inside the drawn array. The model is bagwin_wta with
 the parameters fitted at the corner.

@@ -52,6 +52,12 @@ def wiring(text, cell="bagwin_array"):
     return totals
 
 
+def with_includes(template, includes):
+    """The deck with an .include of each path after its title line."""
+    title, _, body = template.partition("\n")
+    return title + "\n" + "".join(f".include {path}\n" for path in includes) + body
+
+
 def loop_deck(template, parameters):
     """The loop deck with $ROOT resolved and the given .param lines ahead of its control block."""
     root = str(Path.cwd())
@@ -78,9 +84,7 @@ def main():
         if value is not None:
             parameters[name] = float(value)
 
-    template = DECK.read_text()
-    title, _, body = template.partition("\n")
-    deck = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    deck = with_includes(DECK.read_text(), [header, netlist])
     (folder / "loop.sp").write_text(loop_deck(deck, parameters))
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "loop.log").write_text(result.stdout + result.stderr)

@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches.loop_wiring import with_includes
 from measure.decide import CHANNELS, code_at
 from measure.waves import MeasureError, column, read_wrdata, value_at
 
@@ -291,8 +292,7 @@ def report(failures, table):
 
 # RUN
 def deck(template, header, netlist, root):
-    title, _, body = template.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}".replace("$ROOT", root)
+    return with_includes(template, [header, netlist]).replace("$ROOT", root)
 
 
 def failed(returncode, output):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop_wiring import loop_deck
+from benches.loop_wiring import loop_deck, with_includes
 from measure import decide
 from measure.waves import MeasureError, column, first_crossing, read_wrdata
 from model import fit, netlist
@@ -55,11 +55,6 @@ def run_ngspice(folder, name, text):
     if result.returncode != 0 or re.search(r"^\s*Error|\bfailed\b|simulation\(s\) aborted", log,
                                            re.MULTILINE | re.IGNORECASE):
         raise MeasureError(f"ngspice failed on {name}, see {folder / name}.log")
-
-
-def with_includes(template, includes):
-    title, _, body = template.partition("\n")
-    return title + "\n" + "".join(f".include {path}\n" for path in includes) + body
 
 
 def block_deck(name, includes, parameters):

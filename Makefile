@@ -58,6 +58,40 @@ crossings: all
 powerdown-record: all
 	signoff sim $(CROSSINGS)/crossings.toml powerdown --corner ff_hot --out build/crossings/powerdown
 
+# OFFSET BUDGET
+# Outside CI. The loop bench at tt writes the corner's header, and the budget reads it
+# at both levels of the offset rows.
+BUDGET := build/offset_budget
+BUDGET_HEADER := $(BUDGET)/loop/spec/loop/tt_vwin_0.9/header.spice
+
+.PHONY: offset-budget
+offset-budget: all
+	signoff sim $(CONFIG) loop --corner tt --samples 0 --at vwin=0.9 -j 1 --out $(BUDGET)/loop
+	python3 -m benches.offset_budget --header $(BUDGET_HEADER) --vwin 0.9 --out $(BUDGET)/vwin_0.9
+	python3 -m benches.offset_budget --header $(BUDGET_HEADER) --vwin 1.4 --out $(BUDGET)/vwin_1.4
+
+# OFFSET RECORD
+# Outside CI: 200 mismatch samples at tt and 30 at each of ss_cold and ff_hot, all at
+# vrest 0.9. Every run goes ahead after an earlier one misses a row, and the target
+# still fails at the end.
+OFFSET_RECORD := build/offset_record
+
+.PHONY: offset-record
+offset-record: all
+	status=0; \
+	signoff sim $(CONFIG) offset --corner tt --samples 200 --at vrest=0.9 --out $(OFFSET_RECORD)/tt || status=1; \
+	signoff sim $(CONFIG) offset --corner ss_cold --samples 30 --at vrest=0.9 --out $(OFFSET_RECORD)/ss_cold || status=1; \
+	signoff sim $(CONFIG) offset --corner ff_hot --samples 30 --at vrest=0.9 --out $(OFFSET_RECORD)/ff_hot || status=1; \
+	exit $$status
+
+# TIE CURRENT
+# Outside CI: the system bench at every corner with the two highest scores exactly equal,
+# for the compete current of a tie. The code is then not one-hot, so the function rows
+# read as missed while every current is printed.
+.PHONY: tie-current
+tie-current: all
+	signoff sim $(CONFIG) system --samples 0 --at tie=1 --out build/tie_current
+
 # TESTS
 test: all
 	python3 -m pytest -q tests

@@ -28,18 +28,21 @@ xsample sample VDDD 0 bench_control t_rise=1u t_fall=10u
 xcompete compete VDDD 0 bench_control t_rise=10u t_fall=11u
 
 * BIAS, CONTROL BUFFERS AND ARRAY
-xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
+xctrl VDDA 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagwin_ctrl
 xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
 xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
-+ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_array
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_array
 
 * TAIL PROBE
 * The drawn array's devices carry no names to read, so a ninth OTA from the leaf stands
-* for one tail, with its supply current read through vprobe. It adds one tail to vbp.
-* Its inputs sit at the buffer level of a 1.4 V score, so only the bias lines move it.
-vprobe VDDA probe_vdda 0
+* for one tail. It adds one tail to vbp. Its holds are driven as in power-down, so its
+* pair, mirrors and output are off and its tail current flows through the tail hold, and
+* vprobe reads that current where it leaves by the probe's VSSA pin. The probe's VDDA
+* pin would also carry a few tens of nA that creep through the gates of its off pair.
+vprobe probe_vss 0 0
 vprobe_in probe_in 0 0.64
-xprobe probe_vdda 0 probe_in probe_in probe_out vbp cmp_b cmp pu_b bagwin_ota
+vprobe_hold probe_hold 0 {vdd}
+xprobe VDDA probe_vss probe_in probe_in probe_out vbp 0 0 probe_hold 0 bagwin_ota
 
 .control
 set num_threads=1

@@ -31,15 +31,18 @@ xcompete compete_in 0 0 VDDD VDDD compete sky130_fd_sc_hd__buf_2
 
 * BIAS AND CONTROL BUFFERS
 xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
-xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
+xctrl VDDA 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagwin_ctrl
 
 * WINNER
-* Built from its leaves, so that its inn input can be reached. Its g and vb carry the
-* drawn wiring of one cell, and the shared lines that of the whole row.
-xsampler0 VDDA 0 vin0 vh0 s s_b bagwin_sampler
-xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn pu_b bagwin_follower
-xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp pu_b bagwin_ota
-xsquarer0 VDDA 0 g0 hot0 bagwin_squarer
+* Built from its leaves, so that its inn input can be reached. Its g, its vb and the
+* inner nets of its OTA carry the drawn wiring of the cell where the decide bench puts
+* its winner, and the shared lines that of the whole row. bagwin_ota_wired is the OTA
+* leaf with a capacitor on each inner net, written into the run folder by
+* benches/loop_wiring.py, because a deck can't reach a node inside an instance.
+xsampler0 VDDA 0 vin0 vh0 g0 s s_b pre_b bagwin_sampler
+xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn pu_b hold bagwin_follower
+xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp pu_b enable bagwin_ota_wired
+xsquarer0 VDDA 0 g0 hot0 vbp bagwin_squarer
 cwire_vb0 vb0 0 {wire_vb}
 cwire_g0 g0 0 {wire_g}
 
@@ -49,13 +52,13 @@ cwire_g0 g0 0 {wire_g}
 vinject inn0 vcom dc 0 ac 1
 
 * LOSERS
-xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
-xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
-xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
-xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
-xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
-xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
-xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_cell
+xcell1 VDDA 0 vin1 hot1 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_cell
+xcell2 VDDA 0 vin2 hot2 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_cell
+xcell3 VDDA 0 vin3 hot3 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_cell
+xcell4 VDDA 0 vin4 hot4 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_cell
+xcell5 VDDA 0 vin5 hot5 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_cell
+xcell6 VDDA 0 vin6 hot6 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_cell
+xcell7 VDDA 0 vin7 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_cell
 
 * DRAWN WIRING
 * Read from the extracted array by benches/loop_wiring.py, zero on the schematic.

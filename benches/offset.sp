@@ -37,7 +37,13 @@ xcore VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 ibias pu boost sample compe
 xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 
 .csparam half={vdd/2}
+.csparam full={vdd}
+.csparam rest_low={vrest - 20m}
+.csparam rest_high={vrest + 20m}
 .option itl2=1000
+
+* Direct Newton rarely converges here, so it gives up early and gmin stepping takes over.
+.option itl1=15
 
 .control
 set num_threads=1
@@ -45,24 +51,38 @@ save v(score0) v(hot0)
 
 * BISECTION
 * Every DC point needs gmin stepping here, so the trip is bracketed by bisection of the
-* step over +-40 mV, and only the last bracket is swept, written and measured. A trip
-* outside the range leaves no crossing in that bracket and so gives no figure.
-set low = -40m
-set high = 40m
-repeat 10
+* step over +-20 mV, more than six sigma from the mean, in seven operating points, to
+* 0.31 mV, and the bracket's two ends are written as a two-point sweep for the
+* measurement. An end that no point reached keeps a level on the wrong side of half, so
+* a trip outside the range gives no figure.
+set low = -20m
+set high = 20m
+set low_score = "$&rest_low"
+set high_score = "$&rest_high"
+set low_hot = "$&full"
+set high_hot = 0
+repeat 7
   let middle = ($low + $high) / 2
   alter vstep dc = $&middle
   op
   if v(hot0) > half
     set high = "$&middle"
+    set high_score = "$&v(score0)"
+    set high_hot = "$&v(hot0)"
   else
     set low = "$&middle"
+    set low_score = "$&v(score0)"
+    set low_hot = "$&v(hot0)"
   end
 end
-let span = $high - $low
-dc vstep $low $high $&span
+
+* Each value stands in parentheses, because compose would read "a -b" as a difference.
+setplot new
+compose step values ($low) ($high)
+compose score0 values ($low_score) ($high_score)
+compose hot0 values ($low_hot) ($high_hot)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt v(score0) v(hot0)
+wrdata offset.txt score0 hot0
 .endc
 .end

@@ -44,9 +44,9 @@ vda_bias VDDA vdda_bias 0
 vda_ctrl VDDA vdda_ctrl 0
 vda_array VDDA vdda_array 0
 xbias vdda_bias 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
-xctrl vdda_ctrl 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
+xctrl vdda_ctrl 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagwin_ctrl
 xarray vdda_array 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
-+ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b bagwin_array
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_array
 xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 
 .control

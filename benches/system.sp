@@ -6,7 +6,7 @@ Bagwin system bench: bagwin_core with bagwin_seq in d_cosim, one decision then p
 .include $ROOT/spice/bagwin_core.spice
 .include $ROOT/benches/lib/bench_parts.spice
 
-.param vwin=1.15 step=0.03 down_us=9
+.param vwin=1.15 step=0.03 down_us=9 tie=0
 .param t_down={down_us*1u}
 .csparam t_stop={5.032u + t_down}
 
@@ -17,11 +17,14 @@ vddd VDDD 0 {vddd}
 xreference VDDA vref ibias bench_reference
 
 * SCORES
-* Winner on channel 3, the others 30 mV apart in order of distance.
+* Winner on channel 3, the others 30 mV apart in order of distance. With tie=1,
+* channels 2 and 5 both take the winner's level and channel 3 drops one step, so the
+* two highest scores are exactly equal, as in the sequencer bench's exact tie.
+.param below2={tie ? 0 : 1} below3={tie ? 1 : 0} below5={tie ? 0 : 4}
 xscores score0 score1 score2 score3 score4 score5 score6 score7
 + vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 0 bench_scores
-+ level0={vwin - 5 * step} level1={vwin - 3 * step} level2={vwin - 1 * step} level3={vwin}
-+ level4={vwin - 2 * step} level5={vwin - 4 * step} level6={vwin - 6 * step} level7={vwin - 7 * step}
++ level0={vwin - 5 * step} level1={vwin - 3 * step} level2={vwin - below2 * step} level3={vwin - below3 * step}
++ level4={vwin - 2 * step} level5={vwin - below5 * step} level6={vwin - 6 * step} level7={vwin - 7 * step}
 + t_start=50n
 
 * CLOCK, RESET AND POWER-UP REQUEST

@@ -162,9 +162,10 @@ the layout. No limit was eased.
        compete was low, so the core drew 61.6 uA from power-up to compete and 67 uA
        through sample and hold, against 36.8 uA during compete.
      - serious
-     - While compete is low, dp and dn are held at VSSA and pm at VDDA, so the tail
-       current flows through the pair into the holds and the output devices are off.
-       active_current now reads the mean over the whole decision.
+     - While compete is low, two enables open the OTA's output, so no output device
+       drives g and the mirrors keep their operating point (first circuit: dp and dn
+       held at VSSA and pm at VDDA). g is clamped only in power-down. active_current
+       reads the mean over the whole decision.
      - system prints i_active_ua and the mean of each phase; project row
        phase_current (i_phase_max_ua at most 60 uA at tt)
    * - M2
@@ -173,7 +174,7 @@ the layout. No limit was eased.
      - serious
      - The sampling gates stay closed in power-down, vb is held at VSSA with the
        drain of Mb opened, vcom and the OTA tail are held at VSSA, the mirror
-       nodes by the compete holds, and the boost replica node xp at VDDA.
+       nodes by their power-down holds, and the boost replica node xp at VDDA.
      - system at every corner (i_down_na from two windows 5 us after entry, and
        i_down_end_na); make powerdown-record, 100 us at ff_hot, recorded in
        doc/runs.rst
@@ -222,5 +223,82 @@ the layout. No limit was eased.
      - Every g rises at the start of compete and the runner-up then slides down,
        which sets decision time and resolution.
      - minor
-     - None yet. The drawn array makes the slide longer, see doc/failures.rst.
-     - decide; stretch rows resolution_15mv and decision_time_fast
+     - Each g is preset to its own score while the gates sample, and the OTA's
+       mirrors stay at their operating point with the output opened, so compete
+       starts with every g at its own level and no g rises. The runner-up still
+       slides down from its score.
+     - decide (decision_worst at every corner); stretch rows resolution_15mv and
+       decision_time_fast
+
+Third round
+-----------
+
+The specification built, the circuit was read again with its extracted wiring per net,
+held-out and crossing runs and mismatch samples at ss_cold and ff_hot, together with the
+plan for lower offset and a faster decision. The cases below were worked into the
+circuit and the benches. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A smaller compensation capacitor can't hold the margin. At ff_hot with a
+       1.4 V winner and 150 fF, the crossover moves from 12 to 15 MHz, above the
+       three mirror poles of the OTA (13 to 18 MHz), and the margin falls to about
+       21 degrees. About 350 fF is the least that keeps 45 degrees at those poles.
+     - serious
+     - The mirror nodes dp, dn and pm set the margin, so the capacitor shrinks only
+       once their poles move out or the compensation changes, and the loop bench,
+       not the model, judges it. The capacitor stays 15 x 15 um (about 0.47 pF); the
+       faster decision comes from the preset of g, the OTA's start and the squarer.
+     - loop bench at every corner (loop_stability) and at the crossings
+       (make crossings)
+   * - T2
+     - The loop bench loaded vcom, vbn, vbp, g and vb from the extraction but not the
+       OTA's inner nets (tail, dp, dn, pm and cz, 80, 49, 37, 39 and 27 fF in cell 3),
+       so 55.7 degrees at ff_hot read 48 with them.
+     - serious
+     - The loop bench loads every inner net of the winner's OTA from the extraction,
+       found from the leaf netlist, and gives no figure when one is missing.
+     - loop_stability; tests/test_loop_wiring.py; decide's vcom_overshoot_pct
+   * - T3
+     - Degenerating the mirrors for offset with gm R of 1 halves their poles (44
+       degrees at ff_hot, 39 with the inner wiring), and its I R drop puts the output
+       pfet of a 1.4 V winner at ss_cold in triode (0.30 V of Vsd against a
+       saturation voltage of 0.20 to 0.25 V).
+     - serious
+     - A headroom row on the output pfet's Vsd at every corner, 50 mV over its
+       saturation voltage, and a means of lowering offset only where the loop bench
+       with the inner wiring still passes. No mirror is degenerated. The offset came
+       down with a wider pair, a pfet branch at twice the pair current, a larger
+       buffer and a longer buffer sink.
+     - decide prints output_pfet_vsd_v, project rows output_pfet_*; loop bench;
+       project row offset_tight; make offset-budget
+   * - T4
+     - A shorter compete window defeats the 15 mV row. The decision time against
+       separation follows about 0.354 + 17.8/dV us (dV in mV), and the worst of 30
+       samples at 15 mV meets about 5 mV with 3.5 mV of offset per cell, so a 0.7 us
+       window latches two hot bits in a quarter to a third of the samples.
+     - serious
+     - The window is sized from the slower of the 30 mV decision at the slowest
+       crossing and the slowest sample of the 15 mV mismatch run at tt, and stays
+       1.4 us until both are shown. decide prints t_resolve_us, a decision time that
+       does not stop at the window.
+     - decide at every corner; the 30-sample run of resolution_15mv with
+       t_resolve_us; make crossings; doc/runs.rst
+
+Kit devices
+-----------
+
+The specification names nfet_01v8, pfet_01v8 and cap_mim_m3_1. The OTA's compensation
+zero also uses one res_high_po resistor (Rcomp, 0.35 by 48 um, about 48 kohm). A MOS
+device in triode at g would serve as that resistor only with a resistance that follows
+the gate overdrive, and g sits at the winner's score, anywhere from 0.9 to 1.4 V, so
+the zero would move by two to four times across the score range. No other resistor is
+used. The datasheet lists every kit device of the macro.

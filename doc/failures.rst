@@ -215,8 +215,9 @@ each a ``make crossings`` run on the extracted array:
 
 The decision there is set by the slide of the losers after every g has risen at the
 start of compete, and by the drawn wiring on the OTA's inner nodes, which the schematic
-does not have. The next step is shorter local wiring in the OTA, with devices that share
-diffusion. The case stands in signoff/pending.
+does not have. The case stood in signoff/pending until the circuit that presets g and
+starts the OTA at compete (below): ``make crossings`` then gave 0.744 us there, and the
+case left the list.
 
 Flow metrics with one slack for all corners
 -------------------------------------------
@@ -311,3 +312,140 @@ The sequencer bench wrote the absolute path of bagwin_seq.vvp into its deck, and
 lowercased it, so d_cosim could not open the image when the checkout's path had
 capitals, as in CI's clone. The bench now copies the image into each run folder and
 names it there.
+
+Loop margin read without the OTA's inner wiring
+-----------------------------------------------
+
+The loop bench loaded the winner with the drawn wiring of vcom, the bias lines, g and vb,
+but not of the OTA's inner nets. With every inner net loaded from the extraction, the
+first circuit's margin at ff_hot with a 1.4 V winner fell from 55.7 to 48.2 degrees,
+still above the 45 degree limit. The bench now reads every inner net of the leaf OTA from
+the extraction and gives no figure when one is missing, so a new inner net must be
+labelled in the layout.
+
+Offset over the project's 4 mV
+------------------------------
+
+The first circuit's offset row read 5.36 mV. The offset budget (``make offset-budget``)
+gave 3.75 mV per cell at the input, 4.42 mV on the bench: the input pair 2.26 mV, the
+nfet mirrors 1.81 mV, the pfet mirror 1.87 mV and the buffer with its sink 1.48 mV. The
+pair is now 100/0.5 (1.43 mV), the pfet branch runs at twice the pair current through two
+1/5 mirror units and two 2/2.5 diode units (1.47 mV), Mb is 3/10 and its sink two 1/6 in
+series (1.04 mV), and the budget reads 2.81 mV per cell, 3.31 mV on the bench. Longer
+mirrors (nfet 1/6 or 1.5/7.5, pfet 2/3) lowered the budget by 0.1 to 0.6 mV more but cost
+2 to 9 degrees of margin at ff_hot and up to 60 ns of decision at ss_cold, so they were
+not taken. Mirror degeneration was not tried, because it halves the mirror poles and
+takes the output pfet's headroom.
+
+OTA start and the rise of every g
+---------------------------------
+
+In the first circuit the OTA's mirror nodes were held at the rails until compete, so each
+OTA waited about 113 ns before its current reached g, and since vcom started at VSSA
+every g then rose to about 1.35 V, overshot, and the runner-up slid down from there. The
+decision took 0.947 us at tt and 1.218 us at ss_cold with a 1.4 V winner. Now a
+transmission gate presets each g to its own score while the gates sample, and two
+enables open the OTA's output off compete, so the mirrors keep their operating point and
+no output device fights a clamp. The holds of dp, dn and pm act in power-down only.
+
+Preset of g through a pfet alone
+--------------------------------
+
+A preset through pfets alone, first three in series gated by s_b, pu_b and cmp, then one
+with its well on vin, left g near VSSA for a 0.9 V score at ss_cold on the schematic, and
+short of its score below about 1.2 V, because the pfet's threshold there is close to the
+score. The preset gate is now a transmission gate from the pin side, with its own
+control pre_b from bagwin_ctrl (sample, powered, not compete) and a local inverter for
+the nfet. It reaches every score of the staggered case at every corner.
+
+Held score pulled down by the buffer's late settling
+----------------------------------------------------
+
+With the wider pair and the smaller buffer sink, vb of every cell was kicked up to about
+1.3 V when the tails turned on near the end of boost, and the 0.15 uA sink had not
+brought it back to its level by the end of sampling. vb went on falling during hold and
+compete, and Mb's gate capacitance took vh down with it: at ss_cold a 1.4 V score was
+held at 1.349 V 1.35 us into compete, 50 mV low, and g_minus_vin read -29 mV. vb is now
+held at VSSA with the drain of Mb opened while the bias boosts, through a new line hold
+from bagwin_ctrl (power-down or boost), so it rises through Mb to its level after the
+tails are on. g_minus_vin then reads +22 mV at ss_cold.
+
+Squarer slow on the drawn array
+-------------------------------
+
+In the first circuit the squarer's first stage was pulled up only by two long pfets with
+their gates on g, about 0.17 uA at the trip, into g_b's 28 fF of drawn wiring, so hot
+fell 156 ns after g crossed 0.45 V at tt on the extracted array. The first stage now also
+has a steady 0.14 uA pull-up from vbp, the output inverter trips at a lower g_b, and
+g_b's wiring is 18 fF. Stronger pull-ups (0.5/0.5 and 1/0.5 at vbp) gave 60 to 100 ns
+faster decisions, but they raise the trip to 0.50 to 0.52 V at tt, away from the
+specification's 0.45 V, so the trip was kept at 0.48 V (0.51 V at ss_cold, 0.44 V at
+ff_hot).
+
+Inner wiring of the wider cell
+------------------------------
+
+The new devices made the rows 93 um long. With the link columns spread evenly over the
+cell, each net's tracks ran to a column far from its devices: 159 fF on the tail, 88 fF on
+g and 78 fF on g_b in cell 3. Each column now stands as near as it can to the middle of
+its net's terminals, clear of the bottom devices' metal3, and the rows group each
+block's devices. Cell 3 then carries 149 fF on the tail (most of it the pair's well),
+68 fF on dp, 49 fF on dn, 31 fF on pm, 51 fF on g and 18 fF on g_b.
+
+Latch-up distance and well spacing in the wider cell
+----------------------------------------------------
+
+Magic's DRC found the middle fingers of the 22-finger pair more than 15 um from a well
+tap (LU.3), and the pair's well 0.8 um from the next cell's well (nwell.2a). The pair now
+has a tap with a dummy on each side at its centre, which keeps its pattern symmetric, and
+the cell pitch leaves 1.75 um between the wells.
+
+Offset runs slow on the larger extraction
+-----------------------------------------
+
+Every operating point of the offset bench needs gmin stepping, and on the new extraction
+a run of twelve took 262 s on average with seven runs at once. The bench now brackets the
+trip over +-20 mV in seven points and writes the bracket's ends itself, and direct Newton
+gives up after 15 iterations. Six samples gave the same figures to the last digit, and a
+run takes about 130 s.
+
+Model on the new circuit
+------------------------
+
+With its old equations fitted to the new circuit, the model decided in 0.720 us against
+the transistors' 0.560 us at tt (28.6 %), because it waited for the OTA's start and
+clamped g until compete. The model now presets g through a fitted resistance while the
+gates sample, clamps g in power-down only, drives g from compete on, and pulls the
+squarer's first stage up with the measured load current. The error is 1.26 %.
+
+Bias lines kicked by the buffers' release
+-----------------------------------------
+
+With the hold line, all eight buffers are released together when boost ends. With Mbd
+at 2/0.5, every Mb drew its full current at once while its vb rose from VSSA, and the
+step coupled through the sinks' gates into vbn. The bias bench then settled in 1.231 us
+at ss_cold against its 1.0 us row, with the tail probe held as in power-down (below).
+Mbd is now a slow pfet, 0.42/11, so each vb rises over a few hundred nanoseconds. A run
+of lengths at ss_cold gave 1.107 us at L 5, 1.081 us at L 6, 0.842 us at L 11 and
+0.890 us at L 14, where vb then rises late.
+
+The bias bench's tail probe, a ninth OTA from the leaf, first ran on the array's
+controls and was read at its VDDA pin. That pin then carries the pfet branch as well as
+the tail, and with the output enables open until compete the branch settles slowly: the
+bench read 2.999 us at ss_cold. The probe's holds are now driven as in power-down, so its
+tail current flows through the tail hold into the probe's VSSA pin, where the bench reads
+it.
+
+Bias lines coupled to the controls in the channels
+--------------------------------------------------
+
+With the new control lines in the track order, hold ran beside vbn (90 fF of coupling
+over the array) and enable beside vbp (45 fF). enable's rise at power-up lifted vbp
+0.2 V above VDDA, and at ss, 70 C, 1.7 V with high resistors and capacitors the tails
+then turned on about 0.3 us late, after vb was released, and kicked every vb up. vb fell
+back through its 0.15 uA sink, and the tails' drains dragged vbp along, so the bias
+bench settled in 1.185 us at that crossing against its 1.0 us row. Mbd at L 7, 8 and 9
+(1.43, 1.38 and 1.31 us there) and a sink of two 2/6 (1.10 us) did not help. In the gate
+channels each bias line now takes the far side behind its supply track. The coupling
+fell to 6.5 fF (hold to vbn) and 5.4 fF (enable to vbp), and the bench settles in 0.90 us
+at that crossing and in at most 0.91 us at every corner and crossing.

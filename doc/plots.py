@@ -65,7 +65,7 @@ def plot_decision(decide_runs, out):
         axes.plot((t[shown] - start) * 1e6, g[shown], lw=1.2 if k == 3 else 0.8,
                   label=f"g{k} ({level:.2f} V)")
     axes.plot((t[shown] - start) * 1e6, column(waves, "v(vcom)")[shown], "k--", lw=1.2, label="vcom")
-    axes.axhline(0.45, color="0.5", lw=0.6, ls=":")
+    axes.axhline(0.48, color="0.5", lw=0.6, ls=":")
     axes.set_xlabel("time from compete (us)")
     axes.set_ylabel("V")
     axes.set_title("Decision at tt, scores 30 mV apart, winner 1.4 V on channel 3 (extracted array)", fontsize=9)

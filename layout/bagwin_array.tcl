@@ -129,13 +129,13 @@ set rails [lsearch -all -inline -not -exact $globals vcom]
 # Rows from left to right. "tap" is a body tie, "gap" separates two n-wells,
 # and "pair" interleaves the OTA input pair with a dummy finger at each end.
 set row_n {
-    tap sampler.Mdummyn sampler.Mgaten tap follower.Mb follower.Msb0 follower.Msb1 follower.Mvbl tap
-    ota.Mdp ota.Mdn ota.Mmn ota.Mdph ota.Mdnh ota.Mtailh tap follower.Mf follower.Msc follower.Mvch tap
-    ota.Mon0 ota.Mon1 ota.Mclamp tap squarer.Mtrip squarer.Moutn tap
+    tap sampler.Mdummyn sampler.Mgaten sampler.Mpren sampler.Mprein tap squarer.Moutn squarer.Mtrip tap
+    follower.Mb follower.Msb0 follower.Msb1 follower.Mvbl tap follower.Mf follower.Msc follower.Mvch tap
+    ota.Mclamp ota.Mne ota.Mon0 ota.Mon1 ota.Mmn0 ota.Mmn1 tap ota.Mdp ota.Mdph ota.Mtailh ota.Mdnh ota.Mdn tap
 }
 set row_p {
-    tap sampler.Mdummyp sampler.Mgatep tap ota.Mdpp ota.Mpmh ota.Mop0 ota.Mop1 tap
-    squarer.Mweak0 squarer.Mweak1 squarer.Moutp tap follower.Mbd
+    tap sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei tap squarer.Moutp squarer.Mload
+    squarer.Mweak1 squarer.Mweak0 tap follower.Mbd ota.Mop0 ota.Mop1 ota.Mpe tap ota.Mpmh ota.Mdpp0 ota.Mdpp1 tap
     ota.Mtail0 ota.Mtail1 ota.Mtail2 tap gap pair
 }
 set pair {ota.Minp ota.Minn}
@@ -146,8 +146,8 @@ set dummy_devices {follower.Mb follower.Mf pair}
 # the first channel, and s and s_b take the row side of the gate channels while
 # g takes the far side, so neither comes near the switch controls.
 set track_order {
-    VSSA VDDA s s_b vcom cmp_b cmp enable pu_b vbn vbp vin vh mbd sb vb tail dp dn pm cz weak
-    OTHER g_b hot g
+    VSSA VDDA s s_b pre_b vcom cmp_b cmp enable pu_b hold vbn vbp vin vh mbd sb vb tail dp dn pm pout nout cz
+    weak pre OTHER g_b hot g
 }
 
 set drawn {}
@@ -186,11 +186,20 @@ proc pair_fingers {} {
     set dummy [lindex $fingers_a 0]
     foreach key {left gate right} { dict set dummy $key $body }
     set fingers [list [dict create tap 1 net $body] $dummy]
+
+    # A wide pair gets a well tap at its centre, which keeps every finger within
+    # the latch-up distance of a tap and leaves the pattern symmetric.
+    set count [llength $fingers_a]
+    set index 0
     foreach finger_a $fingers_a finger_b $fingers_b {
-        if {[llength $fingers] % 4 == 2} {
+        if {$index % 2 == 0} {
             lappend fingers $finger_a $finger_b
         } else {
             lappend fingers $finger_b $finger_a
+        }
+        incr index
+        if {$count > 6 && $index == $count / 2} {
+            lappend fingers $dummy [dict create tap 1 net $body] $dummy
         }
     }
     lappend fingers $dummy [dict create tap 1 net $body]
@@ -381,6 +390,16 @@ proc stack_channel {channel y} {
     }
     set nets [lsort -command by_order $nets]
 
+    # A bias line takes the far side of its gate channel behind its supply track,
+    # so no control that switches during a decision runs beside it.
+    foreach {supply bias} {VSSA vbn VDDA vbp} {
+        if {$bias in $nets && $supply in $nets && $channel in {c2 c4}} {
+            set nets [lsearch -all -inline -not -exact $nets $supply]
+            set nets [lsearch -all -inline -not -exact $nets $bias]
+            lappend nets $supply $bias
+        }
+    }
+
     # vcom takes the track next to the row it serves, which keeps its
     # straps and its column short.
     if {"vcom" in $nets} {
@@ -415,33 +434,93 @@ foreach net [lsort -command by_order [array names channel_of]] {
     if {[llength $channel_of($net)] > 1} { lappend link_nets $net }
 }
 set row_width [expr {max($width_n, $width_p, $width_bottom)}]
-set link_start [expr {$width_bottom + 0.6}]
-set link_count [llength $link_nets]
-set pitch [expr {max($row_width, $link_start + $link_count * $column_pitch) + 1.2}]
 
-# The columns spread over the room the rows leave them, so that neighbours
-# couple less. vcom takes the slot
-# nearest the gap before the input pair, where neither row has a device.
-set spread [expr {($pitch - 1.2 - $link_start - $column_width) / max(1, $link_count - 1)}]
-set column_pitch [expr {max($column_pitch, $spread)}]
+# The rows' end wells must clear the next cell's wells by the n-well spacing.
+set pitch [expr {$row_width + 2.2}]
+
+# Terminal positions of each net in a cell, the bottom devices' metal3 included.
+proc terminal_positions {} {
+    global cell_n cell_p bottom_items terminals keepout
+    array unset terminals
+    set keepout {}
+    foreach item [concat $cell_n $cell_p] {
+        if {[dict exists $item gap]} continue
+        set x [dict get $item x]
+        if {[dict exists $item tap]} {
+            lappend terminals([dict get $item net]) $x
+            continue
+        }
+        set offset [expr {[dict get $item l] / 2.0 + 0.145}]
+        lappend terminals([dict get $item left]) [expr {$x - $offset}]
+        lappend terminals([dict get $item right]) [expr {$x + $offset}]
+        lappend terminals([dict get $item gate]) $x
+    }
+    foreach device $bottom_items {
+        set x [dict get $device x]
+        if {[dict get $device kind] eq "cap"} {
+            lassign [dict get $device nets] top_net bottom_net
+            set plate_x [expr {$x - 0.73}]
+            set side_x [expr {$x + [dict get $device w] / 2.0 + 0.53}]
+            lappend terminals($top_net) $plate_x
+            lappend terminals($bottom_net) $side_x
+            lappend keepout [list $plate_x 0.25] [list $side_x 0.4]
+        } else {
+            set segments [dict get $device segments]
+            foreach index [list 0 [expr {$segments - 1}]] net [lrange [dict get $device nets] 0 1] {
+                set x_end [expr {$x + ($index - ($segments - 1) / 2.0) * 0.83}]
+                lappend terminals($net) $x_end
+                lappend keepout [list $x_end 0.2]
+            }
+        }
+    }
+}
+
+# The free column position nearest target: clear of the bottom devices' metal3
+# and one column pitch from every column already placed.
+proc nearest_free {target taken} {
+    global keepout column_width column_pitch pitch
+    set best ""
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach sign {1 -1} {
+            set x [expr {$target + $sign * $step * 0.05}]
+            if {$x < 0.6 || $x > $pitch - 0.8} continue
+            set free 1
+            foreach zone $keepout {
+                lassign $zone centre half
+                if {abs($x - $centre) < $half + 0.3 + $column_width / 2.0} { set free 0; break }
+            }
+            foreach other $taken {
+                if {abs($x - $other) < $column_pitch} { set free 0; break }
+            }
+            if {$free} { return [expr {round($x * 200.0) / 200.0}] }
+        }
+    }
+    fail "no room for a link column near $target"
+}
+
+# Each column stands near the middle of its net's terminals, so its tracks stay
+# short. vcom takes the place nearest the gap before the input pair, where
+# neither row has a device. Nets with more terminals choose first.
+terminal_positions
 foreach item $cell_p {
     if {[dict exists $item gap]} { set gap_x [expr {[dict get $item x] - $well_margin - 0.7}] }
 }
-set slots {}
-for {set column 0} {$column < $link_count} {incr column} {
-    lappend slots [expr {$link_start + $column * $column_pitch + $column_width / 2.0}]
-}
+set taken {}
 if {"vcom" in $link_nets} {
-    set nearest 0
-    foreach slot $slots {
-        if {abs($slot - $gap_x) < abs([lindex $slots $nearest] - $gap_x)} { set nearest [lsearch -exact $slots $slot] }
-    }
-    set link_x(vcom) [lindex $slots $nearest]
-    set slots [lreplace $slots $nearest $nearest]
+    set link_x(vcom) [nearest_free $gap_x $taken]
+    lappend taken $link_x(vcom)
 }
+set order {}
 foreach net $link_nets {
     if {$net eq "vcom"} continue
-    set slots [lassign $slots link_x($net)]
+    if {![info exists terminals($net)]} { fail "link net $net has no terminal" }
+    set xs $terminals($net)
+    lappend order [list $net [llength $xs] [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+}
+foreach entry [lsort -integer -decreasing -index 1 $order] {
+    lassign $entry net count centre
+    set link_x($net) [nearest_free $centre $taken]
+    lappend taken $link_x($net)
 }
 
 # DRAWING

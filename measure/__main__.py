@@ -29,9 +29,12 @@ def setting(arguments, name):
 def run_decide(arguments, waves):
     vdd = setting(arguments, "vdd")
     correct, t_decide = decide.from_waves(waves, vdd)
+    t_resolve = decide.resolution_from_waves(waves, vdd)
     print(f"correct = {int(correct)}")
     if t_decide is not None:
         print(f"t_decide_us = {t_decide * 1e6:.4f}")
+    if t_resolve is not None:
+        print(f"t_resolve_us = {t_resolve * 1e6:.4f}")
 
     # The overshoot is a cross-check, so a step that can't be read is noted and leaves
     # the judged figures standing. A missing column still fails.
@@ -46,7 +49,7 @@ def run_decide(arguments, waves):
 
 def run_offset(arguments, waves):
     vdd = setting(arguments, "vdd")
-    vos = offset.offset_mv(column(waves, "v(score0)"), column(waves, "v(hot0)"), setting(arguments, "vrest"), vdd / 2)
+    vos = offset.offset_mv(column(waves, "score0"), column(waves, "hot0"), setting(arguments, "vrest"), vdd / 2)
     print(f"vos_mv = {vos:.3f}")
 
 

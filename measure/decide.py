@@ -23,12 +23,20 @@ def is_onehot(code):
     return code > 0 and code & (code - 1) == 0
 
 
-def expected_code(t, sources, when):
+def highest_code(t, sources, when):
+    """The one-hot code of the highest score at when, or None where the two highest are equal."""
     levels = [value_at(t, source, when) for source in sources]
     order = sorted(levels, reverse=True)
     if order[0] - order[1] < 1e-6:
-        raise MeasureError("no single highest score")
+        return None
     return 1 << int(np.argmax(levels))
+
+
+def expected_code(t, sources, when):
+    code = highest_code(t, sources, when)
+    if code is None:
+        raise MeasureError("no single highest score")
+    return code
 
 
 def last_entry(t, hots, final, end, threshold):
@@ -66,6 +74,28 @@ def from_waves(waves, vdd, window=1.4e-6):
     hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
     sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
     return decision(t, hots, column(waves, "v(compete)"), sources, vdd, window)
+
+
+def resolution(t, hots, compete, sample, vdd, lead=50e-9):
+    """Time from compete to the last entry into the one-hot code that holds up to lead before
+    the sampling gates close again, in seconds, or None where no one-hot code is reached by then.
+
+    The window's result plays no part, so a late or wrong decision still gives its time.
+    """
+    threshold = vdd / 2
+    start = first_crossing(t, compete, threshold, +1)
+    end = first_crossing(t, sample, threshold, +1, after=start) - lead
+    if not end > start:
+        raise MeasureError(f"the gates sample again {lead * 1e9:.0f} ns or less after compete")
+    final = code_at(t, hots, end, threshold)
+    if not is_onehot(final):
+        return None
+    return last_entry(t, hots, final, end, threshold) - start
+
+
+def resolution_from_waves(waves, vdd):
+    hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
+    return resolution(column(waves, "time"), hots, column(waves, "v(compete)"), column(waves, "v(sample)"), vdd)
 
 
 def vcom_overshoot(t, vcom, compete, sources, vdd, window=1.4e-6, lead=20e-9):

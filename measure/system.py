@@ -1,7 +1,7 @@
-"""Decision, wake-up time and analog supply current of the system bench."""
+"""Decision, wake-up time, analog supply current and energy of the system bench."""
 import sys
 
-from .decide import CHANNELS, code_at, expected_code, last_entry
+from .decide import CHANNELS, code_at, highest_code, last_entry
 from .waves import MeasureError, column, crossings, first_crossing
 from .windows import mean_between, settled_mean
 
@@ -62,6 +62,12 @@ def powered_window(t, core_pu, threshold):
     return start, first_crossing(t, core_pu, threshold, -1, after=start)
 
 
+def decision_energy(t, supply, window, vdd):
+    """Energy drawn from VDDA over the powered window, in joules."""
+    start, stop = window
+    return mean_between(t, supply, start, stop) * vdd * (stop - start)
+
+
 def down_entry(t, core_pu, threshold):
     entry = crossings(t, core_pu, threshold, -1)
     if not entry:
@@ -102,13 +108,18 @@ def figures(waves, vdd):
     window = compete_window(t, compete, threshold)
     result = {}
     code, t_done = latched_code(t, done, codes, threshold)
-    result["correct"] = int(code is not None and code == expected_code(t, scores, t_done))
+
+    # An exact tie of the two highest scores has no right code, so it is never correct.
+    result["correct"] = int(code is not None and code == highest_code(t, scores, t_done))
     if code is not None:
         result["code"] = code
     if result["correct"]:
         result["t_wake_us"] = wake_time(t, pu, t_done, threshold) * 1e6
         result["t_decide_us"] = decision_time(t, hots, window, code, threshold) * 1e6
-    result["i_active_ua"] = mean_between(t, supply, *powered_window(t, core_pu, threshold)) * 1e6
+
+    powered = powered_window(t, core_pu, threshold)
+    result["i_active_ua"] = mean_between(t, supply, *powered) * 1e6
+    result["e_decision_pj"] = decision_energy(t, supply, powered, vdd) * 1e12
     phases = {name: mean_between(t, supply, *span) * 1e6
               for name, span in phase_windows(t, core_pu, boost, sample, compete, threshold).items()}
     result["i_phase_max_ua"] = max(phases.values())

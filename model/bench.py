@@ -37,12 +37,12 @@ wrdata decide.txt {COLUMNS}
 """
 
 # Order in which the parameters are printed, as the model names them
-PARAMETERS = ("sample_resistance", "hold_capacitance", "buffer_gain", "buffer_shift",
-              "ota_full_current", "ota_slope", "ota_centre", "ota_delay", "ota_rise", "rail_width",
+PARAMETERS = ("sample_resistance", "hold_capacitance", "preset_resistance", "buffer_gain", "buffer_shift",
+              "ota_full_current", "ota_slope", "ota_centre", "rail_width",
               "g_capacitance", "comp_resistance", "comp_capacitance", "clamp_resistance",
               "mf_current", "mf_threshold", "mf_slope", "mf_body", "sink_current", "sink_width", "com_capacitance",
-              "hold_resistance", "squarer_threshold", "squarer_current", "squarer_trip_slope",
-              "squarer_pull_slope", "squarer_capacitance", "output_resistance",
+              "hold_resistance", "squarer_threshold", "squarer_load", "squarer_weak", "squarer_trip_slope",
+              "squarer_pull_slope", "squarer_capacitance", "output_threshold", "output_resistance",
               "bias_time", "bias_resistance", "active_current", "down_current")
 
 
@@ -115,6 +115,7 @@ def fit_blocks(folder, vdd, com_wiring):
     values["rail_width"] = float(np.mean(widths))
     values["clamp_resistance"] = fit.resistance(dc("clamp")["v-sweep"], -column(dc("clamp"), "i(vg)"))
     values["sample_resistance"] = fit.resistance(dc("gate")["v-sweep"], -column(dc("gate"), "i(vgate_out)"))
+    values["preset_resistance"] = fit.resistance(dc("preset")["v-sweep"], -column(dc("preset"), "i(vgate_g)"))
 
     # Follower device, its current less the buffer's at g = 0
     gates, sources, currents = [], [], []
@@ -136,10 +137,13 @@ def fit_blocks(folder, vdd, com_wiring):
     values["hold_resistance"] = held / netlist.CELLS
 
     # Squarer
+    load = -column(dc("squarer_load"), "i(vdd_cell)")[-1]
     waves = dc("squarer")
-    squarer = fit.fit_squarer(waves["v-sweep"], column(waves, "v(hot)"), -column(waves, "i(vdd_cell)"), vdd)
-    (values["squarer_threshold"], values["squarer_current"], values["squarer_trip_slope"],
+    squarer = fit.fit_squarer(waves["v-sweep"], column(waves, "v(hot)"), -column(waves, "i(vdd_cell)"), vdd, load)
+    (values["squarer_threshold"], values["squarer_load"], values["squarer_weak"], values["squarer_trip_slope"],
      values["squarer_pull_slope"]) = squarer
+    waves = dc("squarer_fine")
+    values["output_threshold"] = fit.output_threshold(column(waves, "v(xsquarer.g_b)"), column(waves, "v(hot)"), vdd)
     low, high = dc("drive_low"), dc("drive_high")
     values["output_resistance"] = 0.5 * (fit.resistance(low["v-sweep"], -column(low, "i(vdrive_hot)"))
                                          + fit.resistance(high["v-sweep"], -column(high, "i(vdrive_hot)")))
@@ -168,22 +172,33 @@ def fit_blocks(folder, vdd, com_wiring):
     values["hold_capacitance"] = fit.capacitance(waves["frequency"], column(waves, "real(admittance)"),
                                                  column(waves, "imag(admittance)"))
 
-    # Time response: bias after pu, OTA after compete, squarer on a falling g
+    # Time response: bias after pu, squarer on a falling g
     waves = read_wrdata(folder / "tran" / "tran.txt")
     t = waves["time"]
     pu_edge = first_crossing(t, column(waves, "v(pu)"), 0.5 * vdd, +1)
     compete_edge = first_crossing(t, column(waves, "v(compete)"), 0.5 * vdd, +1)
     before = t < compete_edge - 20e-9
     values["bias_time"] = fit.rise_time(t[before], -column(waves, "i(vdd_ota)")[before], pu_edge)
-    values["ota_delay"], values["ota_rise"] = fit.start_delay(t, column(waves, "i(vg)"), compete_edge)
     ramp, ramp_hot = column(waves, "v(ramp_g)"), column(waves, "v(ramp_hot)")
-    values["squarer_capacitance"] = fit.fit_squarer_capacitance(t, ramp, ramp_hot, vdd, *squarer,
-                                                                temperature=temperature)
+    values["squarer_capacitance"] = fit.fit_squarer_capacitance(t, ramp, ramp_hot, vdd, values["output_threshold"],
+                                                                squarer, temperature=temperature)
 
     for name, value in values.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")
     return {name: float(values[name]) for name in PARAMETERS}
+
+
+def ota_start(folder, vdd):
+    """(delay, rise) of the OTA's output current after compete.
+
+    The model has no start term, because the mirrors are biased before compete and the
+    output current follows it within a few ns. The figures are printed to show that.
+    """
+    waves = read_wrdata(folder / "tran.txt")
+    t = waves["time"]
+    edge = first_crossing(t, column(waves, "v(compete)"), 0.5 * vdd, +1)
+    return fit.start_delay(t, column(waves, "i(vg)"), edge)
 
 
 def main():
@@ -210,6 +225,7 @@ def main():
     run_ngspice(folder / "ac", "ac", block_deck("cell_ac", includes, loser))
     run_ngspice(folder / "tran", "tran", block_deck("cell_tran", includes, {**wiring, "inp_level": inp_level}))
     values = fit_blocks(folder, vdd, drawn.com())
+    start, rise = ota_start(folder / "tran", vdd)
 
     # DECISIONS
     template = DECIDE.read_text()
@@ -223,6 +239,8 @@ def main():
     print(f"t_decide_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.2f}")
     print(f"t_model_us = {t_model * 1e6:.4f}")
     print(f"t_transistor_us = {t_transistor * 1e6:.4f}")
+    print(f"ota_start_ns = {start * 1e9:.2f}")
+    print(f"ota_rise_ns = {rise * 1e9:.2f}")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

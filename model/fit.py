@@ -251,41 +251,61 @@ def rise_time(t, y, start, share=1 - np.exp(-1)):
 
 
 # SQUARER
-def fit_squarer(g, hot, supply, high, margin=0.02, span=0.15):
-    """(threshold, current, trip slope, pull slope) of the skewed inverter from a DC sweep of g.
+# A squarer is described by (threshold, load, weak, trip slope, pull slope).
+def fit_squarer(g, hot, supply, high, load, margin=0.02, span=0.15):
+    """(threshold, load, weak, trip slope, pull slope) of the first stage from a DC sweep of g.
 
     Below the threshold the supply current is Mtrip's, exponential in g with the trip
-    slope. Above it the output has fallen and the supply current is that of the weak
-    pull-up, which falls with g by the pull slope. current is the pull-up's at the threshold.
+    slope. Above it g_b has fallen and the supply current is the pull-up's: Mload's
+    constant load, measured apart with the weak pair off, and the weak pair's current,
+    which falls with g by the pull slope. weak is the pair's current at the threshold.
     """
     g, hot, supply = _finite(g, hot, supply)
+    if not load > 0:
+        raise MeasureError("no load current in the squarer's pull-up")
     found = crossings(g, hot, 0.5 * high, +1)
     if len(found) != 1 or crossings(g, hot, 0.5 * high, -1):
         raise MeasureError("the output does not rise once through half its swing")
     threshold = found[0]
     below = (g < threshold - margin) & (g > threshold - span) & (supply > 1e-10)
-    above = (g > threshold + margin) & (g < threshold + span) & (supply > 1e-10)
+    above = (g > threshold + margin) & (g < threshold + span) & (supply > load)
     if np.count_nonzero(below) < 3 or np.count_nonzero(above) < 3:
         raise MeasureError("too few points on either side of the squarer's threshold")
     rise, log_down = np.polyfit(g[below] - threshold, np.log(supply[below]), 1)
-    fall, log_up = np.polyfit(g[above] - threshold, np.log(supply[above]), 1)
+    fall, log_weak = np.polyfit(g[above] - threshold, np.log(supply[above] - load), 1)
     if not (rise > 0 and fall < 0):
         raise MeasureError("the squarer's supply current does not peak at its threshold")
-    if abs(log_down - log_up) > np.log(3):
+    weak = float(np.exp(log_weak))
+    if abs(log_down - np.log(load + weak)) > np.log(3):
         raise MeasureError("the trip and pull-up currents differ by more than 3 times at the threshold")
-    return float(threshold), float(np.exp(log_up)), float(1 / rise), float(-1 / fall)
+    return float(threshold), float(load), weak, float(1 / rise), float(-1 / fall)
 
 
-def squarer_currents(g, threshold, current, trip_slope, pull_slope):
-    """(pull-down, pull-up) of the squarer's first stage; the pull-down stops rising at 100 times current."""
+def squarer_currents(g, squarer):
+    """(pull-down, pull-up) of the squarer's first stage while powered.
+
+    The pull-down equals the pull-up at the threshold and stops rising at 100 times it.
+    """
+    threshold, load, weak, trip_slope, pull_slope = squarer
     x = (g - threshold) / trip_slope
-    down = current * np.exp(x - np.logaddexp(0.0, x - np.log(100.0)))
-    up = current * np.exp((threshold - g) / pull_slope)
+    down = (load + weak) * np.exp(x - np.logaddexp(0.0, x - np.log(100.0)))
+    up = load + weak * np.exp((threshold - g) / pull_slope)
     return down, up
 
 
-def squarer_trip(t, g, high, threshold, current, trip_slope, pull_slope, capacitances, temperature=27.0):
-    """Time at which the first stage's output rises through half of high, for each capacitance.
+def output_threshold(g_b, hot, high):
+    """Level of g_b at which hot crosses half of high, from a sweep in which hot falls as g_b rises."""
+    g_b, hot = _finite(g_b, hot)
+    order = np.argsort(g_b)
+    g_b, hot = g_b[order], hot[order]
+    found = crossings(g_b, hot, 0.5 * high, -1)
+    if len(found) != 1 or crossings(g_b, hot, 0.5 * high, +1):
+        raise MeasureError("hot does not fall once through half its swing as g_b rises")
+    return found[0]
+
+
+def squarer_trip(t, g, high, level, squarer, capacitances, temperature=27.0):
+    """Time at which the first stage's output rises through level, for each capacitance.
 
     Backward Euler with Newton steps from the stage's DC level at t[0]; nan where it never does.
     """
@@ -293,7 +313,7 @@ def squarer_trip(t, g, high, threshold, current, trip_slope, pull_slope, capacit
     capacitances = np.asarray(capacitances, dtype=float)
 
     def net(node, gate):
-        down, up = squarer_currents(gate, threshold, current, trip_slope, pull_slope)
+        down, up = squarer_currents(gate, squarer)
         value = up * (1 - np.exp(-(high - node) / thermal)) - down * (1 - np.exp(-node / thermal))
         slope = -up * np.exp(-(high - node) / thermal) / thermal - down * np.exp(-node / thermal) / thermal
         return value, slope
@@ -310,16 +330,18 @@ def squarer_trip(t, g, high, threshold, current, trip_slope, pull_slope, capacit
             value, slope = net(node, g[k])
             residual = node - previous - step * value / capacitances
             node = np.clip(node - residual / (1 - step * slope / capacitances), -0.1, high + 0.1)
-        rising = np.isnan(crossed) & (previous < 0.5 * high) & (node >= 0.5 * high)
-        share = (0.5 * high - previous[rising]) / (node[rising] - previous[rising])
+        rising = np.isnan(crossed) & (previous < level) & (node >= level)
+        share = (level - previous[rising]) / (node[rising] - previous[rising])
         crossed[rising] = t[k - 1] + share * step
     return crossed
 
 
-def fit_squarer_capacitance(t, g, hot, high, threshold, current, trip_slope, pull_slope, temperature=27.0):
-    """Capacitance of the first stage's output that makes it trip when hot falls on a falling ramp of g."""
+def fit_squarer_capacitance(t, g, hot, high, level, squarer, temperature=27.0):
+    """Capacitance of the first stage's output that makes it reach level when hot falls on a falling ramp of g."""
     t, g, hot = _finite(t, g, hot)
-    start = crossings(t, g, threshold + 0.1, -1)
+    if not 0 < level < high:
+        raise MeasureError(f"the output inverter's threshold {level:.3g} V is outside the supply")
+    start = crossings(t, g, squarer[0] + 0.1, -1)
     falls = crossings(t, hot, 0.5 * high, -1)
     if not start or not falls or falls[0] < start[0]:
         raise MeasureError("no falling ramp of g through the threshold followed by a fall of hot")
@@ -328,7 +350,7 @@ def fit_squarer_capacitance(t, g, hot, high, threshold, current, trip_slope, pul
     low, high_capacitance = 1e-15, 10e-12
     for _ in range(3):
         candidates = np.geomspace(low, high_capacitance, 24)
-        trips = squarer_trip(grid, gate, high, threshold, current, trip_slope, pull_slope, candidates, temperature)
+        trips = squarer_trip(grid, gate, high, level, squarer, candidates, temperature)
         late = np.isnan(trips) | (trips > falls[0])
         if late[0] or not late[-1]:
             raise MeasureError("no capacitance of the squarer's first stage matches the fall of hot")

@@ -4,7 +4,7 @@ from benches.loop_wiring import spice_number, subckt_lines
 from measure.waves import MeasureError
 
 CELLS = 8
-SHARED_NETS = ("vcom", "vbn", "vbp", "s", "s_b", "cmp", "cmp_b", "pu_b")
+SHARED_NETS = ("vcom", "vbn", "vbp", "s", "s_b", "cmp", "cmp_b", "pu_b", "pre_b", "enable", "hold")
 WIRED_SHARED = tuple(net for net in SHARED_NETS if net != "vcom")
 CELL_NETS = ("g", "vb", "vh")
 GROUNDS = ("VDDA", "VSSA")
@@ -14,11 +14,12 @@ GROUNDS = ("VDDA", "VSSA")
 # goes into the first leaf in this order that reaches both.
 LEAVES = {
     "xota": ("bagwin_ota", {"vb": "inp", "vcom": "inn", "g": "out", "vbp": "vbp", "cmp_b": "cmp_b",
-                            "cmp": "cmp", "pu_b": "pu_b"}),
+                            "cmp": "cmp", "pu_b": "pu_b", "enable": "enable"}),
     "xfollower": ("bagwin_follower", {"vh": "vh", "g": "g", "vb": "vb", "vcom": "vcom", "vbn": "vbn",
-                                      "pu_b": "pu_b"}),
-    "xsampler": ("bagwin_sampler", {"vin": "vin", "vh": "vh", "s": "s", "s_b": "s_b"}),
-    "xsquarer": ("bagwin_squarer", {"g": "g", "hot": "hot"}),
+                                      "pu_b": "pu_b", "hold": "hold"}),
+    "xsampler": ("bagwin_sampler", {"vin": "vin", "vh": "vh", "g": "g", "s": "s", "s_b": "s_b",
+                                    "pre_b": "pre_b"}),
+    "xsquarer": ("bagwin_squarer", {"g": "g", "hot": "hot", "vbp": "vbp"}),
 }
 
 

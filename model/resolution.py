@@ -119,8 +119,7 @@ def run(arguments):
         raise MeasureError(f"{OSDI} is missing: run make model first")
     offsets = draws(arguments.draws, arguments.sigma_mv)
     os.environ["SPICE_USERINIT_DIR"] = str(startup(out / "spice"))
-    print(f"Offset sigma {arguments.sigma_mv:g} mV per cell (SIGMA_MV; its default, 5.36 mV, is the "
-          f"offset_sigma row at vrest 0.9 from the last CI run), {arguments.draws} draws with seed {SEED}, "
+    print(f"Offset sigma {arguments.sigma_mv:g} mV per cell, {arguments.draws} draws with seed {SEED}, "
           f"the same draws at every separation, winner at {WINNER} V")
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         results = list(pool.map(lambda mv: run_separation(out, mv, offsets, pdk_root), SEPARATIONS_MV))

@@ -47,3 +47,95 @@ def test_parameters_go_ahead_of_the_control_block():
     assert "$ROOT" not in deck and "/a.spice" in deck
     with pytest.raises(MeasureError):
         loop_wiring.loop_deck("title\nop\n", {})
+
+
+# INNER WIRING OF THE WINNER'S OTA
+FF = 1e-15
+
+
+def ota_case(name="loop_ota_wiring.spice"):
+    return (CASES / name).read_text()
+
+
+def test_inner_nets_are_the_ota_nets_that_are_not_ports():
+    assert loop_wiring.inner_nets(ota_case()) == ["tail", "dp", "cz"]
+
+
+@pytest.mark.parametrize("vwin, cell", [(0.9, 0), (1.15, 0), (1.2, 0), (1.4, 3)])
+def test_winner_sits_where_the_decide_bench_puts_it(vwin, cell):
+    assert loop_wiring.winner_cell(vwin) == cell
+
+
+def test_deck_default_gives_the_end_cell():
+    template = loop_wiring.DECK.read_text()
+    assert loop_wiring.deck_default(template, "vwin") == pytest.approx(0.9)
+    assert loop_wiring.deck_default(template, "step_mv") == pytest.approx(30)
+    assert loop_wiring.uses_wired_ota(template)
+    assert not loop_wiring.uses_wired_ota(template.replace("bagwin_ota_wired", "bagwin_ota"))
+    with pytest.raises(MeasureError):
+        loop_wiring.deck_default("title\n.param step_mv=30\n", "vwin")
+
+
+@pytest.mark.parametrize("cell, own, inner", [
+    (3, {"wire_g": 57, "wire_vb": 31}, {"tail": 89, "dp": 49, "cz": 27}),
+    (0, {"wire_g": 5, "wire_vb": 6}, {"tail": 10, "dp": 20, "cz": 30}),
+])
+def test_wiring_of_the_winners_cell(cell, own, inner):
+    parameters, caps = loop_wiring.cell_wiring(ota_case(), cell)
+    expected = {"wire_vcom": 200, "wire_vbn": 150, "wire_vbp": 100, **own}
+    assert parameters == pytest.approx({name: value * FF for name, value in expected.items()})
+    assert list(caps) == list(inner)
+    assert caps == pytest.approx({net: value * FF for net, value in inner.items()})
+
+
+def test_wired_copy_carries_a_grounded_capacitor_on_each_inner_net():
+    text = ota_case()
+    _, caps = loop_wiring.cell_wiring(text, 3)
+    copy = loop_wiring.wired_ota(text, caps)
+    assert copy.splitlines()[0].split()[:3] == [".subckt", "bagwin_ota_wired", "VDDA"]
+    assert copy.rstrip().endswith(".ends bagwin_ota_wired")
+    assert loop_wiring.subckt_ports(copy, "bagwin_ota_wired") == loop_wiring.subckt_ports(text, "bagwin_ota")
+    lines = loop_wiring.elements(copy, "bagwin_ota_wired")
+    added = [words for words in lines if words[0].startswith("cwire_")]
+    assert [(words[1], words[2], loop_wiring.spice_number(words[3])) for words in added] == [
+        ("tail", "0", pytest.approx(89 * FF)), ("dp", "0", pytest.approx(49 * FF)), ("cz", "0", pytest.approx(27 * FF))]
+    assert len(lines) - len(added) == len(loop_wiring.elements(text, "bagwin_ota"))
+    assert "bagwin_ota_wired" not in text and text.count(".subckt bagwin_ota ") == 1
+
+
+def test_unlabelled_inner_net_fails_in_the_winners_cell_alone():
+    text = ota_case("loop_ota_unlabelled.spice")
+    assert loop_wiring.cell_wiring(text, 0)[1]["dp"] == pytest.approx(20 * FF)
+    with pytest.raises(MeasureError, match="xcell3_xota_dp"):
+        loop_wiring.cell_wiring(text, 3)
+
+
+def test_missing_own_net_fails():
+    text = ota_case().replace("xcell3_g", "net_9_9")
+    with pytest.raises(MeasureError, match="xcell3_g"):
+        loop_wiring.cell_wiring(text, 3)
+
+
+def test_schematic_array_gives_zero_inner_wiring():
+    leaf = ota_case().split(".subckt bagwin_array")[0]
+    text = leaf + ".subckt bagwin_array VDDA VSSA vcom\nxcell3 VDDA VSSA vcom bagwin_cell\n.ends\n"
+    parameters, caps = loop_wiring.cell_wiring(text, 3)
+    assert set(parameters.values()) == {0.0} and list(caps) == ["tail", "dp", "cz"]
+    assert set(caps.values()) == {0.0}
+
+
+@pytest.mark.parametrize("damage, message", [
+    ((".subckt bagwin_ota ", ".subckt bagwin_amp "), "subcircuit bagwin_ota"),
+    ((".ends\n", ""), "no .ends"),
+])
+def test_missing_or_cut_leaf_fails(damage, message):
+    text = ota_case().replace(*damage, 1)
+    with pytest.raises(MeasureError, match=message):
+        loop_wiring.cell_wiring(text, 3)
+    with pytest.raises(MeasureError, match=message):
+        loop_wiring.wired_ota(text, dict.fromkeys(["tail", "dp", "cz"], FF))
+
+
+def test_unreadable_leaf_element_fails():
+    with pytest.raises(MeasureError, match="element QMhold"):
+        loop_wiring.cell_wiring(ota_case().replace("XMhold", "QMhold"), 3)

@@ -116,6 +116,57 @@ def test_no_compete_edge_fails():
         decide.decision(t, hots, np.zeros_like(t), sources, VDD)
 
 
+# RESOLUTION AFTER THE WINDOW
+def sampling(t, again_us=3.0):
+    """The sample control: the gates close from 0.1 to 0.9 us and again from again_us."""
+    first = np.minimum(edge(t, 0.1 * US, True), edge(t, 0.9 * US, False))
+    return np.maximum(first, edge(t, again_us * US, True))
+
+
+@pytest.mark.parametrize("events, expected", [
+    ({3: [(1.3, True)], 2: [(1.1, True), (1.6, False)]}, 0.6),
+    ({3: [(1.5, True)], 2: [(1.1, True), (1.2, False)]}, 0.5),
+    ({2: [(1.3, True)]}, 0.3),
+])
+def test_resolution_inside_the_window_is_the_last_entry(events, expected):
+    t, hots, compete, _ = decision_case(events)
+    assert decide.resolution(t, hots, compete, sampling(t), VDD) == pytest.approx(expected * US, abs=2e-9)
+
+
+@pytest.mark.parametrize("fall, expected", [(2.5, 1.5), (2.93, 1.93), (2.97, None)])
+def test_resolution_after_the_window_up_to_50_ns_before_sampling(fall, expected):
+    t, hots, compete, sources = decision_case({3: [(1.3, True)], 2: [(1.1, True), (fall, False)]})
+    assert decide.decision(t, hots, compete, sources, VDD) == (False, None)
+    result = decide.resolution(t, hots, compete, sampling(t), VDD)
+    if expected is None:
+        assert result is None
+    else:
+        assert result == pytest.approx(expected * US, abs=2e-9)
+
+
+def test_resolution_follows_the_sampling_edge():
+    t, hots, compete, _ = decision_case({3: [(1.3, True)], 2: [(1.1, True), (3.2, False)]})
+    assert decide.resolution(t, hots, compete, sampling(t), VDD) is None
+    assert decide.resolution(t, hots, compete, sampling(t, 3.6), VDD) == pytest.approx(2.2 * US, abs=2e-9)
+
+
+@pytest.mark.parametrize("events", [{}, {3: [(1.3, True)], 2: [(1.1, True)]},
+                                    {3: [(1.3, True)], 2: [(1.1, True), (1.6, False), (2.0, True)]}])
+def test_no_onehot_code_before_sampling_gives_no_resolution(events):
+    t, hots, compete, _ = decision_case(events)
+    assert decide.resolution(t, hots, compete, sampling(t), VDD) is None
+
+
+@pytest.mark.parametrize("damage", ["no sampling edge", "sampling at compete", "no compete edge"])
+def test_resolution_without_its_edges_fails(damage):
+    t, hots, compete, _ = decision_case({3: [(1.3, True)]})
+    sample = {"no sampling edge": sampling(t, 5.0), "sampling at compete": sampling(t, 1.02)}.get(damage, sampling(t))
+    if damage == "no compete edge":
+        compete = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        decide.resolution(t, hots, compete, sample, VDD)
+
+
 def test_onehot():
     assert decide.is_onehot(8)
     assert not decide.is_onehot(0)
@@ -241,16 +292,23 @@ def write(path, names, columns):
 
 def test_command_prints_offset(tmp_path, capsys):
     sweep, out = sweep_case(0.905)
-    write(tmp_path / "offset.txt", ["v-sweep", "v(score0)", "v(hot0)"], [sweep - 0.9, sweep, out])
+    write(tmp_path / "offset.txt", ["step", "score0", "hot0"], [sweep - 0.9, sweep, out])
     assert main(["offset", str(tmp_path / "offset.txt"), "--vdd", "1.8", "--vrest", "0.9"]) == 0
     assert capsys.readouterr().out.strip() == "vos_mv = 5.000"
 
 
-def decide_file(path, vcom=True, response=second_order):
+def decide_file(path, vcom=True, sample=True, response=second_order, runner_up_falls_us=None):
+    """Compete from 1.6 us, hot0 from 2.0 us and hot1 from 1.8 us until runner_up_falls_us."""
     t, vcom_wave, compete, sources = overshoot_case(response)
     hot0 = edge(t, 2.0 * US, True)
+    hot1 = np.zeros_like(t)
+    if runner_up_falls_us is not None:
+        hot1 = np.minimum(edge(t, 1.8 * US, True), edge(t, runner_up_falls_us * US, False))
     names = ["time", "v(compete)"] + [f"v(hot{k})" for k in range(8)] + [f"v(score{k})" for k in range(8)]
-    columns = [t, compete, hot0] + [np.zeros_like(t)] * 7 + sources
+    columns = [t, compete, hot0, hot1] + [np.zeros_like(t)] * 6 + sources
+    if sample:
+        names.append("v(sample)")
+        columns.append(sampling(t, 3.5))
     if vcom:
         names.append("v(vcom)")
         columns.append(vcom_wave)
@@ -260,20 +318,40 @@ def decide_file(path, vcom=True, response=second_order):
 def test_command_prints_decision_and_overshoot(tmp_path, capsys):
     decide_file(tmp_path / "decide.txt")
     assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["correct = 1", "t_decide_us = 0.4000", "vcom_overshoot_pct = 16.30"]
+    assert capsys.readouterr().out.splitlines() == ["correct = 1", "t_decide_us = 0.4000", "t_resolve_us = 0.4000",
+                                                    "vcom_overshoot_pct = 16.30"]
+
+
+def test_command_prints_a_resolution_after_the_window(tmp_path, capsys):
+    decide_file(tmp_path / "decide.txt", runner_up_falls_us=3.2)
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
+    assert capsys.readouterr().out.splitlines()[:2] == ["correct = 0", "t_resolve_us = 1.6000"]
+
+
+def test_command_prints_no_resolution_before_sampling(tmp_path, capsys):
+    decide_file(tmp_path / "decide.txt", runner_up_falls_us=3.47)
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
+    output = capsys.readouterr().out
+    assert output.startswith("correct = 0\n") and "t_resolve_us" not in output and "t_decide_us" not in output
 
 
 def test_command_keeps_the_decision_without_a_step(tmp_path, capsys):
     decide_file(tmp_path / "decide.txt", response=lambda elapsed: 0 * elapsed)
     assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
     captured = capsys.readouterr()
-    assert captured.out.splitlines() == ["correct = 1", "t_decide_us = 0.4000"]
+    assert captured.out.splitlines() == ["correct = 1", "t_decide_us = 0.4000", "t_resolve_us = 0.4000"]
     assert "no vcom_overshoot_pct" in captured.err
 
 
 def test_command_fails_without_vcom(tmp_path):
     decide_file(tmp_path / "decide.txt", vcom=False)
     assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 1
+
+
+def test_command_fails_without_the_sample_control(tmp_path, capsys):
+    decide_file(tmp_path / "decide.txt", sample=False)
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_command_fails_on_a_garbled_decide_file(tmp_path):
@@ -291,5 +369,5 @@ def test_command_fails_on_a_missing_file(tmp_path):
 def test_command_needs_its_settings(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREST", raising=False)
     sweep, out = sweep_case(0.905)
-    write(tmp_path / "offset.txt", ["v-sweep", "v(score0)", "v(hot0)"], [sweep - 0.9, sweep, out])
+    write(tmp_path / "offset.txt", ["step", "score0", "hot0"], [sweep - 0.9, sweep, out])
     assert main(["offset", str(tmp_path / "offset.txt"), "--vdd", "1.8"]) == 1

@@ -1,12 +1,15 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import loop_wiring
 from measure.waves import MeasureError, read_wrdata
 from model import bench, fit, netlist
 
 CASES = Path(__file__).parent / "cases"
+LEAF_NETLISTS = Path("build/xschem")
 NS = 1e-9
 
 
@@ -80,6 +83,15 @@ def test_start_delay_and_rise():
     delay, rise = fit.start_delay(t, current, edge)
     assert delay == pytest.approx(100e-9, abs=0.5e-9)
     assert rise == pytest.approx(20e-9, abs=0.5e-9)
+
+
+def test_start_of_a_sink_current():
+    t = np.arange(0, 100e-9, 0.5e-9)
+    edge = 20e-9
+    current = np.where(t < edge, 0.0, -6e-6 * (1 - np.exp(-(t - edge) / 4e-9)))
+    delay, rise = fit.start_delay(t, current, edge)
+    assert delay == pytest.approx(4e-9 * np.log(2), abs=0.3e-9)
+    assert rise == pytest.approx(4e-9 * np.log(9), abs=0.3e-9)
 
 
 def test_current_that_never_starts_fails():
@@ -169,52 +181,125 @@ def test_rise_time_of_a_flat_line_fails():
 
 
 # SQUARER
-SQUARER = (0.455, 170e-9, 0.039, 0.19)
+SQUARER = (0.4775, 140e-9, 160e-9, 0.039, 0.18)
+HIGH = 1.8
 
 
-def squarer_sweep():
+def squarer_sweep(squarer=SQUARER):
     g = np.arange(0.2, 0.8, 0.005)
-    down, up = fit.squarer_currents(g, *SQUARER)
-    hot = np.where(g > SQUARER[0], 1.8, 0.0)
+    down, up = fit.squarer_currents(g, squarer)
+    hot = np.where(g > squarer[0], HIGH, 0.0)
     return g, hot, np.minimum(down, up)
 
 
 def test_squarer_from_its_supply_current():
-    threshold, current, trip, pull = fit.fit_squarer(*squarer_sweep(), 1.8)
-    assert threshold == pytest.approx(0.455, abs=5e-3)
-    assert current == pytest.approx(170e-9, rel=0.05)
+    threshold, load, weak, trip, pull = fit.fit_squarer(*squarer_sweep(), HIGH, 140e-9)
+    assert threshold == pytest.approx(0.4775, abs=5e-3)
+    assert load == 140e-9
+    assert weak == pytest.approx(160e-9, rel=0.05)
     assert trip == pytest.approx(0.039, rel=0.01)
-    assert pull == pytest.approx(0.19, rel=0.01)
+    assert pull == pytest.approx(0.18, rel=0.01)
+
+
+def test_squarer_with_the_load_doubled_misses_the_weak_pair():
+    sweep = squarer_sweep((0.4775, 70e-9, 230e-9, 0.039, 0.18))
+    _, _, weak, _, pull = fit.fit_squarer(*sweep, HIGH, 70e-9)
+    assert weak == pytest.approx(230e-9, rel=0.01) and pull == pytest.approx(0.18, rel=0.01)
+    _, _, weak, _, pull = fit.fit_squarer(*sweep, HIGH, 140e-9)
+    assert weak < 0.9 * 230e-9 and pull < 0.7 * 0.18
+
+
+def test_squarer_with_a_load_above_its_pull_up_fails():
+    with pytest.raises(MeasureError):
+        fit.fit_squarer(*squarer_sweep(), HIGH, 600e-9)
 
 
 def test_squarer_with_hot_inverted_fails():
     g, hot, supply = squarer_sweep()
     with pytest.raises(MeasureError):
-        fit.fit_squarer(g, 1.8 - hot, supply, 1.8)
+        fit.fit_squarer(g, HIGH - hot, supply, HIGH, 140e-9)
 
 
-def falling_ramp(capacitance):
+@pytest.mark.parametrize("load", [0.0, -140e-9, np.nan])
+def test_squarer_without_a_load_current_fails(load):
+    with pytest.raises(MeasureError):
+        fit.fit_squarer(*squarer_sweep(), HIGH, load)
+
+
+def test_squarer_currents_meet_at_the_threshold_and_keep_the_load_above_it():
+    down, up = fit.squarer_currents(np.array([0.4775, 1.8]), SQUARER)
+    assert down[0] == pytest.approx(300e-9, rel=0.02) and up[0] == pytest.approx(300e-9)
+    assert up[1] == pytest.approx(140e-9, rel=0.01)
+
+
+def inverter(g_b, level):
+    return HIGH / (1 + np.exp((g_b - level) / 0.02))
+
+
+@pytest.mark.parametrize("level", [0.5, 0.68])
+def test_output_threshold_of_the_second_inverter(level):
+    g_b = np.linspace(HIGH, 0, 201)
+    assert fit.output_threshold(g_b, inverter(g_b, level), HIGH) == pytest.approx(level, abs=1e-3)
+
+
+def test_output_that_rises_with_g_b_fails():
+    g_b = np.linspace(0, HIGH, 201)
+    with pytest.raises(MeasureError):
+        fit.output_threshold(g_b, HIGH - inverter(g_b, 0.68), HIGH)
+
+
+def test_output_with_a_value_missing_fails():
+    g_b = np.linspace(HIGH, 0, 201)
+    hot = inverter(g_b, 0.68)
+    hot[100] = np.nan
+    with pytest.raises(MeasureError):
+        fit.output_threshold(g_b, hot, HIGH)
+    with pytest.raises(MeasureError):
+        fit.output_threshold(g_b[:150], inverter(g_b, 0.68), HIGH)
+
+
+def test_output_that_never_switches_fails():
+    g_b = np.linspace(0, 0.4, 41)
+    with pytest.raises(MeasureError):
+        fit.output_threshold(g_b, inverter(g_b, 0.68), HIGH)
+
+
+def falling_ramp(capacitance, level=0.68):
     t = np.arange(0, 700e-9, 0.5e-9)
     g = np.interp(t, [0, 200e-9, 700e-9], [1.0, 1.0, 0.0])
-    trip = fit.squarer_trip(t, g, 1.8, *SQUARER, [capacitance])[0]
-    return t, g, np.where(t < trip, 1.8, 0.0)
+    trip = fit.squarer_trip(t, g, HIGH, level, SQUARER, [capacitance])[0]
+    return t, g, np.where(t < trip, HIGH, 0.0)
 
 
-@pytest.mark.parametrize("capacitance", [30e-15, 60e-15])
+@pytest.mark.parametrize("capacitance", [20e-15, 40e-15])
 def test_squarer_capacitance_from_the_fall_of_hot(capacitance):
     t, g, hot = falling_ramp(capacitance)
-    assert fit.fit_squarer_capacitance(t, g, hot, 1.8, *SQUARER) == pytest.approx(capacitance, rel=0.05)
+    assert fit.fit_squarer_capacitance(t, g, hot, HIGH, 0.68, SQUARER) == pytest.approx(capacitance, rel=0.05)
 
 
-def test_larger_capacitance_trips_later():
-    late = [np.argmax(falling_ramp(c)[2] == 0) for c in (30e-15, 60e-15)]
-    assert late[1] > late[0]
+def test_larger_capacitance_and_higher_level_trip_later():
+    def fall(capacitance, level):
+        return np.argmax(falling_ramp(capacitance, level)[2] == 0)
+    assert fall(40e-15, 0.68) > fall(20e-15, 0.68)
+    assert fall(40e-15, 0.9) > fall(40e-15, 0.5)
+
+
+def test_squarer_capacitance_read_at_the_wrong_level_is_off():
+    t, g, hot = falling_ramp(40e-15, 0.68)
+    assert fit.fit_squarer_capacitance(t, g, hot, HIGH, 0.9, SQUARER) < 0.9 * 40e-15
+
+
+@pytest.mark.parametrize("level", [0.0, HIGH])
+def test_squarer_capacitance_with_a_level_outside_the_supply_fails(level):
+    t, g, hot = falling_ramp(40e-15)
+    with pytest.raises(MeasureError):
+        fit.fit_squarer_capacitance(t, g, hot, HIGH, level, SQUARER)
 
 
 def test_hot_that_never_falls_fails():
-    t, g, hot = falling_ramp(60e-15)
+    t, g, hot = falling_ramp(40e-15)
     with pytest.raises(MeasureError):
-        fit.fit_squarer_capacitance(t, g, np.full_like(hot, 1.8), 1.8, *SQUARER)
+        fit.fit_squarer_capacitance(t, g, np.full_like(hot, HIGH), HIGH, 0.68, SQUARER)
 
 
 def test_resistance_and_its_sign():
@@ -233,6 +318,11 @@ def test_wiring_goes_to_the_leaf_that_reaches_both_ends():
     assert wiring.leaves["xfollower"][("g", "mbd")] == pytest.approx(0.8e-15)
     assert wiring.leaves["xsampler"][("vh", "vin")] == pytest.approx(1.5e-15)
     assert wiring.leaves["xsquarer"][("g_b", "VSSA")] == pytest.approx(3e-15)
+    assert wiring.leaves["xsampler"][("g", "vin")] == pytest.approx(0.6e-15)
+    assert wiring.leaves["xsampler"][("pre", "pre_b")] == pytest.approx(0.4e-15)
+    assert wiring.leaves["xfollower"][("hold", "vb")] == pytest.approx(0.3e-15)
+    assert wiring.leaves["xsquarer"][("g_b", "vbp")] == pytest.approx(0.2e-15)
+    assert wiring.leaves["xota"][("enable", "pout")] == pytest.approx(0.1e-15)
 
 
 def test_wiring_of_the_cell_and_shared_lines():
@@ -241,6 +331,8 @@ def test_wiring_of_the_cell_and_shared_lines():
     assert wiring.cell["vh"] == pytest.approx(4e-15)
     assert wiring.shared[("cmp", "vbp")] == pytest.approx(30e-15)
     assert wiring.shared[("vbn", "VSSA")] == pytest.approx(50.5e-15)
+    assert wiring.shared[("pre_b", "VSSA")] == pytest.approx(12e-15)
+    assert wiring.shared[("enable", "hold")] == pytest.approx(5e-15)
     assert wiring.com() == pytest.approx(109e-15)
 
 
@@ -248,9 +340,10 @@ def test_wired_leaves_carry_their_capacitors():
     text = (CASES / "model_wiring.spice").read_text()
     wired = netlist.wired_leaves(text, netlist.split(text))
     ota = wired[wired.index(".subckt bagwin_ota"):wired.index(".ends bagwin_ota")]
-    assert "cwire2 pm vbp 2e-15" in ota
+    assert re.search(r"^cwire\d+ pm vbp 2e-15$", ota, re.MULTILINE)
     shared = wired[wired.index(".subckt bagwin_wiring"):]
-    assert "cmp vbp 3e-14" in shared and "vcom" not in shared
+    assert shared.startswith(".subckt bagwin_wiring VSSA vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold\n")
+    assert "cmp vbp 3e-14" in shared and "enable hold 5e-15" in shared and "vcom" not in shared
 
 
 def test_array_with_a_cell_missing_fails():
@@ -288,3 +381,17 @@ def test_transistor_deck_keeps_the_core_and_drops_listed_blocks():
 def test_deck_without_the_core_fails():
     with pytest.raises(MeasureError):
         bench.model_deck("title\nr1 a 0 1k\n.control\n.endc\n.end\n", [], {}, {})
+
+
+@pytest.mark.parametrize("deck", ["cell.spice", "cell_dc.sp", "cell_ac.sp", "cell_tran.sp"])
+def test_block_decks_give_each_block_its_ports(deck):
+    text = re.sub(r"\n\+", " ", (bench.BLOCKS / deck).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        block = loop_wiring.instance_of(words) if words else None
+        if not block or not block.startswith("bagwin_") or block == "bagwin_wiring":
+            continue
+        path = LEAF_NETLISTS / f"{block}.spice"
+        assert path.is_file(), f"no {path}: run make netlists"
+        ports = loop_wiring.subckt_ports(path.read_text(), block)
+        assert len(loop_wiring.positional(words)) - 1 == len(ports), line

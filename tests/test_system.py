@@ -116,8 +116,75 @@ def test_command_prints_every_figure(capsys):
     assert main(["system", str(CASES / "system_good.txt"), "--vdd", "1.8"]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "correct = 1", "code = 8", "t_wake_us = 3.3000", "t_decide_us = 0.6000", "i_active_ua = 37.5746",
-        "i_phase_max_ua = 44.9625", "i_boost_ua = 44.9625", "i_settle_ua = 30.0083", "i_sample_ua = 34.9906",
-        "i_hold_ua = 25.0875", "i_compete_ua = 39.9914", "i_down_na = 65.9970", "i_down_end_na = 55.0000"]
+        "e_decision_pj = 209.6663", "i_phase_max_ua = 44.9625", "i_boost_ua = 44.9625", "i_settle_ua = 30.0083",
+        "i_sample_ua = 34.9906", "i_hold_ua = 25.0875", "i_compete_ua = 39.9914", "i_down_na = 65.9970",
+        "i_down_end_na = 55.0000"]
+
+
+# ENERGY OF ONE DECISION
+def test_energy_is_the_active_current_times_vdda_and_the_powered_time():
+    assert ACTIVE_UA * VDD * 3.1 == pytest.approx(209.666, abs=1e-3)
+    assert system.figures(good(), VDD)["e_decision_pj"] == pytest.approx(ACTIVE_UA * VDD * 3.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("fall_us, powered_us", [(4.4, 3.1), (5.4, 4.1)])
+def test_energy_counts_the_whole_powered_window(fall_us, powered_us):
+    waves = with_supply(good(), [(0, 30e-6), (fall_us, 30e-6)])
+    t = waves["time"] * 1e6
+    waves["v(core_pu)"] = np.interp(t, [0, 1.3, 1.302, fall_us, fall_us + 0.002, 14], [0, 0, HIGH, HIGH, 0, 0])
+    result = system.figures(waves, VDD)
+    assert result["i_active_ua"] == pytest.approx(30, abs=1e-6)
+    assert result["e_decision_pj"] == pytest.approx(30 * VDD * powered_us, abs=1e-3)
+
+
+@pytest.mark.parametrize("vdda", [1.7, 1.9])
+def test_energy_follows_vdda(vdda):
+    result = system.figures(good(), vdda)
+    assert result["e_decision_pj"] == pytest.approx(result["i_active_ua"] * vdda * 3.1, rel=1e-3)
+    assert result["e_decision_pj"] == pytest.approx(ACTIVE_UA * vdda * 3.1, rel=1e-3)
+
+
+def test_energy_without_power_down_fails():
+    waves = good()
+    t = waves["time"] * 1e6
+    waves["v(core_pu)"] = np.interp(t, [0, 1.3, 1.302, 14], [0, 0, HIGH, HIGH])
+    with pytest.raises(MeasureError):
+        system.figures(waves, VDD)
+    with pytest.raises(MeasureError):
+        system.decision_energy(waves["time"], -waves["i(vdda)"], (4.4e-6, 4.4e-6), VDD)
+
+
+# EXACT TIE
+def tied(waves, code_channels):
+    """The waves with channel 2's score equal to the winner's and code on code_channels."""
+    waves["v(score2)"] = waves["v(score3)"].copy()
+    for channel in (2, 3):
+        waves[f"v(code{channel})"] = waves["v(code3)"].copy() if channel in code_channels else 0 * waves["time"]
+    return waves
+
+
+@pytest.mark.parametrize("code_channels, code", [((2, 3), 12), ((3,), 8), ((), 0)])
+def test_exact_tie_is_not_correct_and_keeps_every_current(code_channels, code):
+    result = system.figures(tied(good(), code_channels), VDD)
+    assert result["correct"] == 0
+    assert result["code"] == code
+    assert "t_wake_us" not in result and "t_decide_us" not in result
+    assert result["i_active_ua"] == pytest.approx(ACTIVE_UA, abs=1e-4)
+    assert result["e_decision_pj"] == pytest.approx(ACTIVE_UA * VDD * 3.1, abs=1e-3)
+    assert result["i_compete_ua"] == pytest.approx(PHASE_UA["compete"], abs=1e-4)
+    assert result["i_phase_max_ua"] == pytest.approx(PHASE_UA["boost"], abs=1e-4)
+    assert result["i_down_na"] == pytest.approx(DOWN_NA, abs=0.01)
+
+
+def test_command_prints_the_currents_of_a_tie(tmp_path, capsys):
+    waves = tied(good(), (2, 3))
+    lines = [" ".join(waves)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*waves.values())]
+    (tmp_path / "system.txt").write_text("\n".join(lines) + "\n")
+    assert main(["system", str(tmp_path / "system.txt"), "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["correct"] == "0" and printed["code"] == "12"
+    assert "t_wake_us" not in printed
+    assert printed["i_compete_ua"] == "39.9914" and printed["e_decision_pj"] == "209.6663"
 
 
 # CODE AT DONE

@@ -19,17 +19,17 @@ xcompete compete_in 0 0 VDDD VDDD compete sky130_fd_sc_hd__buf_2
 
 * BIAS AND CONTROL BUFFERS
 xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
-xctrl VDDA 0 pu sample compete pu_b s s_b cmp_b enable cmp bagwin_ctrl
+xctrl VDDA 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagwin_ctrl
 
 * CELL
 * The OTA's input is split from vb and held at the buffer's level by vinp. Joined, the
 * two need gmin stepping at nearly every DC point, which makes a sweep take minutes.
 .param inp_level=0.66
 rscore score vin 10k
-xsampler vdda_cell 0 vin vh s s_b bagwin_sampler
-xfollower vdda_follower 0 vh g vb vcom vbn pu_b bagwin_follower
-xota vdda_ota 0 inp vcom g vbp cmp_b cmp pu_b bagwin_ota
-xsquarer vdda_cell 0 g hot bagwin_squarer
+xsampler vdda_cell 0 vin vh g s s_b pre_b bagwin_sampler
+xfollower vdda_follower 0 vh g vb vcom vbn pu_b hold bagwin_follower
+xota vdda_ota 0 inp vcom g vbp cmp_b cmp pu_b enable bagwin_ota
+xsquarer vdda_cell 0 g hot vbp bagwin_squarer
 xload hot VDDD 0 bench_hot_load
 vinp inp 0 {inp_level}
 
@@ -41,4 +41,4 @@ vinp inp 0 {inp_level}
 cwire_vh vh 0 {wire_vh}
 cwire_vb vb 0 {wire_vb}
 cwire_g g 0 {wire_g}
-xwiring 0 vbn vbp s s_b cmp cmp_b pu_b bagwin_wiring
+xwiring 0 vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_wiring

@@ -17,18 +17,19 @@ vh_force vh 0 {vh_level}
 vcom_force vcom 0 {vcom_level}
 vg g 0 0
 
-* SAMPLING GATE
-* A second sampler whose input and output are both forced gives the gate's resistance.
+* SAMPLING AND PRESET GATES
+* A second sampler with its input, output and g forced gives the resistance of each gate.
 vgate_in gate_in 0 1.15
 vgate_out gate_out 0 1.15
-xgate vdda_cell 0 gate_in gate_out s s_b bagwin_sampler
+vgate_g gate_g 0 1.15
+xgate vdda_cell 0 gate_in gate_out gate_g s s_b pre_b bagwin_sampler
 
 * SQUARER OUTPUT
 * A second squarer on its own supply, with its output forced, gives the drive of hot.
 vdd_drive vdda_drive 0 {vdd}
 vdrive_g drive_g 0 0
 vdrive_hot drive_hot 0 0
-xdrive vdda_drive 0 drive_g drive_hot bagwin_squarer
+xdrive vdda_drive 0 drive_g drive_hot vbp bagwin_squarer
 
 .csparam supply={vdd}
 
@@ -36,8 +37,8 @@ xdrive vdda_drive 0 drive_g drive_hot bagwin_squarer
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vb) v(inp) v(vcom) v(hot) v(ibias) i(vg) i(vcom_force) i(vdd_follower) i(vdd_ota) i(vdd_cell) i(vdda)
-+ i(vdd_reference) i(vdrive_hot) i(vgate_out)
+save v(vb) v(inp) v(vcom) v(hot) v(xsquarer.g_b) v(ibias) i(vg) i(vcom_force) i(vdd_follower) i(vdd_ota)
++ i(vdd_cell) i(vdda) i(vdd_reference) i(vdrive_hot) i(vgate_out) i(vgate_g)
 
 * BUFFER
 * Its level at 1.4 V then holds the OTA's input.
@@ -77,10 +78,24 @@ wrdata range_above.txt v(vcom) v(hot) i(vg) i(vdd_follower)
 
 * SQUARER
 * Finer steps across its threshold, with vcom below so that the OTA drives g up. Its
-* supply current is Mtrip's below the threshold and the weak pull-up's above it.
+* supply current is Mtrip's below the threshold and the pull-up's above it.
 alter vcom_force dc = $below
 dc vg 0.2 0.8 0.005
 wrdata squarer.txt v(hot) i(vdd_cell)
+
+* g_b where hot crosses half the supply is the output inverter's threshold. The first
+* stage's gain makes g_b step by tens of mV for each 0.1 mV of g across it.
+let half = supply / 2
+meas dc squarer_level when v(hot)=$&half rise=1
+let fine_low = squarer_level - 0.01
+let fine_high = squarer_level + 0.01
+dc vg $&fine_low $&fine_high 0.0001
+wrdata squarer_fine.txt v(hot) v(xsquarer.g_b)
+
+* With g at the supply the weak pair is off, and the supply current is Mload's.
+let top = supply - 0.01
+dc vg $&top $&supply 0.01
+wrdata squarer_load.txt i(vdd_cell)
 
 * SUPPLY IN COMPETE
 * A loser: g at ground and vcom 25 mV above the OTA's input. A two-point sweep of the
@@ -91,11 +106,6 @@ alter vg dc = 0
 dc vscore 1.4 1.41 0.01
 wrdata supply.txt i(vdda) i(vdd_cell) i(vdd_follower) i(vdd_ota) i(vdd_reference) v(ibias)
 
-* CLAMP
-alter vcompete_in dc = 0
-dc vg 0 0.05 0.01
-wrdata clamp.txt i(vg)
-
 * SQUARER DRIVE
 dc vdrive_hot 0 0.05 0.01
 wrdata drive_low.txt i(vdrive_hot)
@@ -104,10 +114,14 @@ let top = supply - 0.05
 dc vdrive_hot $&top $&supply 0.01
 wrdata drive_high.txt i(vdrive_hot)
 
-* GATE OPEN
+* GATES CONDUCTING
+* Powered with sample high and compete low, so the preset gate conducts as well.
+alter vcompete_in dc = 0
 alter vsample_in dc = $&supply
 dc vgate_out 1.15 1.16 0.005
 wrdata gate.txt i(vgate_out)
+dc vgate_g 1.15 1.16 0.005
+wrdata preset.txt i(vgate_g)
 alter vsample_in dc = 0
 
 * POWER-DOWN
@@ -115,5 +129,10 @@ alter vpu_in dc = 0
 alter vg dc = 0
 dc vcom_force 0 0.05 0.01
 wrdata powerdown.txt i(vcom_force) i(vdda) i(vdd_cell) i(vdd_follower) i(vdd_ota)
+
+* CLAMP
+* g is clamped in power-down alone.
+dc vg 0 0.05 0.01
+wrdata clamp.txt i(vg)
 .endc
 .end

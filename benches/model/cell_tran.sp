@@ -2,7 +2,7 @@ Bagwin model fit: power-up, the OTA's start at compete and the squarer on a fall
 .include $ROOT/benches/model/cell.spice
 .include $ROOT/benches/lib/bench_parts.spice
 
-.param vcom_level=0.05 g_level=0
+.param vcom_level=1.0 g_level=1.0
 
 * CONTROLS
 * pu rises at 0.1 us with boost for 0.4 us and the gates open until 1.5 us. compete
@@ -16,37 +16,37 @@ vcompete_in compete_in 0 pwl(0 0 1.6u 0 1.601u {vddd})
 vscore score 0 1.4
 
 * FORCED NODES
-* vcom and g sit where they are when compete rises, and the OTA's input at the buffer's
-* level, so the OTA starts at its full output current.
+* A loser at compete: g at its preset level and vcom well above the OTA's input, which
+* sits at the buffer's level, so the OTA starts at its full sink current.
 vcom_force vcom 0 {vcom_level}
 vg g 0 {g_level}
 
 * OTHER CELLS
-* Seven more followers and OTAs load the bias and control lines as the array does.
-* cmp couples into vbp at compete and cuts every tail current for a while, which nearly
-* doubles the OTA's start against one cell alone.
+* Seven more followers and OTAs load the bias and control lines as the array does,
+* because cmp couples into vbp at compete and cuts every tail current for a while.
 vothers_h others_h 0 1.4
-vothers_g others_g 0 0
-xfollower1 vdda_follower 0 others_h others_g others_b vcom vbn pu_b bagwin_follower
-xfollower2 vdda_follower 0 others_h others_g others_b vcom vbn pu_b bagwin_follower
-xfollower3 vdda_follower 0 others_h others_g others_b vcom vbn pu_b bagwin_follower
-xfollower4 vdda_follower 0 others_h others_g others_b vcom vbn pu_b bagwin_follower
-xfollower5 vdda_follower 0 others_h others_g others_b vcom vbn pu_b bagwin_follower
-xfollower6 vdda_follower 0 others_h others_g others_b vcom vbn pu_b bagwin_follower
-xfollower7 vdda_follower 0 others_h others_g others_b vcom vbn pu_b bagwin_follower
-xota1 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b bagwin_ota
-xota2 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b bagwin_ota
-xota3 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b bagwin_ota
-xota4 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b bagwin_ota
-xota5 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b bagwin_ota
-xota6 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b bagwin_ota
-xota7 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b bagwin_ota
+vothers_g others_g 0 {g_level}
+xfollower1 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
+xfollower2 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
+xfollower3 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
+xfollower4 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
+xfollower5 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
+xfollower6 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
+xfollower7 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
+xota1 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
+xota2 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
+xota3 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
+xota4 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
+xota5 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
+xota6 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
+xota7 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
 
 * SQUARER RAMP
 * A second squarer on its own supply, its input falling at 2 V/us as a losing g does.
+* The ramp starts after the bias has settled, because vbp sets the squarer's pull-up.
 vdd_ramp vdda_ramp 0 {vdd}
-vramp ramp_g 0 pwl(0 1.0 0.2u 1.0 0.7u 0)
-xramp vdda_ramp 0 ramp_g ramp_hot bagwin_squarer
+vramp ramp_g 0 pwl(0 1.0 0.8u 1.0 1.3u 0)
+xramp vdda_ramp 0 ramp_g ramp_hot vbp bagwin_squarer
 xramp_load ramp_hot VDDD 0 bench_hot_load
 
 .control

@@ -12,15 +12,19 @@ through a transmission gate. An nfet source follower Mb shifts the held level do
 vb. A matched nfet follower device Mf in every cell drives the shared node vcom, and a
 pfet-input wide-range OTA compares vb with vcom and drives the gate g of its own Mf.
 The winner closes a unity-gain loop with vcom equal to its vb, while every other OTA
-rails its g to ground. A squarer skewed to 0.45 V turns each g into a full-swing hot
+rails its g to ground. A squarer skewed to about 0.48 V turns each g into a full-swing hot
 output, and the sequencer latches the hot vector into code.
 
-Before compete each g is clamped to VSSA, and the OTA's mirror nodes are held (dp and
-dn at VSSA, pm at VDDA), so the tail current flows into the holds and no output device
-drives the clamp. In power-down every node sits at a rail or at its input: the sampling
-gates stay closed, vb is held at VSSA with the drain of Mb opened, vcom is held at VSSA,
-the OTA tail and the pair's well are held at VSSA, and the bias lines and the boost
-replica nodes are clamped.
+While the gates sample, a second transmission gate ties each g to its own score, so
+compete starts with every g at its own level. The OTA's mirrors stay at their operating
+point between phases while two enables keep its output open, so the OTA drives g as soon
+as compete rises, and no output device drives g before that. The winner's g settles a
+few millivolts while every loser slides down, the runner-up last. In power-down every
+node sits at a rail or at its input: the sampling gates stay closed, vb is held at VSSA
+with the drain of Mb opened, vcom, g and the OTA tail with the pair's well are held at
+VSSA, the mirror nodes are held, and the bias lines and the boost replica nodes are
+clamped. vb is also held while the bias boosts, because the tails turn on then and would
+kick every vb above its level.
 
 ```
             10k       bagwin_sampler          bagwin_follower              bagwin_ota
@@ -30,17 +34,17 @@ replica nodes are clamped.
                           │        │          Mf ───────┘ (shared by 8 cells)   │
                         VSSA       │           ▲ gate = g ◄─────────────────────┘
                                    │
- bagwin_bias (vbn, vbp, boost)   bagwin_ctrl (pu_b, enable, s, s_b, cmp, cmp_b) bagwin_seq (sequence, code, done, tie)
+ bagwin_bias (vbn, vbp, boost)   bagwin_ctrl (pu_b, enable, s, s_b, cmp, cmp_b, pre_b, hold)   bagwin_seq
 ```
 
 | Block | View | Contents |
 |---|---|---|
 | bagwin_bias | xschem | reference diode, vbp mirror, start-up boost, power-down switches |
-| bagwin_ctrl | xschem | VDDA-domain buffers for pu_b, enable, s, s_b, cmp and cmp_b; s stays high in power-down |
-| bagwin_sampler | xschem | transmission gate with half-size dummies, 133 fF MIM hold capacitor |
-| bagwin_follower | xschem | buffer Mb with its sink and power-down switches, follower device Mf with its share of the vcom sink and the vcom hold |
-| bagwin_ota | xschem | pfet-input wide-range OTA with a three-unit tail, output clamp, mirror holds, series RC compensation |
-| bagwin_squarer | xschem | inverter skewed to 0.45 V, then an inverter |
+| bagwin_ctrl | xschem | VDDA-domain buffers for pu_b, enable, s, s_b, cmp and cmp_b, the preset control pre_b and the buffer hold; s stays high in power-down |
+| bagwin_sampler | xschem | transmission gate with half-size dummies, 133 fF MIM hold capacitor, preset gate from vin to g |
+| bagwin_follower | xschem | buffer Mb with its sink and holds, follower device Mf with its share of the vcom sink and the vcom hold |
+| bagwin_ota | xschem | pfet-input wide-range OTA with a three-unit tail, output enables, power-down holds, series RC compensation |
+| bagwin_squarer | xschem | inverter skewed to 0.48 V with a steady pull-up from vbp, then an inverter |
 | bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom, the analog macro |
 | bagwin_array layout | Magic Tcl | layout/bagwin_array.tcl draws the eight cells and two end dummies from the built leaf netlists |
 | bagwin_seq | SystemVerilog | sequencer, capture rank and code registers |

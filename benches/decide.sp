@@ -33,8 +33,8 @@ xreference VDDA vref ibias bench_reference
 
 * CONTROLS
 * Sequencer timing at 10 MHz from the rise of pu: settle 1.0 us with boost for the
-* first 0.4 us and the gates closed, sample 0.4 us, hold 0.1 us and the judged 1.4 us
-* of compete. Compete then stays high for 1 us more, so that a decision later than the
+* first 0.4 us, sample 0.4 us (the gates conduct through both), hold 0.1 us and the
+* judged 1.4 us of compete. Compete then stays high for 1 us more, so that a decision later than the
 * window still gets its time, and the gates close again at 4.0 us, so that the winner's
 * 5 mV nudge at 4.3 us reaches vcom through its closed loop before compete falls.
 xpu pu VDDD 0 bench_control t_rise=0.1u t_fall=5.0u

@@ -302,3 +302,8 @@ device in triode at g would serve as that resistor only with a resistance that f
 the gate overdrive, and g sits at the winner's score, anywhere from 0.9 to 1.4 V, so
 the zero would move by two to four times across the score range. No other resistor is
 used. The datasheet lists every kit device of the macro.
+
+A ``.noise`` run of that resistor alone at tt (ngspice, 1 kHz to 1 MHz, no KLU) gave
+28.40 uV integrated at its terminals, which is the thermal noise of 48.7 kohm at 27 C
+over that band to the last digit shown, so the kit's model makes thermal noise, with no
+flicker noise that shows in that band. That run is not one of the project's benches.

@@ -449,3 +449,40 @@ bench settled in 1.185 us at that crossing against its 1.0 us row. Mbd at L 7, 8
 channels each bias line now takes the far side behind its supply track. The coupling
 fell to 6.5 fF (hold to vbn) and 5.4 fF (enable to vbp), and the bench settles in 0.90 us
 at that crossing and in at most 0.91 us at every corner and crossing.
+
+Stretch rows decision_time_fast and resolution_15mv
+----------------------------------------------------
+
+Both stretch rows stay missed. In the CI run of commit 6f68ce0 the decision at tt took
+0.564 us against 0.3 us, and the 15 mV run was right in 29 of 30 samples. Sample 19 gave
+the right code 1.432 us after compete, 32 ns after the window closed. Without mismatch a
+15 mV step decides in 1.066 us (vwin 1.4), so the offsets of that sample narrow its
+separation. The runner-up then slides down through the squarer's threshold at a rate
+set by the OTA's current at that small difference into the compensation and g's own
+capacitance. A 0.3 us decision would need about twice that current per unit of
+capacitance, and the loop's margin already limits the capacitance. Each attempt below
+was a variant of the array rebuilt and extracted, run through the loop bench (every
+corner for the first, ff_hot and tt for the others) and the decide bench at tt with the
+stretch row's 30 samples.
+
+1. Ccomp 12 by 12 um in place of 15 by 15 (about 0.64 times the capacitance): 0.439 us
+   at tt and all 30 samples of the 15 mV run right, the slowest at 1.123 us, but the
+   loop margin fell to 36.3 degrees at ff_hot with a 1.4 V winner, below the 45 degree
+   limit. Not taken.
+2. The squarer's steady pull-up Mload at 0.42/0.5 in place of 0.42/1, which raises its
+   threshold: 0.519 us at tt with the margin unchanged (50.8 degrees at ff_hot), but the
+   15 mV run was again right in 29 of 30 samples. Sample 19 now decided in 0.835 us, and
+   sample 24 gave its code only 2.068 us after compete. Not taken, because it moves the
+   threshold further from the specification's 0.45 V and gains no sample.
+3. The three tail units at 5.3/0.5 in place of 4/0.5, a third more tail current:
+   0.483 us at tt, and the 22 samples of the 15 mV run that finished were all right,
+   the slowest at 1.128 us (samples 23 to 30 ran out of time on the shared machine and
+   gave no figure). The margin fell to 47.7 degrees at ff_hot, under the 50 degree aim,
+   and the system bench at tt read 65.9 uA in compete, over the project's 60 uA
+   phase_current row. Not taken.
+
+The compensation sets both rows: a smaller capacitor resolves every sample but takes
+the loop's margin at ff_hot below its limit, and more tail current takes the supply
+current over its bound. Higher mirror poles (shorter mirror devices, at a cost in
+offset) or another compensation would be needed first, and the loop bench on the drawn
+wiring is the judge of either.

@@ -125,7 +125,7 @@ def plot_offset(offset_runs, out):
         values = []
         for folder in run_folders(offset_runs, "offset", f"tt*vrest_{vrest}*"):
             waves = read_wrdata(folder / "offset.txt")
-            values.append(offset.offset_mv(column(waves, "v(score0)"), column(waves, "v(hot0)"), vrest, VDD / 2))
+            values.append(offset.offset_mv(column(waves, "score0"), column(waves, "hot0"), vrest, VDD / 2))
         values = np.array(values)
         axes.plot(values, np.full(len(values), row) + np.linspace(-0.15, 0.15, len(values)), "o", ms=4,
                   label=f"vrest {vrest} V: sigma {values.std(ddof=1):.2f} mV, mean {values.mean():.2f} mV, "

@@ -5,36 +5,24 @@ Figures in the README and here come from the extracted array unless a line says
 otherwise: layout/bagwin_array.tcl draws bagwin_array from the leaf netlists, signoff
 extracts it with its wiring capacitance, and the benches simulate that netlist with
 bias and ctrl from their schematics. The loop bench is the exception. It builds the
-winner from the leaves and loads it with the wiring that it reads from the extracted
-array.
+winner from the leaves and loads every net of it, the OTA's inner nets among them, with
+the wiring that it reads from the extracted array.
 
 Whole sign-off run
 ------------------
 
-The figures below come from one run of ``.ci/run`` on a fresh clone of commit c1876d1,
-with an empty HOME, on 8 cores. It ran ``make test``: 196 pytest cases and 394 sequencer
-checks passed. ``signoff run signoff/bagwin_array.toml`` ended SIGNOFF PASS (DRC, LVS,
-extraction, array_winner_30mv correct at all six points, and the layout fault caught by
-LVS). ``signoff run signoff/bagwin.toml`` ended SIGNOFF FAIL on one bench alone. The
-sequencer bench wrote the absolute path of its co-simulation image into its deck, and
-ngspice lowercased it, so d_cosim could not open the image under the clone's folder,
-whose name has capitals. Without a figure from the clean tree, its planted logic fault
-could catch nothing and failed too. Every other row was met, both circuit faults failed
-their rows, and the figures of every circuit bench are those of the earlier run of commit
-706a03a to the last digit. The whole script took 24 minutes, its spec group 21 minutes,
-with the KLU solver that every simulation now uses.
-
-The bench now copies the image into its run folder. ``signoff sim`` of the mended bench
-on the same tree, under a folder whose name has capitals, gave 166 checks and no
-failure.
-
-The next run of ``.ci/run``, on a fresh clone of commit 71739f7 with the mended bench,
-ended SIGNOFF PASS on both configurations in 26 minutes (spec group 23 minutes, faults
-2 minutes). Every figure equalled that of the run above, the sequencer bench gave no
-failure in 166 checks, and all four planted faults were caught: the OTA compensation
-fault by decision_time, the tail fault by model_decision, the layout fault by LVS and
-the logic fault by sequencer_bench. The two stretch rows were missed as before and gate
-nothing.
+The figures below come from one run of ``.ci/run`` on a fresh clone of commit 6f68ce0,
+with an empty HOME, on 8 cores, while runs outside CI shared the machine at a lower
+priority. It ran ``make test``: 301 pytest cases and 394 sequencer checks passed.
+``signoff run signoff/bagwin_array.toml`` ended SIGNOFF PASS (DRC, LVS, extraction,
+array_winner_30mv correct at all six points, and the layout fault caught by LVS), and so
+did ``signoff run signoff/bagwin.toml``: every row met but the two stretch rows, which
+gate nothing, and all three circuit and logic faults caught. The compensation fault
+(Ccomp four times its area) left no valid code inside the window at tt and ss_cold with a
+1.4 V winner (the right code came 1.587 and 1.981 us after compete), so decision_worst
+failed. The tail fault moved the model's own decision to 0.762 us, so model_decision
+failed, and the logic fault gave 4 sequencer failures. The whole script took 39 minutes,
+its spec group 32 minutes and the faults 4 minutes.
 
 .. list-table:: Per-corner figures of that run
    :header-rows: 1
@@ -44,107 +32,283 @@ nothing.
      - ss_cold
      - ff_hot
    * - system: correct, t_wake_us, t_decide_us
-     - 1, 3.271, 0.733
-     - 1, 3.271, 0.923
-     - 1, 3.271, 0.602
-   * - system: i_active_ua, i_phase_max_ua (compete)
-     - 40.3, 53.3
-     - 34.0, 46.6
-     - 47.4, 61.1
-   * - system: i_boost, i_settle, i_sample, i_hold (uA)
-     - 21.6, 27.4, 27.6, 34.4
-     - 12.2, 22.5, 23.9, 30.3
-     - 32.7, 32.6, 31.7, 38.9
+     - 1, 3.271, 0.422
+     - 1, 3.271, 0.518
+     - 1, 3.271, 0.355
+   * - system: i_active_ua, e_decision_pj
+     - 49.4, 276
+     - 41.7, 220
+     - 58.1, 342
+   * - system: i_boost, i_settle, i_sample, i_hold, i_compete (uA)
+     - 24.8, 47.2, 46.7, 56.1, 56.7
+     - 13.7, 39.5, 41.3, 50.2, 49.1
+     - 38.6, 55.1, 52.2, 62.3, 65.4
    * - system: i_down_na, i_down_end_na
-     - 0.324, 0.306
-     - 0.271, 0.253
-     - 0.950, 0.932
+     - 0.687, 0.526
+     - 0.622, 0.461
+     - 1.356, 1.194
    * - decide, vwin 0.9: t_decide_us, runner-up sink Vds (V)
-     - 0.544, 0.223
-     - 0.695, 0.202
-     - 0.448, 0.249
-   * - decide, vwin 1.4: t_decide_us, winner tail Vsd (V)
-     - 0.947, 0.267
-     - 1.218, 0.123
-     - 0.780, 0.439
+     - 0.293, 0.237
+     - 0.361, 0.217
+     - 0.253, 0.266
+   * - decide, vwin 1.4: t_decide_us, tail Vsd, output pfet Vsd (V)
+     - 0.564, 0.305, 0.382
+     - 0.704, 0.158, 0.278
+     - 0.472, 0.477, 0.487
    * - decide: vcom_overshoot_pct at vwin 0.9, 1.4
-     - 8.0, 9.1
-     - 3.5, 4.0
-     - 12.6, 14.7
+     - 2.8, 4.2
+     - 3.0, 3.4
+     - 2.1, 3.6
    * - loop: phase_margin_deg at vwin 0.9, 1.4
-     - 61.0, 61.5
-     - 64.7, 67.0
-     - 56.7, 55.7
+     - 56.6, 57.3
+     - 61.0, 63.3
+     - 51.7, 50.8
    * - bias: t_settle_us
-     - 0.484
-     - 0.639
-     - 0.635
+     - 0.867
+     - 0.877
+     - 0.856
 
-Every decision was correct. The offset run gave a sigma of 5.36 mV at vrest 0.9 and
-5.25 mV at vrest 1.4, each over 30 fixed-seed mismatch samples at tt, with means of 4.5
-and 2.9 mV, against the 6 mV limit. The stretch row resolution_15mv was correct in 19
-of 30 samples and decision_time_fast read 0.95 us, so both stretch rows are missed. The
-phase_current row is held at tt, where compete is the largest phase at 53.3 uA. At
-ff_hot compete reaches 61.1 uA, which no row bounds.
+Every decision was correct. The offset run gave a sigma of 3.05 mV at vrest 0.9 and
+3.02 mV at vrest 1.4, each over 30 fixed-seed mismatch samples at tt, against the
+specification's 6 mV and the project's 4 mV (offset_tight). The aim of 3 mV is reached
+within the spread of a 30-sample estimate, which is about 13 %. The slowest decision, at
+ss_cold with a 1.4 V winner, is 0.704 us against the project's 0.8 us
+(decision_worst). The stretch row decision_time_fast read 0.564 us at tt, and
+resolution_15mv was correct in 29 of 30 samples. Sample 19 resolved to the right
+winner 1.432 us after compete, 32 ns after the window closed, so both stretch rows are
+missed (doc/failures.rst has the attempts).
 
-The loop bench loaded the winner with 237 fF on vcom, 184 fF on vbn, 117 fF on vbp,
-57 fF on g and 31 fF on vb, read from the extracted array.
+The phase_current row is held at tt, where the largest phase mean is 56.7 uA in compete.
+The OTA's mirrors and the buffers now run through every powered phase, so hold draws
+almost as much (56.1 uA). The energy of one decision is VDDA's mean current times
+VDDA times the time from power-up to power-down.
 
-Offset on the schematic and on the drawn array
------------------------------------------------
+Offset budget
+-------------
 
-Outside CI, the offset row at vrest 0.9 gave 5.70 mV on the schematic of commit b376822
-and 4.19 mV on its extracted array (30 samples each). The circuit changed after that
-only in its power-down holds, the order of one stack in bagwin_ctrl and the layout that
-follows them, and CI's 5.36 mV above is for the final circuit. With 30
-samples the estimate of sigma itself spreads by about 13 %.
+``make offset-budget`` takes each device's gm from the winner's operating point at tt,
+multiplies it by the kit's threshold mismatch for that device, and refers it to the
+input through the loop's own gain. Each group's contributions add in RMS. The last line
+is the per-cell figure times 1.18, the sigma of one cell's offset against the highest of
+seven others, which is what the offset row measures. Before is commit 11a506c, after is
+commit 6f68ce0, both at vwin 0.9.
+
+.. list-table:: Offset contributions at the input, sigma in mV (tt, vwin 0.9)
+   :header-rows: 1
+
+   * - Group
+     - Before
+     - After
+     - After, vwin 1.4
+   * - input pair
+     - 2.255
+     - 1.425
+     - 1.390
+   * - nfet mirrors
+     - 1.806
+     - 1.609
+     - 1.606
+   * - pfet mirror
+     - 1.868
+     - 1.474
+     - 1.448
+   * - buffer and sink
+     - 1.484
+     - 1.044
+     - 1.036
+   * - per cell
+     - 3.747
+     - 2.807
+     - 2.772
+   * - against the highest of seven
+     - 4.420
+     - 3.312
+     - 3.270
+   * - offset row (30 samples)
+     - 5.36
+     - 3.05
+     - 3.02
+
+The budget now sits within the spread of the 30-sample runs. The pair is 100/0.5 (2.5
+times the area of the first 40/0.5), the pfet mirror runs at twice the pair current
+through the two 1/5 units of Mmn into two 2/2.5 diode units, and the buffer Mb is 3/10
+over a sink of two 1/6 in series. The nfet mirrors, 1/5 units, are now the largest
+group. Longer mirrors would lower it further but would take the mirror poles, and so the
+loop margin, down (doc/failures.rst).
+
+Offset record
+-------------
+
+``make offset-record`` ran the offset bench outside CI at vrest 0.9 on commit
+6f68ce0: 200 fixed-seed mismatch samples at tt and 30 at each of ss_cold and ff_hot.
+
+.. list-table:: Offset of cell 0 against the highest of the seven others, vrest 0.9
+   :header-rows: 1
+
+   * - Corner
+     - Samples with a figure
+     - Sigma (mV)
+     - Mean (mV)
+     - Range (mV)
+   * - tt
+     - 192 of 200
+     - 3.19
+     - 2.37
+     - -6.72 to 10.16
+   * - ss_cold
+     - 30 of 30
+     - 3.18
+     - 3.41
+     - -1.72 to 10.16
+   * - ff_hot
+     - 30 of 30
+     - 2.92
+     - 2.46
+     - -2.03 to 8.59
+
+Samples 1 to 8 of the tt run gave no figure: they started while CI ran on the same
+machine at a higher priority, and ngspice had not finished within signoff's 30 minutes.
+signoff reports such a run as not measured, so the make target ended in failure, and
+the sigma above is that of the 192 samples that finished. Over 192 samples the estimate
+of sigma spreads by about 5 %, so the 30-sample figure of the CI run, 3.05 mV, agrees
+with it, and ss_cold and ff_hot sit within the 13 % of their own 30-sample spread.
 
 Headroom bounds
 ---------------
 
-The project rows on the winner's tail and the runner-up's buffer sink take each
-device's saturation voltage from an operating point of the winner loop (the loop
-bench's circuit on the schematic, one 1.4 V winner and seven losers 30 mV apart, and
-one 0.9 V winner for the sink). The runner-up's sink is a stack of two nfets, whose
-saturation voltage is taken as the bottom device's Vds plus the top device's Vdsat.
+The project rows on the winner's tail, the winner's OTA output pfet and the runner-up's
+buffer sink take each device's saturation voltage from an operating point of the winner
+loop (the loop bench's circuit on the schematic, one 1.4 V winner and seven losers 30 mV
+apart, and one 0.9 V winner for the sink), and add 50 mV. The runner-up's sink is a
+stack of two nfets, whose saturation voltage is taken as the bottom device's Vds plus
+the top device's Vdsat.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - tail Vdsat (mV)
-     - tail bound (V)
-     - sink stack saturation (mV)
-     - sink bound (V)
+     - tail Vdsat (mV), bound (V), result (V)
+     - output pfet Vdsat (mV), bound (V), result (V)
+     - sink stack saturation (mV), bound (V), result (V)
    * - ss_cold
-     - 70
-     - 0.12
-     - 119
-     - 0.17
+     - 70, 0.12, 0.158
+     - 200, 0.25, 0.278
+     - 122, 0.175, 0.217
    * - tt
-     - 76
-     - 0.13
-     - 133
-     - 0.185
+     - 76, 0.13, 0.305
+     - 223, 0.275, 0.382
+     - 136, 0.19, 0.237
    * - ff_hot
-     - 86
-     - 0.14
-     - 152
-     - 0.205
+     - 86, 0.14, 0.477
+     - 253, 0.305, 0.487
+     - 155, 0.205, 0.266
 
-The tail bound at ss_cold is met by 2.5 mV on the extracted array, so it has little
-room left.
+The winner's g now sits about 22 mV above its score at ss_cold, where the first circuit
+had it 4.4 mV below, and the output pfet keeps 78 mV over its saturation voltage there.
+The sink bounds follow the new stack's saturation voltage, 3 mV above the first
+stack's at every corner.
+
+Compete current and energy
+--------------------------
+
+The system bench prints the mean VDDA current of every phase and the energy of one
+decision. With eight scores 30 mV apart it ran in the CI run above. With the two highest
+scores exactly equal (``make tie-current``, commit 6f68ce0) the code is not one-hot,
+as it must be, and the currents are those of a tie.
+
+.. list-table:: VDDA current and energy, eight scores 30 mV apart and an exact tie
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - i_compete_ua, staggered
+     - 56.7
+     - 49.1
+     - 65.4
+   * - i_compete_ua, tie
+     - 60.8
+     - 52.6
+     - 70.0
+   * - i_active_ua, staggered, tie
+     - 49.4, 51.6
+     - 41.7, 43.6
+     - 58.1, 60.6
+   * - e_decision_pj, staggered, tie
+     - 276, 288
+     - 220, 230
+     - 342, 357
+
+In a tie two OTAs hold the loop together, and compete draws 3.5 to 4.6 uA more than
+with a clear winner. At tt it reaches 60.8 uA, which the phase_current row
+does not hold, because the row is judged on the staggered case that the specification
+names.
+
+Drawn wiring of the winner's OTA
+--------------------------------
+
+The loop bench reads each net's wiring from the extraction of the cell that wins (cell 3
+at vwin 1.4). With the OTA's inner nets loaded as well, the first circuit's margin at
+ff_hot and vwin 1.4 fell from 55.7 to 48.2 degrees. The wider pair and the new devices
+made the cell longer, so its inner nets carry more wiring than before.
+
+.. list-table:: Extracted wiring of cell 3 (fF)
+   :header-rows: 1
+
+   * - Net
+     - Commit 11a506c
+     - Commit 6f68ce0
+   * - OTA tail (with the pair's well)
+     - 80
+     - 146
+   * - OTA dp
+     - 49
+     - 65
+   * - OTA dn
+     - 37
+     - 50
+   * - OTA pm
+     - 39
+     - 28
+   * - OTA cz
+     - 27
+     - 27
+   * - g
+     - 57
+     - 50
+   * - vcom (whole array)
+     - 232
+     - 318
+   * - vbn, vbp (whole array)
+     - 187, 117
+     - 178, 131
+
+The array is 1046.6 by 88.4 um at a 104.66 um pitch, and signoff gives its area as
+89,788 um2, against 792 by 79 um and 62,800 um2 before. Its extraction holds 5.88 pF of
+capacitance, 1.13 pF of it between VDDA and VSSA, against 4.49 and 0.75 pF before. The
+margin with all of it is 50.8 degrees at ff_hot with a 1.4 V winner, the worst point.
+
+Compete window
+--------------
+
+The window stays at 1.4 us. It would be sized from the slower of the 30 mV decision at
+the slowest crossing and the slowest sample of the 15 mV mismatch run at tt. The first is
+0.748 us (ss, 70 C, 1.7 V with high R and C, vwin 1.4, ``make crossings``), the second
+1.432 us (sample 19 of the stretch row resolution_15mv in the CI run), which is past the
+window already. A shorter window would cost the 15 mV run more samples and save at most
+0.65 us of a 3.4 us decision, whose energy is set by the current of the powered phases.
 
 Power-down record
 -----------------
 
 The system bench cannot hold power-down for 100 us: with the sequencer clocked in
 d_cosim the run had not finished after 60 minutes, and signoff stopped it. The record
-was therefore made with ``make powerdown-record`` (benches/powerdown.sp in
-benches/crossings/crossings.toml, commit 706a03a's circuit), which runs the same
-extracted array, bias and ctrl through one decision from bench-timed controls and then
-holds pu low for 105 us. VDDA's current at ff_hot, each mean over 0.5 us from the given
-time after pu falls:
+is therefore made with ``make powerdown-record`` (benches/powerdown.sp in
+benches/crossings/crossings.toml), which runs the same extracted array, bias and ctrl
+through one decision from bench-timed controls and then holds pu low for 105 us. Its
+last run was made on commit 6f68ce0. VDDA's current at ff_hot, each mean over 0.5 us from
+the given time after pu falls:
 
 .. list-table::
    :header-rows: 1
@@ -155,21 +319,21 @@ time after pu falls:
      - 50 us
      - 100 us
    * - i_down (nA)
-     - 0.941
-     - 0.921
-     - 0.906
-     - 0.903
+     - 1.399
+     - 1.192
+     - 1.036
+     - 1.018
 
-The array draws 0.84 nA of it. CI's reading at ff_hot, 0.950 nA 5 us after entry, is
-5 % above the current at 100 us, inside the 10 % that the reading's two windows are held
-to.
+The array draws 0.93 nA of it at 100 us. The current still falls for tens of
+microseconds after entry, so CI's reading at ff_hot, 1.356 nA 5 us after entry, lies 33
+% above the settled current, on the safe side of it.
 
 Bench times
 -----------
 
-Times of one run of each bench in the whole sign-off run of commit 706a03a, with every
-core busy and the sparse solver that ngspice uses by default. With KLU, one offset run
-at tt took 64 s against 85 s and one decide run 41 s against 43 s, alone on the machine.
+Times of one run of each bench in the CI run of commit 6f68ce0, from the start and end
+of each run's log, with every core busy and runs outside CI sharing the machine at a
+lower priority.
 
 .. list-table::
    :header-rows: 1
@@ -179,32 +343,33 @@ at tt took 64 s against 85 s and one decide run 41 s against 43 s, alone on the 
      - Time of one run
    * - system
      - 3
-     - 656 to 715 s
+     - 505 to 557 s
    * - decide
      - 36 (6 corners and points, 30 mismatch samples of the stretch row)
-     - 58 to 77 s
+     - 62 to 88 s
    * - offset
      - 60 (30 samples at each vrest)
-     - 158 to 308 s, median 224 s
+     - 14 to 229 s, median 165 s
    * - loop
      - 6
-     - 7 to 10 s
+     - 7 to 11 s
    * - bias
      - 3
-     - about 60 s
+     - 51 to 70 s
    * - reset
      - 1
      - under 1 s
 
-Each offset point needs gmin stepping, so the offset bench finds the trip by bisection
-in ten operating points and one two-point sweep.
+Each offset point needs gmin stepping, so the offset bench brackets the trip over
++-20 mV in seven operating points and writes the bracket's ends itself.
+
 Crossing runs
 -------------
 
 ``make crossings`` runs the bias, loop and decide benches at the crossings of the
 specification's ranges, and the system bench with VDDA and VDDD 0.2 V apart, from
 benches/crossings/crossings.toml. It is not part of CI. Its last run was made on commit
-706a03a, on the extracted array with bias and ctrl from the schematic. The reference
+6f68ce0, on the extracted array with bias and ctrl from the schematic. The reference
 current was 0.9 uA at the ss crossings and 1.1 uA at the ff crossings.
 
 .. list-table:: Extracted array at the crossings (vwin 0.9, then 1.4)
@@ -214,37 +379,39 @@ current was 0.9 uA at the ss crossings and 1.1 uA at the ff crossings.
      - bias t_settle_us
      - loop phase_margin_deg
      - decide t_decide_us
-     - runner-up sink Vds, winner tail Vsd (V)
+     - sink Vds, then tail and output pfet Vsd (V)
    * - ss, 0 C, 1.7 V
-     - 0.642
-     - 60.9, 62.9
-     - 0.667, 1.154
-     - 0.202, 0.122
+     - 0.877
+     - 56.9, 59.1
+     - 0.342, 0.657
+     - 0.216, 0.159, 0.279
    * - ss, 70 C, 1.7 V, high R and C
-     - 0.723
-     - 65.7, 67.0
-     - 0.698, 1.230
-     - 0.236, 0.237
+     - 0.901
+     - 60.0, 63.1
+     - 0.401, 0.748
+     - 0.255, 0.272, 0.278
    * - ff, 70 C, 1.7 V
-     - 0.633
-     - 59.7, 61.3
-     - 0.530, 0.935
-     - 0.250, 0.246
+     - 0.911
+     - 54.2, 57.9
+     - 0.301, 0.571
+     - 0.268, 0.284, 0.291
    * - ff, 70 C, 1.9 V, high R and C
-     - 0.637
-     - 59.7, 58.4
-     - 0.483, 0.876
-     - 0.249, 0.439
+     - 0.857
+     - 54.2, 53.1
+     - 0.284, 0.545
+     - 0.268, 0.476, 0.486
    * - ss, 0 C, 1.7 V, low R and C
-     - 0.642
-     - 55.4, 57.2
-     - 0.641, 1.094
-     - 0.203, 0.122
+     - 0.877
+     - 51.3, 53.5
+     - 0.324, 0.612
+     - 0.216, 0.159, 0.279
 
-Every decision was correct. The decision at ss, 70 C and 1.7 V with high resistors and
-capacitors took 1.230 us against the project's 1.2 us bound for that case, so that bound
-is missed and stands in signoff/pending (doc/failures.rst has the three attempts). The
-limit of 1.5 us is met at every crossing.
+Every decision was correct, and every limit and project bound was met. The decision at
+ss, 70 C and 1.7 V with high resistors and capacitors, which the first circuit took
+1.230 us to make, now takes 0.748 us against the project's 1.2 us bound, so that case
+left signoff/pending. No row holds the headroom at the crossings. The output pfet keeps
+0.278 to 0.291 V at the 1.7 V crossings, which at ff, 70 C, 1.7 V is 38 mV above
+ff_hot's saturation voltage of 253 mV, less than the 50 mV that the corner rows ask.
 
 .. list-table:: System bench with the supplies apart, tt, 27 C
    :header-rows: 1
@@ -253,24 +420,23 @@ limit of 1.5 us is met at every crossing.
      - VDDA 1.9 V, VDDD 1.7 V
      - VDDA 1.7 V, VDDD 1.9 V
    * - correct, t_wake_us, t_decide_us
-     - 1, 3.271, 0.691
-     - 1, 3.271, 0.784
-   * - i_active_ua, i_phase_max_ua (compete)
-     - 40.7, 54.2
-     - 39.0, 52.5
+     - 1, 3.271, 0.401
+     - 1, 3.271, 0.448
+   * - i_active_ua, i_compete_ua, e_decision_pj
+     - 50.2, 57.7, 296
+     - 47.6, 55.7, 251
    * - i_down_na, i_down_end_na
-     - 0.362, 0.344
-     - 0.296, 0.278
+     - 0.707, 0.559
+     - 0.666, 0.494
 
 Model fit
 ---------
 
 The model bench (model/bench.py) fits bagwin_wta from block benches on the leaf cells,
 loaded with the wiring that it reads from the extracted array, and then runs the model
-and the transistors on the decide bench's stimulus at vwin 1.4. Its run at tt with
-``signoff sim`` on the tree of commit c1876d1 gave a model decision of 0.915 us against
-0.947 us on the extracted array, an error of 3.35 %. The model's defaults in
-model/bagwin_wta.va are this fit.
+and the transistors on the decide bench's stimulus at vwin 1.4. In the CI run above it
+gave a model decision of 0.550 us against 0.564 us on the extracted array, an error of
+2.38 %. The model's defaults in model/bagwin_wta.va are this fit.
 
 .. list-table:: Fitted parameters at tt
    :header-rows: 1
@@ -279,10 +445,10 @@ model/bagwin_wta.va are this fit.
      - Value
      - Parameter
      - Value
-   * - sample_resistance
-     - 2.78 kohm
+   * - sample_resistance, preset_resistance
+     - 2.78 kohm, 5.57 kohm
      - mf_current
-     - 28.4 uA
+     - 27.7 uA
    * - hold_capacitance
      - 217 fF
      - mf_threshold
@@ -290,60 +456,60 @@ model/bagwin_wta.va are this fit.
    * - buffer_gain
      - 0.833
      - mf_slope, mf_body
-     - 1.37, 1.19
+     - 1.36, 1.18
    * - buffer_shift
-     - 0.507 V
-     - sink_current
-     - 8.00 uA
+     - 0.483 V
+     - sink_current, sink_width
+     - 10.3 uA, 82 mV
    * - ota_full_current
-     - 5.58 uA
-     - sink_width
-     - 82 mV
-   * - ota_slope
-     - 119 mV
+     - 5.61 uA
      - com_capacitance
-     - 738 fF
-   * - ota_centre
-     - 0.27 mV
+     - 1.31 pF
+   * - ota_slope, ota_centre
+     - 113 mV, 0.38 mV
+     - hold_resistance
+     - 762 ohm
+   * - ota_start, ota_rise
+     - 6.2 ns, 6.6 ns
      - squarer_threshold
-     - 0.458 V
-   * - ota_delay, ota_rise
-     - 113 ns, 15 ns
-     - squarer_current
-     - 172 nA
+     - 0.478 V
+   * - rail_width
+     - 129 mV
+     - squarer_load, squarer_weak
+     - 141 nA, 158 nA
    * - g_capacitance
-     - 146 fF
+     - 153 fF
      - squarer_capacitance
-     - 66 fF
+     - 40 fF
    * - comp_resistance, comp_capacitance
-     - 38.3 kohm, 503 fF
-     - bias_time
-     - 217 ns
+     - 47.1 kohm, 498 fF
+     - bias_time, bias_resistance
+     - 231 ns, 679 kohm
    * - clamp_resistance
      - 5.10 kohm
-     - active_current
-     - 50.2 uA
+     - active_current, down_current
+     - 58.2 uA, 0.35 nA
 
-The model's decision at vwin 0.9, which no row holds, was 0.575 us against the
-transistors' 0.544 us in the whole sign-off run above.
+The OTA now starts 6.2 ns after compete, where the first circuit's fit gave 113 ns. The
+model's own clean decision, 0.550 us, is held by the project row model_decision at
+0.6 us, 9 % above it.
 
-With the planted tail fault (Mtail2 drawn with L=5, the layout rebuilt from it), the fit
-gave an OTA full current of 3.82 uA, the model decided in 1.251 us and the transistors in
-1.306 us. model_agreement still held at 4.24 %, and the project row model_decision (at
-most 1.0 us) failed, as it must.
+With the planted tail fault (Mtail2 drawn with L=5, the layout rebuilt from it), the
+model decided in 0.762 us and model_decision failed, as it must.
 
 Decision time against separation
 --------------------------------
 
 ``make plots`` ran the decide bench at tt with vwin 1.4 over separations of 5 to 40 mV,
-with no mismatch, and the model with its tt defaults on the same stimulus (tree of commit
-c1876d1). Below 20 mV neither resolved within the 1.4 us window. At 15 mV the runner-up
-was still hot at the end of the window and fell 0.5 us later.
+with no mismatch, and the model with its tt defaults on the same stimulus (commit
+6f68ce0). At 10 mV the transistors gave the right code 1.559 us after compete, past the
+1.4 us window, and at 5 mV no valid code came before compete fell.
 
 .. list-table::
    :header-rows: 1
 
    * - Separation (mV)
+     - 10
      - 15
      - 20
      - 25
@@ -351,25 +517,29 @@ was still hot at the end of the window and fell 0.5 us later.
      - 40
    * - Extracted array (us)
      - not resolved
-     - 1.246
      - 1.066
-     - 0.947
-     - 0.800
+     - 0.816
+     - 0.665
+     - 0.564
+     - 0.437
    * - Model (us)
      - not resolved
-     - 1.202
-     - 1.030
-     - 0.915
-     - 0.767
+     - 1.068
+     - 0.811
+     - 0.656
+     - 0.553
+     - 0.424
 
 Resolution sweep
 ----------------
 
-``make resolution`` ran the model over separations of 2 to 40 mV with the winner at
-1.15 V and 100 draws of Gaussian offsets per separation (seed 1, the same draws at every
-separation), with a sigma of 5.36 mV per cell from the offset row at vrest 0.9 of the CI
-run of commit 706a03a. It used the model of commit c1876d1 and took 17 minutes on two
-cores.
+``make resolution SIGMA_MV=3.05`` ran the model over separations of 2 to 40 mV with the
+winner at 1.15 V and 100 draws of Gaussian offsets per separation (seed 1, the same draws
+at every separation). The sigma is that of the offset row at vrest 0.9 in the CI run,
+taken per cell. The row measures one cell against the highest of seven others, which the
+offset budget puts 1.18 times above the per-cell figure, so the draws are wider than the
+budget's and the sweep errs on the safe side. It used the model of commit 6f68ce0 and
+took 34 minutes on two cores with the machine shared.
 
 .. list-table:: Probability of a correct decision (model)
    :header-rows: 1
@@ -389,28 +559,26 @@ cores.
    * - Correct of 100
      - 0
      - 5
-     - 8
-     - 22
-     - 34
-     - 46
-     - 70
-     - 95
-     - 99
+     - 21
+     - 40
+     - 64
+     - 88
+     - 98
+     - 100
+     - 100
      - 100
      - 100
 
-At 15 mV the model is right in 70 % of draws, and the transistors were right in 19 of
-30 mismatch samples (63 %) in the stretch row resolution_15mv. The decision is lost
-below 20 mV mostly because the runner-up is still falling at the end of the window, not
-because of the offset alone.
+At 15 mV the model is right in 98 % of draws, and the transistors were right in 29 of
+30 mismatch samples in the stretch row resolution_15mv. With the first circuit's
+5.36 mV and its slower decision the model gave 70 % there.
 
 Sequencer bench
 ---------------
 
 The sequencer bench (benches/sequencer.py) runs bagwin_seq in d_cosim around the model,
-driven through kit buffers and loaded by kit flip-flops, in two decks. Its run with
-``signoff sim`` on the tree of commit c1876d1 made 166 checks over 17 decisions with no
-failure, in 74 s.
+driven through kit buffers and loaded by kit flip-flops, in two decks. In the CI
+run of commit 6f68ce0 it made 166 checks over 17 decisions with no failure.
 
 .. list-table::
    :header-rows: 1
@@ -445,8 +613,9 @@ OpenROAD flow
 -------------
 
 ``make flow`` (flow/run.py) runs the stock OpenROAD flow on bagwin_seq with
-sky130_fd_sc_hd at 10 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
-libraries and a 5 % derate. Its run on the tree of commit c1876d1 took 2 minutes.
+sky130_fd_sc_hd at 10 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95
+V) libraries and a 5 % derate. The figures below are those of the CI run of commit
+6f68ce0, equal to those of the first run on commit c1876d1.
 
 .. list-table::
    :header-rows: 1

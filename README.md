@@ -73,45 +73,46 @@ and leaves done low.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a fresh clone of commit c1876d1, recorded
-in doc/runs.rst, except the sequencer bench's, which comes from `signoff sim` of the
-mended bench on the same tree. The whole run of commit 71739f7 ended SIGNOFF PASS on both
-configurations and gave every figure again. Every bench simulates the drawn array, extracted with its wiring
-capacitance (bias and ctrl from their schematics), except the loop bench, which loads
-the winner built from its leaves with the wiring read from the extracted array. Corners
-are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_hot
-(1.9 V, 70 C, 1.1 uA, low R and C).
+The figures come from one run of `.ci/run` on a fresh clone of commit 6f68ce0, recorded
+in doc/runs.rst, which ended SIGNOFF PASS on both configurations. Every bench simulates
+the drawn array, extracted with its wiring capacitance (bias and ctrl from their
+schematics), except the loop bench, which builds the winner from its leaves and loads
+every one of its nets with the wiring read from the extracted array. Corners are tt
+(1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_hot (1.9 V,
+70 C, 1.1 uA, low R and C).
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | function_typical, function_corners (system bench with the sequencer) | correct | correct at all three corners | |
 | winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | |
-| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 5.36 mV (5.25 mV at vrest 1.4) | tt, vrest 0.9 |
-| decision_time | at most 1.5 us | 1.22 us | ss_cold, vwin 1.4 |
+| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 3.05 mV (3.02 mV at vrest 1.4) | tt, vrest 0.9 |
+| decision_time | at most 1.5 us | 0.704 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
-| active_current, mean over a decision | at most 60 uA | 40.3 uA | tt |
-| powerdown_current | at most 200 nA | 0.95 nA (0.90 nA after 100 us, `make powerdown-record`) | ff_hot |
-| loop_stability | at least 45 deg | 55.7 deg | ff_hot, vwin 1.4 |
+| active_current, mean over a decision | at most 60 uA | 49.4 uA | tt |
+| powerdown_current | at most 200 nA | 1.36 nA | ff_hot |
+| loop_stability | at least 45 deg | 50.8 deg | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
-| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 3.35 % (model 0.915 us, transistors 0.947 us) | tt |
+| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 2.38 % (model 0.550 us, transistors 0.564 us) | tt |
 | sequencer_bench, bagwin_seq in d_cosim around the model | 0 failures | 0 of 166 checks | |
 | flow_routing | 0 violations | 0 | |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.79 ns, 0.367 ns | |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.59 ns, 0.095 ns | |
-| model_decision (project row), the model's own decision time | at most 1.0 us at tt | 0.915 us | tt |
-| bias_settle (project row) | at most 1.0 us | 0.64 us | ss_cold |
-| phase_current (project row), largest phase mean | at most 60 uA at tt | 53.3 uA (compete) | tt |
-| winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.123, 0.267, 0.439 V | ss_cold |
-| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.17, 0.185, 0.205 V | 0.202, 0.223, 0.249 V | ss_cold |
-| decision_time_fast (stretch) | at most 0.3 us | 0.95 us, missed | tt, vwin 1.4 |
-| resolution_15mv (stretch) | correct in every sample | 19 of 30 samples correct, missed | tt, vwin 1.15 |
+| offset_tight (project row), the offset row's run | at most 4 mV at tt | 3.05 mV, 3.02 mV | tt, vrest 0.9 |
+| decision_worst (project row) | at most 0.8 us at every corner | 0.704 us | ss_cold, vwin 1.4 |
+| model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.550 us | tt |
+| bias_settle (project row) | at most 1.0 us | 0.877 us | ss_cold |
+| phase_current (project row), largest phase mean | at most 60 uA at tt | 56.7 uA (compete) | tt |
+| winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.158, 0.305, 0.477 V | ss_cold |
+| output_pfet_* (project rows), 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.278, 0.382, 0.487 V | ss_cold |
+| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.217, 0.237, 0.266 V | ss_cold |
+| decision_time_fast (stretch) | at most 0.3 us | 0.564 us, missed | tt, vwin 1.4 |
+| resolution_15mv (stretch) | correct in every sample | 29 of 30 samples correct, missed | tt, vwin 1.15 |
 
-The drawn array passes DRC and LVS, and its layout fault is caught. The crossing runs
-outside CI (`make crossings`) meet every limit, and miss the project's 1.2 us bound on
-the decision at ss, 70 C, 1.7 V with high R and C (1.23 us), which stands in
-signoff/pending. doc/datasheet.md gives every row with its source and run, and the main
-curves.
+The drawn array passes DRC and LVS, and its layout fault is caught. The energy of one
+decision is 276 pJ at tt (220 at ss_cold, 342 at ff_hot). The crossing runs
+outside CI (`make crossings`) meet every limit and every project bound. doc/datasheet.md
+gives every row with its source and run, and the main curves.
 
 ## Use
 
@@ -139,10 +140,13 @@ Targets outside CI:
 | Target | Runs |
 |---|---|
 | `make flow` | the stock OpenROAD flow on bagwin_seq alone, into build/flow |
-| `make resolution` | the model over separations of 2 to 40 mV with offset draws, into build/resolution |
+| `make resolution SIGMA_MV=...` | the model over separations of 2 to 40 mV with offset draws of the given sigma, into build/resolution |
 | `make plots` | the runs behind the datasheet's curves, then doc/plots.py (needs matplotlib, and KLayout's Python module in `$PYTHON_EXE` for the layout) |
 | `make crossings` | the benches at the crossings of the specification's ranges |
 | `make powerdown-record` | 100 us of power-down at ff_hot |
+| `make offset-budget` | each device group's share of the offset at tt, from the operating point and the kit's mismatch |
+| `make offset-record` | the offset bench with 200 mismatch samples at tt and 30 at ss_cold and ff_hot |
+| `make tie-current` | the system bench at every corner with the two highest scores equal |
 
 ## Layout of the repository
 

@@ -9,11 +9,13 @@ no trim.
 Each score is sampled onto a 133 fF MIM capacitor through a transmission gate. An nfet
 source follower shifts the held level down to vb, and a matched nfet follower device Mf
 in every cell drives the shared node vcom. A pfet-input wide-range OTA compares vb with
-vcom and drives the gate g of its own Mf. The winner closes a unity-gain loop that holds
-vcom at its vb, while every other OTA rails its g to ground. A squarer skewed to 0.45 V
-turns each g into a full-swing hot output. The SystemVerilog sequencer bagwin_seq, clocked
-at 10 MHz, runs wake, settle, sample, compete and latch, and powers the core down after
-each decision.
+vcom and drives the gate g of its own Mf. While the gates sample, a second transmission
+gate presets each g to its own score, and the OTA's output opens at compete, so every
+OTA drives its g from the first nanoseconds of compete. The winner closes a unity-gain
+loop that holds vcom at its vb, while every other OTA rails its g to ground. A squarer
+with its threshold near 0.48 V turns each g into a full-swing hot output. The
+SystemVerilog sequencer bagwin_seq, clocked at 10 MHz, runs wake, settle, sample, compete
+and latch, and powers the core down after each decision.
 
 ## Block diagram
 
@@ -27,22 +29,28 @@ each decision.
                           eight cells share vcom and its sink                               │
                                                                                             ▼
  ibias ──► bagwin_bias (vbn, vbp, boost)                      bagwin_seq ◄── clk, rst_n, pu
-           bagwin_ctrl (pu_b, enable, s, s_b, cmp, cmp_b) ◄── ana_pu, ana_boost, ana_sample, ana_compete
+           bagwin_ctrl (pu_b, enable, s, s_b, cmp, cmp_b,  ◄── ana_pu, ana_boost, ana_sample, ana_compete
+                        pre_b, hold)
                                                               ──► code[7:0], done, tie
 ```
 
 | Block | View | Contents |
 |---|---|---|
 | bagwin_bias | xschem | reference diode, vbp mirror, start-up boost, power-down switches |
-| bagwin_ctrl | xschem | VDDA-domain buffers for the core's controls |
-| bagwin_sampler | xschem | transmission gate with half-size dummies, 133 fF MIM hold capacitor |
-| bagwin_follower | xschem | buffer Mb and its sink, follower device Mf with its share of the vcom sink, power-down holds |
-| bagwin_ota | xschem | pfet-input wide-range OTA, three-unit tail, output clamp, mirror holds, series RC compensation |
-| bagwin_squarer | xschem | inverter with its threshold at 0.45 V, then an inverter |
+| bagwin_ctrl | xschem | VDDA-domain buffers for the core's controls, the preset control pre_b and the buffer hold |
+| bagwin_sampler | xschem | transmission gate with half-size dummies, 133 fF MIM hold capacitor, preset gate from vin to g |
+| bagwin_follower | xschem | buffer Mb and its sink, follower device Mf with its share of the vcom sink, holds |
+| bagwin_ota | xschem | pfet-input wide-range OTA, three-unit tail, output enables, power-down holds, series RC compensation |
+| bagwin_squarer | xschem | inverter with its threshold near 0.48 V and a steady pull-up from vbp, then an inverter |
 | bagwin_array | SPICE and Magic layout | eight cells on vcom with an end dummy on each side |
 | bagwin_core | SPICE | bias, control buffers and array |
 | bagwin_seq | SystemVerilog | sequencer and result registers |
 | bagwin_wta | Verilog-A | behavioural model of bagwin_core |
+
+The macro uses four devices of the sky130A kit: nfet_01v8, pfet_01v8, cap_mim_m3_1 (hold
+and compensation capacitors) and res_high_po (the compensation zero's 48.7 kohm resistor
+in every OTA). A MOS resistor can't stand in for res_high_po there, because its
+resistance would follow g, which spans the whole score range.
 
 ## Pins
 
@@ -82,10 +90,10 @@ A rising pu starts one decision, which takes 3.4 us at 10 MHz.
 | Phase | Length | Core state |
 |---|---|---|
 | synchronise pu | 0.2 to 0.3 us | powered down |
-| settle | 1.0 us, boost for the first 0.4 us | bias up, gates closed, g clamped |
-| sample | 0.4 us | gates open, vh follows vin |
-| hold | 0.1 us | gates closed |
-| compete | 1.4 us | every OTA drives its g, the winner's loop closes |
+| settle | 1.0 us, boost for the first 0.4 us | bias up, sampling gates on so vh follows vin, g preset to its score, vb held while boost is high |
+| sample | 0.4 us | as in settle, with the bias settled |
+| hold | 0.1 us | sampling and preset gates off, vh and g held |
+| compete | 1.4 us | every OTA drives its g from the edge of compete, the winner's loop closes |
 | latch and copy | 0.2 us | hot captured, then copied into code with tie and done |
 
 After the copy the core powers down and code, tie and done hold until pu falls. A low pu
@@ -95,61 +103,80 @@ tie = 1 with the tied channels in code, or a zero code with tie = 1.
 ## Electrical characteristics
 
 Every figure below comes from the whole sign-off run of `.ci/run` on a fresh clone of
-commit c1876d1, recorded in doc/runs.rst. In that run the sequencer bench could not load
-its co-simulation image from a path with capitals. Its figure comes from `signoff sim` of
-the mended bench on the same tree. The whole run of commit 71739f7 with the mended bench
-ended SIGNOFF PASS and gave every figure below again. Source names the netlist that was simulated.
-"Extracted" is the drawn array with its wiring capacitance, with bias and ctrl from their
-schematics. "Leaves and wiring" is the winner
-built from its leaf schematics and loaded with the wiring read from the extraction,
-because the loop can't be broken inside the drawn array. The model is bagwin_wta with
-the parameters fitted at the corner.
+commit 6f68ce0, which ended SIGNOFF PASS on both configurations and is recorded in
+doc/runs.rst. Source names the netlist that was simulated. "Extracted" is the drawn
+array with its wiring capacitance, with bias and ctrl from their schematics. "Leaves and
+wiring" is the winner built from its leaf schematics and loaded with the wiring of every
+one of its nets read from the extraction, because the loop can't be broken inside the
+drawn array. The model is bagwin_wta with the parameters fitted at the corner.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
 | function_typical, function_corners: right code from the system bench with the sequencer | correct | correct at tt, ss_cold and ff_hot | | extracted, sequencer in d_cosim |
 | winner_30mv: one-hot winner 30 mV apart, winner at 0.9 V and 1.4 V | correct | correct at all six points | | extracted |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | | extracted |
-| offset_sigma: 30 fixed-seed mismatch samples at tt | at most 6 mV | 5.36 mV at vrest 0.9, 5.25 mV at vrest 1.4 | vrest 0.9 | extracted |
-| decision_time: compete to a valid one-hot code at 30 mV | at most 1.5 us | 1.22 us | ss_cold, vwin 1.4 | extracted |
+| offset_sigma: 30 fixed-seed mismatch samples at tt | at most 6 mV | 3.05 mV at vrest 0.9, 3.02 mV at vrest 1.4 | vrest 0.9 | extracted |
+| decision_time: compete to a valid one-hot code at 30 mV | at most 1.5 us | 0.704 us | ss_cold, vwin 1.4 | extracted |
 | wake_time: pu to the first valid code | at most 4 us | 3.27 us | every corner alike | extracted, sequencer in d_cosim |
-| active_current: mean over one decision at tt | at most 60 uA | 40.3 uA | tt | extracted |
-| powerdown_current: VDDA in power-down, sequencer excluded | at most 200 nA | 0.95 nA | ff_hot | extracted |
-| loop_stability: phase margin of the winner loop | at least 45 deg | 55.7 deg | ff_hot, vwin 1.4 | leaves and wiring |
-| model_agreement: model against transistors at vwin 1.4, tt | within 20 % | 3.35 % (model 0.915 us, transistors 0.947 us) | tt | model and extracted |
+| active_current: mean over one decision at tt | at most 60 uA | 49.4 uA | tt | extracted |
+| powerdown_current: VDDA in power-down, sequencer excluded | at most 200 nA | 1.36 nA | ff_hot | extracted |
+| loop_stability: phase margin of the winner loop | at least 45 deg | 50.8 deg | ff_hot, vwin 1.4 | leaves and wiring |
+| model_agreement: model against transistors at vwin 1.4, tt | within 20 % | 2.38 % (model 0.550 us, transistors 0.564 us) | tt | model and extracted |
 | sequencer_bench: bagwin_seq against the model | 0 failures | 0 of 166 checks failed | | model, RTL in d_cosim |
 | sequencer_reset: outputs unknown after reset in Icarus | 0 | 0 | | RTL |
 | flow_routing: violations after detailed routing | 0 | 0 | | routed sky130_fd_sc_hd netlist |
 | flow_setup_slow, flow_hold_slow: slow library, 5 % derate | at least 0 ns | 8.79 ns, 0.367 ns | | routed netlist |
 | flow_setup_fast, flow_hold_fast: fast library, 5 % derate | at least 0 ns | 9.59 ns, 0.095 ns | | routed netlist |
-| resolution_15mv (stretch): right in every mismatch sample at 15 mV | correct | 19 of 30 samples correct, missed | tt, vwin 1.15 | extracted |
-| decision_time_fast (stretch): decision at tt | at most 0.3 us | 0.947 us, missed | tt, vwin 1.4 | extracted |
+| resolution_15mv (stretch): right in every mismatch sample at 15 mV | correct | 29 of 30 samples correct, missed | tt, vwin 1.15 | extracted |
+| decision_time_fast (stretch): decision at tt | at most 0.3 us | 0.564 us, missed | tt, vwin 1.4 | extracted |
 
 The project adds rows of its own, which bound the design where the specification's rows
 leave room.
 
 | Project row | Bound | Result | Worst corner | Source |
 |---|---|---|---|---|
-| bias_settle: vbn, vbp and one tail within 1 % after power-up | at most 1.0 us | 0.64 us | ss_cold | extracted |
-| phase_current: largest phase mean at tt | at most 60 uA | 53.3 uA (compete) | tt | extracted |
-| model_decision: the model's own decision at tt | at most 1.0 us | 0.915 us | tt | model |
-| winner_tail_*: a 1.4 V winner's tail Vsd, 50 mV over its saturation voltage | 0.12, 0.13, 0.14 V at ss_cold, tt, ff_hot | 0.123, 0.267, 0.439 V | ss_cold | extracted |
-| runnerup_sink_*: the 0.87 V runner-up's sink Vds, 50 mV over saturation | 0.17, 0.185, 0.205 V | 0.202, 0.223, 0.249 V | ss_cold | extracted |
+| offset_tight: the offset row's run | at most 4 mV | 3.05 mV | tt, vrest 0.9 | extracted |
+| decision_worst: decision at 30 mV at every corner | at most 0.8 us | 0.704 us | ss_cold, vwin 1.4 | extracted |
+| bias_settle: vbn, vbp and one tail within 1 % after power-up | at most 1.0 us | 0.877 us | ss_cold | extracted |
+| phase_current: largest phase mean at tt | at most 60 uA | 56.7 uA (compete) | tt | extracted |
+| model_decision: the model's own decision at tt | at most 0.6 us | 0.550 us | tt | model |
+| winner_tail_*: a 1.4 V winner's tail Vsd, 50 mV over its saturation voltage | 0.12, 0.13, 0.14 V at ss_cold, tt, ff_hot | 0.158, 0.305, 0.477 V | ss_cold | extracted |
+| output_pfet_*: a 1.4 V winner's OTA output pfet Vsd, 50 mV over its saturation voltage | 0.25, 0.275, 0.305 V | 0.278, 0.382, 0.487 V | ss_cold | extracted |
+| runnerup_sink_*: the 0.87 V runner-up's sink Vds, 50 mV over saturation | 0.175, 0.19, 0.205 V | 0.217, 0.237, 0.266 V | ss_cold | extracted |
 
 Every result above was met except the two stretch rows, which gate nothing.
+
+### Supply current and energy
+
+Mean VDDA current by phase from the system bench, with eight scores 30 mV apart (CI run)
+and with the two highest scores equal (`make tie-current`), and the energy of one
+decision from power-up to power-down.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| boost, settle, sample, hold (uA) | 24.8, 47.2, 46.7, 56.1 | 13.7, 39.5, 41.3, 50.2 | 38.6, 55.1, 52.2, 62.3 |
+| compete, scores 30 mV apart (uA) | 56.7 | 49.1 | 65.4 |
+| compete, two highest scores equal (uA) | 60.8 | 52.6 | 70.0 |
+| mean over a decision, apart and equal (uA) | 49.4, 51.6 | 41.7, 43.6 | 58.1, 60.6 |
+| energy of one decision, apart and equal (pJ) | 276, 288 | 220, 230 | 342, 357 |
+| power-down (nA) | 0.69 | 0.62 | 1.36 |
+
+The compete current of a tie at tt, 60.8 uA, is above the 60 uA that the project's
+phase_current row holds for the staggered case.
 
 ## Curves
 
 The decision at tt with the winner at 1.4 V on channel 3 and the other scores 30 mV
-apart, from the decide bench on the extracted array (`make plots`, tree of commit
-c1876d1). Every g rises together while vcom is low, and each loser falls once vcom passes
-its buffer level. The runner-up falls last and sets the decision time.
+apart, from the decide bench on the extracted array (`make plots`, commit 6f68ce0). Every
+g starts at its own score, preset while the gates sample. From the edge of compete the
+winner's g settles a few millivolts while each loser slides down, the runner-up last,
+and the runner-up's fall through the squarer's threshold sets the decision time.
 
 ![Decision transient](decision.png)
 
 Decision time against the separation of the scores at tt, from the extracted array and
-from the model on the same stimulus (`make plots`). Below 20 mV the runner-up is still
-hot at the end of the 1.4 us window.
+from the model on the same stimulus (`make plots`). From 15 mV up both decide inside the 1.4 us
+window, and at 10 mV the runner-up is still hot when the window closes.
 
 ![Decision time against separation](separation.png)
 
@@ -162,26 +189,28 @@ extracted array (`make plots`). The edges of the controls are clipped.
 
 ![Supply current by phase](current.png)
 
-The drawn array: eight cells at a 79.3 um pitch with an end dummy on each side, about
-792 by 81 um, with vcom on a metal4 strap.
+The drawn array: eight cells at a 104.66 um pitch with an end dummy on each side,
+1046.6 by 88.4 um, with vcom on a metal4 strap.
 
 ![Array layout](layout.png)
 
 ## Model
 
 bagwin_wta (model/bagwin_wta.va) has the ports of bagwin_core. Each cell's held level
-follows its score through the sampling gate's resistance. The buffer level is a gain and
-a shift of it. The OTA's output current is its full current times the tanh of its input
-difference over its slope, and starts a fitted delay after compete. g carries its own
-capacitance and the series compensation. Mf's EKV current charges vcom against its sink
-and capacitance, and the squarer's first stage has its threshold, pull-up and
-capacitance. The model bench fits every parameter at the corner from block benches on the
-leaves with the extracted wiring. doc/runs.rst lists the tt fit, which is also the
-model's default.
+follows its score through the sampling gate's resistance, and its g follows the score
+through the preset gate's resistance while the gates sample. The buffer level is a gain
+and a shift of the held level. From the edge of compete the OTA's output current is its
+full current times the tanh of its input difference over its slope. g carries its own
+capacitance and the series compensation, and is clamped in power-down only. Mf's EKV
+current charges vcom against its sink and capacitance, and the squarer's first stage has
+its threshold, its steady pull-up, its weak pull-ups and its capacitance. The model bench
+fits every parameter at the corner from block benches on the leaves with the extracted
+wiring. doc/runs.rst lists the tt fit, which is also the model's default.
 
-`make resolution` runs the model with Gaussian offsets of the measured sigma. With 5.36 mV
-per cell and 100 draws, a decision with the winner at 1.15 V is right in 95 % of draws at
-20 mV, 70 % at 15 mV and every draw from 30 mV (model, tree of commit c1876d1).
+`make resolution` runs the model with Gaussian offsets of a given sigma per cell.
+With 3.05 mV per cell, the offset row's figure, and 100 draws, a decision with the winner
+at 1.15 V is right in 64 % of draws at 10 mV, 98 % at 15 mV and every draw from 20 mV
+(model, commit 6f68ce0).
 
 ## Sequencer and flow
 
@@ -194,20 +223,23 @@ libraries with a 5 % derate.
 ## What was not run
 
 - Noise: ngspice's devices are silent in transient and it has no periodic noise analysis,
-  so no noise figure is given.
-- The specification's ranges at their crossings run outside CI (`make crossings`). Every
-  limit was met there. The project's own 1.2 us bound on the decision at ss, 70 C, 1.7 V
-  with high resistors and capacitors read 1.230 us after three recorded attempts
-  (doc/failures.rst).
-- Power-down was held for 100 us only outside CI (`make powerdown-record`), at ff_hot:
-  0.90 nA.
+  so no noise figure is given. A `.noise` run of the compensation resistor alone showed
+  that the kit's res_high_po model makes its thermal noise (doc/design_review.rst).
+- The specification's ranges at their crossings run outside CI (`make crossings`, commit
+  6f68ce0). Every limit and every project bound was met there, the decision at ss, 70 C,
+  1.7 V with high resistors and capacitors in 0.748 us against the project's 1.2 us.
+- The offset at ss_cold and ff_hot, and a 200-sample offset run at tt, were run outside
+  CI (`make offset-record`, commit 6f68ce0): 3.18 and 2.92 mV over 30 samples, and
+  3.19 mV over the 192 tt samples that finished in time (doc/runs.rst).
+- Power-down was held for 100 us only outside CI (`make powerdown-record`, commit
+  6f68ce0), at ff_hot: 1.02 nA after 100 us, against 1.36 nA 5 us after entry in CI.
 - The routed sequencer was not simulated with the analog core, and the drawn array and
-  the routed sequencer were not assembled into one layout.
+  the routed sequencer were not assembled into one layout. bagwin_bias and bagwin_ctrl
+  are not drawn yet.
 
 ## Open items
 
 | Item | Reason |
 |---|---|
-| crossing_slow_hot | the decision at ss, 70 C, 1.7 V with high R and C takes 1.230 us against the project's 1.2 us bound; the specification's 1.5 us is met |
 | cascade | two macros cascaded for sixteen classes are later work |
-| resolution_15mv, decision_time_fast | stretch rows, missed as given above |
+| resolution_15mv, decision_time_fast | stretch rows, missed as given above, with the attempts in doc/failures.rst |

@@ -5,24 +5,26 @@ Bagwin decide bench: one decision with the controls timed as the sequencer times
 .include $ROOT/build/xschem/bagwin_ctrl.spice
 .include $ROOT/benches/lib/bench_parts.spice
 
-.param vwin=0.9 step_mv=30
+.param vwin=0.9 step_mv=30 pattern=0
 
 * SCORES
 * A winner above 1.2 V sits on inner channel 3, otherwise on end channel 0.
-* Rank r puts a score r steps below the winner.
+* pattern 0 staggers the others by rank, one step apart. pattern 1 is a tie of
+* all eight at vwin, and pattern 2 a crowd of seven one step below the winner.
 .param inner={vwin > 1.2 ? 1 : 0}
 .param step={step_mv*1m}
 .csparam inner_c={inner}
+.func below(rank) {pattern == 1 ? 0 : (pattern == 2 ? min(rank, 1) : rank)}
 xscores score0 score1 score2 score3 score4 score5 score6 score7
 + vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 0 bench_scores
-+ level0={vwin - step*(inner ? 6 : 0)}
-+ level1={vwin - step*(inner ? 4 : 1)}
-+ level2={vwin - step*(inner ? 2 : 2)}
-+ level3={vwin - step*(inner ? 0 : 3)}
-+ level4={vwin - step*(inner ? 1 : 4)}
-+ level5={vwin - step*(inner ? 3 : 5)}
-+ level6={vwin - step*(inner ? 5 : 6)}
-+ level7={vwin - step*(inner ? 7 : 7)}
++ level0={vwin - step*below(inner ? 6 : 0)}
++ level1={vwin - step*below(inner ? 4 : 1)}
++ level2={vwin - step*below(inner ? 2 : 2)}
++ level3={vwin - step*below(inner ? 0 : 3)}
++ level4={vwin - step*below(inner ? 1 : 4)}
++ level5={vwin - step*below(inner ? 3 : 5)}
++ level6={vwin - step*below(inner ? 5 : 6)}
++ level7={vwin - step*below(inner ? 7 : 7)}
 + t_start=20n nudge=5m nudge_channel={inner ? 3 : 0} t_nudge=4.3u
 
 * SUPPLIES AND REFERENCE
@@ -49,7 +51,7 @@ xloads hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads
 
 .control
 set num_threads=1
-save v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
+save v(pu) i(vdda) v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) v(vcom)
 + v(VDDA) v(vin0) v(vin3) v(xcore.xarray.xcell0_g) v(xcore.xarray.xcell1_g) v(xcore.xarray.xcell2_g)
 + v(xcore.xarray.xcell3_g) v(xcore.xarray.xcell4_g) v(xcore.xarray.xcell5_g) v(xcore.xarray.xcell6_g)
@@ -58,7 +60,7 @@ save v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 tran 2n 4.95u
 set wr_singlescale
 set wr_vecnames
-wrdata decide.txt v(compete) v(sample) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
+wrdata decide.txt v(pu) i(vdda) v(compete) v(sample) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7)
 + v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7) v(vcom)
 + v(xcore.xarray.xcell0_g) v(xcore.xarray.xcell1_g) v(xcore.xarray.xcell2_g) v(xcore.xarray.xcell3_g)
 + v(xcore.xarray.xcell4_g) v(xcore.xarray.xcell5_g) v(xcore.xarray.xcell6_g) v(xcore.xarray.xcell7_g)

@@ -28,8 +28,18 @@ def setting(arguments, name):
 
 def run_decide(arguments, waves):
     vdd = setting(arguments, "vdd")
-    correct, t_decide = decide.from_waves(waves, vdd)
-    t_resolve = decide.resolution_from_waves(waves, vdd)
+    i_active, i_compete = decide.supply_means(*decide.supply_inputs(waves), vdd)
+
+    # A tie of the highest scores has no right winner, so only the currents are read.
+    winner = decide.has_winner(waves, vdd)
+    if winner:
+        correct, t_decide = decide.from_waves(waves, vdd)
+        t_resolve = decide.resolution_from_waves(waves, vdd)
+    print(f"i_active_ua = {i_active * 1e6:.3f}")
+    print(f"i_compete_ua = {i_compete * 1e6:.3f}")
+    if not winner:
+        print("measure decide: the highest scores are equal, so no winner is judged", file=sys.stderr)
+        return
     print(f"correct = {int(correct)}")
     if t_decide is not None:
         print(f"t_decide_us = {t_decide * 1e6:.4f}")

@@ -2,8 +2,11 @@
 import numpy as np
 
 from .waves import MeasureError, column, first_crossing, value_at
+from .windows import mean_between
 
 CHANNELS = 8
+WINDOW = 1.4e-6        # compete window, 14 cycles at 10 MHz
+LATCH_SPAN = 0.2e-6    # latch and copy, two cycles with compete still high
 
 
 def code_at(t, hots, when, threshold):
@@ -57,7 +60,7 @@ def last_entry(t, hots, final, end, threshold):
     return min(entry, end)
 
 
-def decision(t, hots, compete, sources, vdd, window=1.4e-6):
+def decision(t, hots, compete, sources, vdd, window=WINDOW):
     """Return (correct, t_decide) with t_decide in seconds from compete, or None."""
     threshold = vdd / 2
     start = first_crossing(t, compete, threshold, +1)
@@ -69,11 +72,18 @@ def decision(t, hots, compete, sources, vdd, window=1.4e-6):
     return True, last_entry(t, hots, final, end, threshold) - start
 
 
-def from_waves(waves, vdd, window=1.4e-6):
+def from_waves(waves, vdd, window=WINDOW):
     t = column(waves, "time")
     hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
     sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
     return decision(t, hots, column(waves, "v(compete)"), sources, vdd, window)
+
+
+def has_winner(waves, vdd, window=WINDOW):
+    """Whether one score stands highest where the window closes."""
+    t = column(waves, "time")
+    end = first_crossing(t, column(waves, "v(compete)"), vdd / 2, +1) + window
+    return highest_code(t, [column(waves, f"v(score{k})") for k in range(CHANNELS)], end) is not None
 
 
 def resolution(t, hots, compete, sample, vdd, lead=50e-9):
@@ -98,7 +108,7 @@ def resolution_from_waves(waves, vdd):
     return resolution(column(waves, "time"), hots, column(waves, "v(compete)"), column(waves, "v(sample)"), vdd)
 
 
-def vcom_overshoot(t, vcom, compete, sources, vdd, window=1.4e-6, lead=20e-9):
+def vcom_overshoot(t, vcom, compete, sources, vdd, window=WINDOW, lead=20e-9):
     """Overshoot of vcom in percent after the winner's score steps up past the judged window.
 
     vcom is read before the step at its 10 % point and finally lead before compete falls.
@@ -127,3 +137,22 @@ def overshoot_inputs(waves):
     """Columns for vcom_overshoot, in its order."""
     sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
     return column(waves, "time"), column(waves, "v(vcom)"), column(waves, "v(compete)"), sources
+
+
+def supply_means(t, supply, pu, compete, vdd):
+    """Mean supply current over the sequencer's powered interval and over its compete phase.
+
+    The bench keeps the core powered past the latch, so both intervals end where the
+    sequencer would power the core down: one window and the latch after compete rises.
+    """
+    threshold = vdd / 2
+    power_up = first_crossing(t, pu, threshold, +1)
+    start = first_crossing(t, compete, threshold, +1, after=power_up)
+    end = start + WINDOW + LATCH_SPAN
+    return mean_between(t, supply, power_up, end), mean_between(t, supply, start, end)
+
+
+def supply_inputs(waves):
+    """Columns for supply_means, in its order, with the supply current as drawn."""
+    return (column(waves, "time"), -column(waves, "i(vdda)"), column(waves, "v(pu)"),
+            column(waves, "v(compete)"))

@@ -173,6 +173,43 @@ def test_onehot():
     assert not decide.is_onehot(12)
 
 
+# SUPPLY CURRENT
+def supply_case(pulse_us=None, pulse_ua=100.0):
+    """pu at 0.5 us and compete at 2.0 us; 30 uA powered, 80 uA from compete to the latch's
+    end at 3.6 us, 1 uA in power-down, and a 20 ns pulse at pulse_us."""
+    t = np.linspace(0, 5 * US, 50001)
+    pu = edge(t, 0.5 * US, True, width=2e-9)
+    compete = edge(t, 2.0 * US, True, width=2e-9)
+    current = np.where(t < 0.5 * US, 1.0, np.where(t < 2.0 * US, 30.0, np.where(t < 3.6 * US, 80.0, 1.0)))
+    if pulse_us is not None:
+        current = current + pulse_ua * ((t >= pulse_us * US) & (t < pulse_us * US + 20e-9))
+    return t, current * 1e-6, pu, compete
+
+
+def test_supply_means_of_known_levels():
+    i_active, i_compete = decide.supply_means(*supply_case(), VDD)
+    assert i_active == pytest.approx((1.5 * 30 + 1.6 * 80) / 3.1 * 1e-6, rel=1e-3)
+    assert i_compete == pytest.approx(80e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("pulse_us, inside", [(0.47, False), (0.51, True), (3.57, True), (3.61, False)])
+def test_supply_means_count_pulses_between_power_up_and_the_latch_end(pulse_us, inside):
+    base, _ = decide.supply_means(*supply_case(), VDD)
+    with_pulse, _ = decide.supply_means(*supply_case(pulse_us), VDD)
+    expected = 100e-6 * 20e-9 / 3.1e-6 if inside else 0
+    assert with_pulse - base == pytest.approx(expected, abs=0.02 * 100e-6 * 20e-9 / 3.1e-6)
+
+
+def test_supply_means_need_both_edges():
+    t, current, pu, compete = supply_case()
+    with pytest.raises(MeasureError):
+        decide.supply_means(t, current, np.zeros_like(t), compete, VDD)
+    with pytest.raises(MeasureError):
+        decide.supply_means(t, current, pu, np.zeros_like(t), VDD)
+    with pytest.raises(MeasureError):
+        decide.supply_means(t[t < 3.0 * US], current[t < 3.0 * US], pu[t < 3.0 * US], compete[t < 3.0 * US], VDD)
+
+
 # VCOM OVERSHOOT
 ZETA = 0.5
 OVERSHOOT_PCT = 100 * np.exp(-np.pi * ZETA / np.sqrt(1 - ZETA**2))   # 16.30 %
@@ -297,15 +334,22 @@ def test_command_prints_offset(tmp_path, capsys):
     assert capsys.readouterr().out.strip() == "vos_mv = 5.000"
 
 
-def decide_file(path, vcom=True, sample=True, response=second_order, runner_up_falls_us=None):
-    """Compete from 1.6 us, hot0 from 2.0 us and hot1 from 1.8 us until runner_up_falls_us."""
+def decide_file(path, vcom=True, sample=True, supply=True, tie=False, response=second_order,
+                runner_up_falls_us=None):
+    """pu from 0.1 us, compete from 1.6 us, hot0 from 2.0 us and hot1 from 1.8 us until
+    runner_up_falls_us; the core draws 40 uA before compete and 60 uA after it."""
     t, vcom_wave, compete, sources = overshoot_case(response)
+    if tie:
+        sources = [sources[0]] * 8
     hot0 = edge(t, 2.0 * US, True)
     hot1 = np.zeros_like(t)
     if runner_up_falls_us is not None:
         hot1 = np.minimum(edge(t, 1.8 * US, True), edge(t, runner_up_falls_us * US, False))
-    names = ["time", "v(compete)"] + [f"v(hot{k})" for k in range(8)] + [f"v(score{k})" for k in range(8)]
-    columns = [t, compete, hot0, hot1] + [np.zeros_like(t)] * 6 + sources
+    names = ["time", "v(pu)", "v(compete)"] + [f"v(hot{k})" for k in range(8)] + [f"v(score{k})" for k in range(8)]
+    columns = [t, edge(t, 0.1 * US, True), compete, hot0, hot1] + [np.zeros_like(t)] * 6 + sources
+    if supply:
+        names.append("i(vdda)")
+        columns.append(-np.where(t < 1.6 * US, 40e-6, 60e-6))
     if sample:
         names.append("v(sample)")
         columns.append(sampling(t, 3.5))
@@ -315,31 +359,45 @@ def decide_file(path, vcom=True, sample=True, response=second_order, runner_up_f
     write(path, names, columns)
 
 
+# Mean of 40 uA from 0.1 to 1.6 us and 60 uA from 1.6 to 3.2 us, where latch ends. The
+# step in the current falls between samples, so the last digit may differ.
+CURRENTS = {"i_active_ua": (1.5 * 40 + 1.6 * 60) / 3.1, "i_compete_ua": 60.0}
+
+
+def split_currents(lines):
+    """The two current lines checked against CURRENTS, and the lines after them."""
+    for line, (name, value) in zip(lines, CURRENTS.items()):
+        printed_name, printed_value = line.split(" = ")
+        assert printed_name == name and float(printed_value) == pytest.approx(value, abs=0.005)
+    return lines[len(CURRENTS):]
+
+
 def test_command_prints_decision_and_overshoot(tmp_path, capsys):
     decide_file(tmp_path / "decide.txt")
     assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["correct = 1", "t_decide_us = 0.4000", "t_resolve_us = 0.4000",
-                                                    "vcom_overshoot_pct = 16.30"]
+    assert split_currents(capsys.readouterr().out.splitlines()) == [
+        "correct = 1", "t_decide_us = 0.4000", "t_resolve_us = 0.4000", "vcom_overshoot_pct = 16.30"]
 
 
 def test_command_prints_a_resolution_after_the_window(tmp_path, capsys):
     decide_file(tmp_path / "decide.txt", runner_up_falls_us=3.2)
     assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
-    assert capsys.readouterr().out.splitlines()[:2] == ["correct = 0", "t_resolve_us = 1.6000"]
+    assert split_currents(capsys.readouterr().out.splitlines())[:2] == ["correct = 0", "t_resolve_us = 1.6000"]
 
 
 def test_command_prints_no_resolution_before_sampling(tmp_path, capsys):
     decide_file(tmp_path / "decide.txt", runner_up_falls_us=3.47)
     assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
     output = capsys.readouterr().out
-    assert output.startswith("correct = 0\n") and "t_resolve_us" not in output and "t_decide_us" not in output
+    assert output.splitlines()[2] == "correct = 0"
+    assert "t_resolve_us" not in output and "t_decide_us" not in output
 
 
 def test_command_keeps_the_decision_without_a_step(tmp_path, capsys):
     decide_file(tmp_path / "decide.txt", response=lambda elapsed: 0 * elapsed)
     assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
     captured = capsys.readouterr()
-    assert captured.out.splitlines() == ["correct = 1", "t_decide_us = 0.4000", "t_resolve_us = 0.4000"]
+    assert split_currents(captured.out.splitlines()) == ["correct = 1", "t_decide_us = 0.4000", "t_resolve_us = 0.4000"]
     assert "no vcom_overshoot_pct" in captured.err
 
 
@@ -371,3 +429,17 @@ def test_command_needs_its_settings(tmp_path, monkeypatch):
     sweep, out = sweep_case(0.905)
     write(tmp_path / "offset.txt", ["step", "score0", "hot0"], [sweep - 0.9, sweep, out])
     assert main(["offset", str(tmp_path / "offset.txt"), "--vdd", "1.8"]) == 1
+
+
+def test_command_reads_only_the_currents_of_a_tie(tmp_path, capsys):
+    decide_file(tmp_path / "decide.txt", tie=True)
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 0
+    captured = capsys.readouterr()
+    assert split_currents(captured.out.splitlines()) == []
+    assert "no winner is judged" in captured.err
+
+
+def test_command_fails_without_the_supply(tmp_path, capsys):
+    decide_file(tmp_path / "decide.txt", supply=False)
+    assert main(["decide", str(tmp_path / "decide.txt"), "--vdd", "1.8"]) == 1
+    assert capsys.readouterr().out == ""

@@ -92,6 +92,18 @@ offset-record: all
 tie-current: all
 	signoff sim $(CONFIG) system --samples 0 --at tie=1 --out build/tie_current
 
+# CURRENT TABLE
+# Outside CI: VDDA's current by block and phase at tt, from the decide bench's stimulus
+# with every block and array group on its own ammeter, for the staggered scores and a
+# tie of eight at 1.15 V. Each run folder keeps its current_table.txt.
+CURRENT_TABLE := build/current_table
+
+.PHONY: current-table
+current-table: all
+	signoff sim benches/current/current.toml current --corner tt --samples 0 --at pattern=0,1 --at vwin=1.15 -j 2 \
+	  --out $(CURRENT_TABLE)
+	cat $(CURRENT_TABLE)/spec/current/*/current_table.txt
+
 # TESTS
 test: all
 	python3 -m pytest -q tests

@@ -245,6 +245,128 @@ with a clear winner. At tt it reaches 60.8 uA, which the phase_current row
 does not hold, because the row is judged on the staggered case that the specification
 names.
 
+Current by block and phase
+--------------------------
+
+``make current-table`` splits VDDA's current of one decision at tt by block and by
+phase. Its bench (benches/current_table.py, with its own configuration
+benches/current/current.toml) runs the decide bench's stimulus on the extracted array,
+with bias and ctrl from their schematics, and puts a zero-volt ammeter from VDDA in front
+of each group. Every array device with a drain or source on VDDA is moved to the ammeter
+of the group that its other diffusion names: the OTA's tail, pm or pout, the follower's
+mbd, vcom, a squarer net or the sampler's preset inverter. A device that fits no group
+stops the run. Bodies, end dummies and wiring capacitance stay on VDDA and make up the
+remainder, which the bench also reads on an ammeter of its own and checks against total
+minus groups. bagwin_bias and bagwin_ctrl each have their ammeter, and the bench's
+reference, which sources ibias from VDDA, sits on the bias ammeter.
+
+The phases follow the sequencer at 10 MHz: boost from 0.1 to 0.5 us, settle to 1.1 us,
+sample to 1.5 us, hold to 1.6 us and compete, with the latch, to 3.2 us, where the
+sequencer powers the core down. The figures below are from commit b178705 at vwin 1.15,
+before the circuit changes for the current over every score pattern. Both runs took 30 s
+together on two cores.
+
+.. list-table:: VDDA current in uA, staggered scores then a tie of eight (tt, vwin 1.15)
+   :header-rows: 1
+
+   * - Group
+     - Boost
+     - Settle
+     - Sample
+     - Hold
+     - Compete
+     - Powered
+   * - OTA tails
+     - 10.22, 10.22
+     - 24.41, 24.22
+     - 23.02, 22.75
+     - 22.47, 22.20
+     - 22.89, 22.88
+     - 21.55, 21.46
+   * - OTA pm branches
+     - -0.03, -0.03
+     - 4.37, 5.84
+     - 9.13, 12.35
+     - 8.88, 12.03
+     - 9.70, 22.79
+     - 7.32, 14.87
+   * - OTA output branches
+     - 0.00, 0.00
+     - 0.21, 0.25
+     - 0.01, 0.00
+     - -0.02, -0.02
+     - 9.66, 22.64
+     - 5.03, 11.73
+   * - buffer sinks
+     - 0.00, 0.00
+     - 3.99, 4.38
+     - 1.18, 1.18
+     - 1.15, 1.16
+     - 1.18, 1.20
+     - 1.57, 1.66
+   * - vcom sinks
+     - 5.43, 5.58
+     - 10.16, 10.06
+     - 10.16, 10.19
+     - 9.90, 9.92
+     - 10.15, 10.11
+     - 9.54, 9.52
+   * - squarers
+     - 0.54, 0.53
+     - 1.18, 1.18
+     - 1.14, 1.13
+     - 1.39, 1.39
+     - 0.76, 1.14
+     - 0.88, 1.07
+   * - preset inverters
+     - 0.52, 0.51
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - -0.15, -0.15
+     - 0.00, 0.00
+     - 0.06, 0.06
+   * - bias and reference
+     - 7.58, 7.59
+     - 2.12, 2.12
+     - 2.01, 2.01
+     - 1.98, 1.98
+     - 2.00, 2.01
+     - 2.75, 2.75
+   * - control buffers
+     - 0.86, 0.85
+     - 0.05, 0.04
+     - 0.02, 0.02
+     - 10.61, 10.63
+     - 0.27, 0.26
+     - 0.60, 0.59
+   * - remainder
+     - -0.35, -0.40
+     - 0.73, 0.73
+     - 0.00, 0.00
+     - -0.11, -0.09
+     - 0.11, 0.07
+     - 0.15, 0.12
+   * - total
+     - 24.77, 24.86
+     - 47.23, 48.84
+     - 46.67, 49.63
+     - 56.12, 59.05
+     - 56.72, 83.09
+     - 49.44, 63.85
+
+The totals over the powered interval, 49.443 uA for the staggered scores and 63.851 uA
+for the tie, agree within 0.001 uA with the decide bench's i_active_ua for the same cases
+on the same commit (49.444 and 63.852 uA).
+
+- Up to hold the two cases draw within 3 uA of each other. From settle on, the eight
+  tails carry 22.2 to 24.4 uA and the vcom sinks about 10 uA. In sample and hold the pm
+  branches already carry 8.9 to 12.3 uA, while the output branches carry almost nothing.
+- In compete the tie draws 26.4 uA more, 13.1 uA of it in the pm branches and 13.0 uA in
+  the output branches.
+- Boost draws 24.8 uA, of which the tails take 10.2 uA and the bias 7.6 uA.
+- The control buffers draw 10.6 uA over the 0.1 us of hold, about 1 pC, as they switch
+  the array's control lines when sampling ends.
+
 Drawn wiring of the winner's OTA
 --------------------------------
 

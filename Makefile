@@ -92,6 +92,13 @@ offset-record: all
 tie-current: all
 	signoff sim $(CONFIG) system --samples 0 --at tie=1 --out build/tie_current
 
+# Outside CI: the system bench at every corner with all eight scores equal at 1.15 V
+# (step=0), the worst score pattern for the supply current. The code is then not one-hot,
+# so the function rows read as missed while every current is printed.
+.PHONY: tie8-current
+tie8-current: all
+	signoff sim $(CONFIG) system --samples 0 --at step=0 -j 3 --out build/tie8_current
+
 # CURRENT TABLE
 # Outside CI: VDDA's current by block and phase at tt, from the decide bench's stimulus
 # with every block and array group on its own ammeter, for the staggered scores and a

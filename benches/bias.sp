@@ -42,7 +42,7 @@ xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
 vprobe probe_vss 0 0
 vprobe_in probe_in 0 0.64
 vprobe_hold probe_hold 0 {vdd}
-xprobe VDDA probe_vss probe_in probe_in probe_out vbp 0 0 probe_hold 0 bagwin_ota
+xprobe VDDA probe_vss probe_in probe_in probe_out vbp 0 0 probe_hold 0 0 bagwin_ota
 
 .control
 set num_threads=1

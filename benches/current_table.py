@@ -20,7 +20,7 @@ STOP = 3.3e-6    # past the end of the latch at 3.2 us
 
 # Array groups, each named by the net on the far side of a device's VDDA diffusion
 ARRAY_GROUPS = {
-    "tails": r"xcell\d+_xota_tail",
+    "tails": r"xcell\d+_xota_(tail|tsrc|tsrc2)",
     "pm": r"xcell\d+_xota_pm",
     "output": r"xcell\d+_xota_pout",
     "buffer": r"xcell\d+_xfollower_mbd",

@@ -41,7 +41,7 @@ xctrl VDDA 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagw
 * benches/loop_wiring.py, because a deck can't reach a node inside an instance.
 xsampler0 VDDA 0 vin0 vh0 g0 s s_b pre_b bagwin_sampler
 xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn pu_b hold bagwin_follower
-xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp pu_b enable bagwin_ota_wired
+xota0 VDDA 0 vb0 inn0 g0 vbp cmp_b cmp pu_b enable s bagwin_ota_wired
 xsquarer0 VDDA 0 g0 hot0 vbp bagwin_squarer
 cwire_vb0 vb0 0 {wire_vb}
 cwire_g0 g0 0 {wire_g}

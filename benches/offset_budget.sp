@@ -39,7 +39,7 @@ xctrl VDDA 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagw
 * with a zero-volt source in series with every gate. The loop is closed at inn.
 xsampler0 VDDA 0 vin0 vh0 g0 s s_b pre_b bagwin_sampler
 xfollower0 VDDA 0 vh0 g0 vb0 vcom vbn pu_b hold bagwin_follower_budget
-xota0 VDDA 0 vb0 vcom g0 vbp cmp_b cmp pu_b enable bagwin_ota_budget
+xota0 VDDA 0 vb0 vcom g0 vbp cmp_b cmp pu_b enable s bagwin_ota_budget
 xsquarer0 VDDA 0 g0 hot0 vbp bagwin_squarer
 
 * LOSERS

@@ -20,11 +20,13 @@ xreference VDDA vref ibias bench_reference
 * Winner on channel 3, the others 30 mV apart in order of distance. With tie=1,
 * channels 2 and 5 both take the winner's level and channel 3 drops one step, so the
 * two highest scores are exactly equal, as in the sequencer bench's exact tie.
+* step=0 puts all eight scores at vwin, the worst pattern for the supply current.
 .param below2={tie ? 0 : 1} below3={tie ? 1 : 0} below5={tie ? 0 : 4}
+.param spacing={step}
 xscores score0 score1 score2 score3 score4 score5 score6 score7
 + vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 0 bench_scores
-+ level0={vwin - 5 * step} level1={vwin - 3 * step} level2={vwin - below2 * step} level3={vwin - below3 * step}
-+ level4={vwin - 2 * step} level5={vwin - below5 * step} level6={vwin - 6 * step} level7={vwin - 7 * step}
++ level0={vwin - 5 * spacing} level1={vwin - 3 * spacing} level2={vwin - below2 * spacing} level3={vwin - below3 * spacing}
++ level4={vwin - 2 * spacing} level5={vwin - below5 * spacing} level6={vwin - 6 * spacing} level7={vwin - 7 * spacing}
 + t_start=50n
 
 * CLOCK, RESET AND POWER-UP REQUEST

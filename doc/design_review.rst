@@ -293,6 +293,77 @@ circuit and the benches. No limit was eased.
      - decide at every corner; the 30-sample run of resolution_15mv with
        t_resolve_us; make crossings; doc/runs.rst
 
+Fourth round
+------------
+
+The offset and speed step was read again on its clean-clone CI run, with held-out
+decide cases, the back-to-back and abort run, both supply splits and the system bench
+with eight equal scores at every corner. That last run broke the specification's
+active-current limit at tt, and the plan for the current was then read against the
+rows that bound it. The cases below were worked into the benches and the circuit, or
+into the plan of the cascade where they belong to it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U0
+     - The current was judged on staggered scores alone. With eight equal scores at
+       1.15 V the system bench read 63.9 uA at tt over one decision against 60 uA
+       (compete 83.1 uA), and crowds of seven 30 mV under the winner read 57 to 60 uA.
+       An OTA near balance carries about three times its tail, and a tie has eight.
+     - serious
+     - The limit holds for every score pattern inside 0.9 to 1.4 V. Two of the three
+       tail units are switched out from power-up until sampling ends, and the bias's
+       vbp leg is doubled so that the bias still settles in time (doc/failures.rst,
+       Active current of a tie of eight).
+     - project rows active_current_tie (vwin 0.9, 1.15, 1.4) and active_current_crowd
+       (vwin 0.9, 1.4) on the decide bench; ``make tie8-current``; ``make
+       current-table``; the planted fault ota_tail_switch_at_pu_b
+   * - U1
+     - The OTA's full current can't fall far: model_decision bounds the model's
+       decision at 0.6 us, about 9 % above its figure, and the compact layout won't
+       buy it back, because most of the tail's wiring is the pair's own well.
+     - serious
+     - Levers in order: the tails through boost, settle and sampling first, then the
+       standing currents, and the OTA's ratio by at most 8 % last. The first lever
+       left the OTA's current in compete as it was, so the others were not needed.
+     - model_decision, decision_worst, loop_stability, offset_tight and the headroom
+       rows, all run on the changed circuit
+   * - U2
+     - Five system runs would crowd CI: a system run takes about nine minutes against
+       about one for a decide run.
+     - serious
+     - The pattern rows sit on the decide bench, whose mean is read over the
+       sequencer's powered interval, from the core's power-up to the end of latch.
+     - tests/test_measure.py (supply_means); ``make tie8-current`` against the decide
+       bench's tie in doc/runs.rst; the CI time in doc/runs.rst
+   * - U3
+     - In a cascade both vcom sinks run through the winner's Mf, which raises g[win]
+       about 32 mV and leaves a 1.4 V winner's output pfet about 0.246 V at ss_cold
+       against its 0.25 V bound, and costs about 3 degrees at ff_hot.
+     - serious
+     - Nothing was taken from the vcom sink in this step. The cascade's decide bench
+       is to hold the headroom rows and its loop bench the joining wire.
+     - not covered yet: the cascade is not built (signoff/pending, cascade)
+   * - U4
+     - In a cascade the macro holding every contender supplies the other's vcom sink,
+       about 7 uA above its single-use current.
+     - minor
+     - The cascade's system bench is to read each macro's VDDA apart.
+     - not covered yet: the cascade is not built (signoff/pending, cascade)
+   * - U5
+     - A cut in the OTA's current would slow the 15 mV slide past the 1.4 us window.
+     - minor
+     - The window stays at 14 cycles. The OTA's current in compete is unchanged, and
+       resolution_15mv stays a missed stretch row with its figure recorded.
+     - resolution_15mv's 30-sample run in CI; doc/runs.rst; doc/failures.rst
+
 Kit devices
 -----------
 

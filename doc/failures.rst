@@ -486,3 +486,72 @@ the loop's margin at ff_hot below its limit, and more tail current takes the sup
 current over its bound. Higher mirror poles (shorter mirror devices, at a cost in
 offset) or another compensation would be needed first, and the loop bench on the drawn
 wiring is the judge of either.
+
+Active current of a tie of eight
+--------------------------------
+
+With eight equal scores the decide bench on the extracted array of commit b178705 read
+65.23, 63.85 and 62.28 uA at tt over the powered interval (vwin 0.9, 1.15 and 1.4 V)
+against the specification's 60 uA, and the crowd of seven 30 mV under the winner 60.63
+and 57.88 uA (vwin 0.9 and 1.4 V). Every OTA tail turned on with the bias in boost and
+drew its full current through boost, settle and sampling, although the OTA drives g only
+from compete on. The tail is three 4/0.5 units, and the attempts below switch some of
+them out until a later phase. The first four were run on the schematic (bias, ctrl and
+array from their leaves, tt, the decide bench's tie at 0.9 V and staggered scores at 0.9
+and 1.4 V for the decision), with an ideal control standing in for a new arm signal; the
+decisions before any change were 0.2187 and 0.4707 us on that schematic.
+
+1. All three units off until the start of sampling: the tie read 60.3 uA, barely under
+   the limit, and the decision slowed to 0.2445 and 0.5139 us (9 to 12 %). The tails'
+   turn-on lifted every tail node by about 0.7 V, the pair's gate capacitance kicked
+   each vb up, and the buffer's 0.17 uA sink was too slow to pull it back, so vh lost
+   113 mV by compete. Not taken: it takes most of model_decision's room.
+2. All three off until hold: 45.6 uA, but the decision took 0.657 and 0.994 us. Not
+   taken.
+3. One unit kept on, the other two joined at compete: 55.7 uA, but the decision rose 4
+   to 5 % (0.2306 and 0.4896 us), again against model_decision. Not taken. A fourth
+   small unit (W = 1) kept on beside it raised the compete current and was dropped.
+4. One unit kept on, the other two joined at the start of sampling: 59.9 uA with the
+   decision unchanged; joined when sampling ends: 56.7 uA with the decision unchanged
+   (0.2135 and 0.4695 us). The latter was built: Mtail1 and Mtail2 of bagwin_ota drain
+   into tsrc, joined to the tail by two 2/0.15 pfets, Mtsw0 at s (low once sampling
+   ends) and Mtsw1 at cmp_b (the offset bench samples and competes at once). No new pin
+   or control is needed.
+5. On the extracted array that design read 57.15 uA for the tie at 0.9 V, and every
+   decide row held, but the bias bench settled in 1.0027 us at ss_cold against its
+   1.0 us row (0.877 us before). With a third of their tail, the eight tail nodes climb
+   from about 0.42 V (vb held at VSSA through boost) to about 1.49 V over 0.5 us after
+   boost, three times slower than before, and the switched-out units sit in deep
+   triode on vbp; vbp was still 1.6 mV low at 1.9 us. Forcing the switches on gave
+   0.876 us, so the switched tails set the figure. Moving the switches to the units'
+   sources (off units in cut-off) read 1.035 us, because their drains then load the
+   tail node. Not taken as it stood.
+6. The vbp diode doubled (Mln1 and Mdp1 beside Mln and Mdp, 2 uA), which halves the
+   line's impedance against the tails' coupling: the bias bench settles in 0.945 us at
+   ss_cold, and the tie at 0.9 V reads 57.93 uA. But the system bench then read 60.78 uA
+   over the 0.1 us of hold at tt against the 60 uA of phase_current (56.12 uA before).
+   Both switched units joining at once step every OTA from a third to its full current
+   at the start of hold, and the mirror nodes charge inside that short phase: the
+   current table gave 23.80 uA in the tails and 10.87 uA in the pm branches over hold,
+   against 22.47 and 8.88 uA before, and the bias's second leg adds 1.15 uA. Not taken
+   as it stood.
+7. Both units joined at compete (Mtsw0 at cmp_b), with the vbp leg of attempt 6: hold
+   36.19 uA and compete 57.70 uA for the staggered scores, the tie at 1.15 V 55.98 uA,
+   but the decision at tt took 0.3025 and 0.5827 us (vwin 0.9 and 1.4), and the model,
+   whose OTA has its full current from compete on, missed the transistors by 5.45 %.
+   Not taken: the decision loses 3 % against the circuit before the change, and the
+   model no longer describes the OTA's start.
+8. Mtail1 joined at hold by Mtsw0 (at s) and Mtail2 at compete by a third switch, Mtsw2
+   (at cmp_b), Mtsw1 still joining Mtail1 in compete for the offset bench, with the vbp
+   leg of attempt 6. The current table at tt and 1.15 V reads 47.56 uA over hold and
+   57.85 uA over compete for the staggered scores, and 56.44 uA over the powered
+   interval for the tie; the decision at tt takes 0.2998 and 0.5717 us, and the model
+   decides in 0.5583 us, 2.33 % from the transistors. This is the design taken; its
+   figures on every row are in doc/runs.rst.
+
+The standing currents outside the OTAs, the plan's second lever, were read from the
+current table and left as they are: over the powered interval of the staggered case at
+tt the buffer sinks draw 1.44 uA, the squarers 0.89 uA and the bias 3.71 uA, and each
+sets a met row (the buffer's share of the offset, the squarer's threshold, bias_settle).
+The OTA's tail and output ratio, the third lever, were not touched, so the OTA's full
+current in compete, which model_decision bounds, is the one from before.

@@ -136,7 +136,7 @@ set row_n {
 set row_p {
     tap sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei tap squarer.Moutp squarer.Mload
     squarer.Mweak1 squarer.Mweak0 tap follower.Mbd ota.Mop0 ota.Mop1 ota.Mpe tap ota.Mpmh ota.Mdpp0 ota.Mdpp1 tap
-    ota.Mtail0 ota.Mtail1 ota.Mtail2 tap gap pair
+    ota.Mtail0 ota.Mtail1 ota.Mtail2 ota.Mtsw0 ota.Mtsw1 ota.Mtsw2 tap gap pair
 }
 set pair {ota.Minp ota.Minn}
 set bottom {sampler.Chold ota.Ccomp ota.Rcomp}
@@ -146,7 +146,7 @@ set dummy_devices {follower.Mb follower.Mf pair}
 # the first channel, and s and s_b take the row side of the gate channels while
 # g takes the far side, so neither comes near the switch controls.
 set track_order {
-    VSSA VDDA s s_b pre_b vcom cmp_b cmp enable pu_b hold vbn vbp vin vh mbd sb vb tail dp dn pm pout nout cz
+    VSSA VDDA s s_b pre_b vcom cmp_b cmp enable pu_b hold vbn vbp vin vh mbd sb vb tail tsrc tsrc2 dp dn pm pout nout cz
     weak pre OTHER g_b hot g
 }
 

@@ -14,7 +14,7 @@ GROUNDS = ("VDDA", "VSSA")
 # goes into the first leaf in this order that reaches both.
 LEAVES = {
     "xota": ("bagwin_ota", {"vb": "inp", "vcom": "inn", "g": "out", "vbp": "vbp", "cmp_b": "cmp_b",
-                            "cmp": "cmp", "pu_b": "pu_b", "enable": "enable"}),
+                            "cmp": "cmp", "pu_b": "pu_b", "enable": "enable", "s": "s"}),
     "xfollower": ("bagwin_follower", {"vh": "vh", "g": "g", "vb": "vb", "vcom": "vcom", "vbn": "vbn",
                                       "pu_b": "pu_b", "hold": "hold"}),
     "xsampler": ("bagwin_sampler", {"vin": "vin", "vh": "vh", "g": "g", "s": "s", "s_b": "s_b",

@@ -95,7 +95,7 @@ def test_placed_devices_carry_the_deck_nets():
 
 def test_deck_places_both_copies():
     assert budget.winner_instances(TEMPLATE) == [("xfollower0", "bagwin_follower", FOLLOWER_NETS + ["hold"]),
-                                                 ("xota0", "bagwin_ota", OTA_NETS + ["enable"])]
+                                                 ("xota0", "bagwin_ota", OTA_NETS + ["enable", "s"])]
     with pytest.raises(MeasureError):
         budget.winner_instances("title\nxota0 a b bagwin_ota\n.end\n")
 

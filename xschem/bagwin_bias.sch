@@ -9,11 +9,13 @@ T {POWER-DOWN CLAMPS} 760 -140 0 0 0.3 0.3 {}
 T {BOOST} -40 160 0 0 0.3 0.3 {}
 T {opens ibias in power-down} -40 -100 0 0 0.15 0.15 {}
 T {vbn diode, 1 uA} 160 -100 0 0 0.15 0.15 {}
-T {copies ibias into the vbp diode} 360 -100 0 0 0.15 0.15 {}
-T {vbp diode, 1 uA, 4/0.5 unit of the tails} 560 -100 0 0 0.15 0.15 {}
+T {copies ibias into the vbp diode, with Mln1} 360 -100 0 0 0.15 0.15 {}
+T {vbp diode, 4/0.5 unit of the tails, with Mdp1} 560 -100 0 0 0.15 0.15 {}
 T {holds vbn at VSSA} 760 -100 0 0 0.15 0.15 {}
 T {holds vbp at VDDA} 960 -100 0 0 0.15 0.15 {}
 T {local boost_b, L 0.5 for leakage} 1160 -100 0 0 0.15 0.15 {}
+T {second vbp leg, 1 uA: 2 uA halve the line impedance against the OTAs,} 1560 -100 0 0 0.15 0.15 {}
+T {which settle on a third of their tail after boost} 1560 -80 0 0 0.15 0.15 {}
 T {about 4 uA while boost is high} -40 200 0 0 0.15 0.15 {}
 T {vbn replica, four unit diodes} 160 200 0 0 0.15 0.15 {}
 T {minimum size to keep the kick on vbn small} 960 200 0 0 0.15 0.15 {}
@@ -65,6 +67,22 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l16 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mln1 L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l101 lab=vbp}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l102 lab=vbn}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l103 lab=VSSA}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l104 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mdp1 L=0.5 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l105 lab=VDDA}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l106 lab=vbp}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l107 lab=vbp}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l108 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mcn L=0.5 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -11,9 +11,10 @@ T {PFET MIRROR AND OUTPUT} 480 -640 0 0 0.4 0.4 {}
 T {OUTPUT ENABLES} 480 -400 0 0 0.4 0.4 {}
 T {COMPENSATION} 800 -160 0 0 0.4 0.4 {}
 T {POWER-DOWN HOLDS} -200 80 0 0 0.4 0.4 {}
-T {three 4/0.5 units of the vbp diode, 3 uA, low Vdsat for a 1.4 V winner} -120 -524 0 0 0.15 0.15 {}
-T {second tail unit} 40 -524 0 0 0.15 0.15 {}
-T {third tail unit} 200 -604 0 0 0.15 0.15 {}
+T {three 4/0.5 units of the vbp diode, 3 uA, low Vdsat for a 1.4 V winner;
+this one alone runs while the gates sample} -120 -524 0 0 0.15 0.15 {}
+T {second tail unit, switched} 40 -524 0 0 0.15 0.15 {}
+T {third tail unit, switched} 200 -604 0 0 0.15 0.15 {}
 T {100/0.5 nf=10, short for Vsg headroom, wide for offset} -80 -284 0 0 0.15 0.15 {}
 T {matched to Minp} 160 -284 0 0 0.15 0.15 {}
 T {1/5, long so its mismatch stays small at the input} -80 -44 0 0 0.15 0.15 {}
@@ -35,8 +36,14 @@ T {holds dn at VSSA in power-down} 160 196 0 0 0.15 0.15 {}
 T {holds pm at VDDA in power-down} 320 196 0 0 0.15 0.15 {}
 T {holds the tail and the pair well at VSSA in power-down} 480 196 0 0 0.15 0.15 {}
 T {0.5/0.5, holds g at VSSA in power-down, L for leakage} 640 196 0 0 0.15 0.15 {}
-T {Off compete the two enables open the output, so the mirrors stay at their operating
-point while g keeps its preset, and compete starts the OTA at once.} -200 300 0 0 0.2 0.2 {}
+T {Off compete the two enables open the output, so the mirrors stay biased
+while g keeps its preset, and compete starts the OTA at once.
+From power-up until the gates stop sampling, Mtail1 and Mtail2 are switched out, so the
+OTA idles on a third of its tail. Mtail1 joins at hold and Mtail2 at compete, which
+splits the mirrors' step between the two edges: the hold phase's current stays well under
+the limit, and compete starts on two thirds of the tail, which slows the decision by
+under 1 % against joining both units at hold. Mtsw1 joins Mtail1 whenever compete is high, as in the offset bench,
+which samples and competes at once.} -200 300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -620 0 0 {name=p1 lab=VDDA}
 C {devices/iopin.sym} -560 -590 0 0 {name=p2 lab=VSSA}
 C {devices/ipin.sym} -540 -540 0 0 {name=p3 lab=inp}
@@ -47,6 +54,7 @@ C {devices/ipin.sym} -540 -420 0 0 {name=p7 lab=cmp_b}
 C {devices/ipin.sym} -540 -390 0 0 {name=p8 lab=cmp}
 C {devices/ipin.sym} -540 -360 0 0 {name=p9 lab=pu_b}
 C {devices/ipin.sym} -540 -330 0 0 {name=p10 lab=enable}
+C {devices/ipin.sym} -540 -300 0 0 {name=p11 lab=s}
 C {sky130_fd_pr/pfet_01v8.sym} -160 -560 0 0 {name=Mtail0 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -61,7 +69,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -590 0 1 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} -20 -560 0 0 {name=l6 lab=vbp}
-C {devices/lab_pin.sym} 20 -530 0 1 {name=l7 lab=tail}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l7 lab=tsrc}
 C {devices/lab_pin.sym} 20 -560 0 1 {name=l8 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -560 0 0 {name=Mtail2 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,7 +77,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -590 0 1 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 140 -560 0 0 {name=l10 lab=vbp}
-C {devices/lab_pin.sym} 180 -530 0 1 {name=l11 lab=tail}
+C {devices/lab_pin.sym} 180 -530 0 1 {name=l11 lab=tsrc2}
 C {devices/lab_pin.sym} 180 -560 0 1 {name=l12 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} -120 -320 0 0 {name=Minp L=0.5 W=100 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -195,6 +203,33 @@ C {devices/lab_pin.sym} 820 -100 0 0 {name=l71 lab=VSSA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=Ccomp model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -130 0 1 {name=l72 lab=cz}
 C {devices/lab_pin.sym} 1000 -70 0 1 {name=l73 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -560 0 0 {name=Mtsw0 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -590 0 1 {name=l94 lab=tsrc}
+C {devices/lab_pin.sym} 300 -560 0 0 {name=l95 lab=s}
+C {devices/lab_pin.sym} 340 -530 0 1 {name=l96 lab=tail}
+C {devices/lab_pin.sym} 340 -560 0 1 {name=l97 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -440 0 0 {name=Mtsw1 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -470 0 1 {name=l98 lab=tsrc}
+C {devices/lab_pin.sym} 300 -440 0 0 {name=l99 lab=cmp_b}
+C {devices/lab_pin.sym} 340 -410 0 1 {name=l100 lab=tail}
+C {devices/lab_pin.sym} 340 -440 0 1 {name=l101 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 320 -320 0 0 {name=Mtsw2 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -350 0 1 {name=l102 lab=tsrc2}
+C {devices/lab_pin.sym} 300 -320 0 0 {name=l103 lab=cmp_b}
+C {devices/lab_pin.sym} 340 -290 0 1 {name=l104 lab=tail}
+C {devices/lab_pin.sym} 340 -320 0 1 {name=l105 lab=VDDA}
+T {2/0.15, joins Mtail1 once sampling ends} 360 -524 0 0 0.15 0.15 {}
+T {2/0.15, joins Mtail1 while compete is high} 360 -404 0 0 0.15 0.15 {}
+T {2/0.15, joins Mtail2 while compete is high} 360 -284 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -120 160 0 0 {name=Mdph L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -28,7 +28,7 @@ xctrl VDDA 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagw
 rscore score vin 10k
 xsampler vdda_cell 0 vin vh g s s_b pre_b bagwin_sampler
 xfollower vdda_follower 0 vh g vb vcom vbn pu_b hold bagwin_follower
-xota vdda_ota 0 inp vcom g vbp cmp_b cmp pu_b enable bagwin_ota
+xota vdda_ota 0 inp vcom g vbp cmp_b cmp pu_b enable s bagwin_ota
 xsquarer vdda_cell 0 g hot vbp bagwin_squarer
 xload hot VDDD 0 bench_hot_load
 vinp inp 0 {inp_level}

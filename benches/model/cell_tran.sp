@@ -33,13 +33,13 @@ xfollower4 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_
 xfollower5 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
 xfollower6 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
 xfollower7 vdda_follower 0 others_h others_g others_b vcom vbn pu_b hold bagwin_follower
-xota1 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
-xota2 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
-xota3 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
-xota4 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
-xota5 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
-xota6 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
-xota7 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable bagwin_ota
+xota1 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable s bagwin_ota
+xota2 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable s bagwin_ota
+xota3 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable s bagwin_ota
+xota4 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable s bagwin_ota
+xota5 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable s bagwin_ota
+xota6 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable s bagwin_ota
+xota7 vdda_ota 0 inp vcom others_g vbp cmp_b cmp pu_b enable s bagwin_ota
 
 * SQUARER RAMP
 * A second squarer on its own supply, its input falling at 2 V/us as a losing g does.

@@ -16,9 +16,14 @@ rails its g to ground. A squarer skewed to about 0.48 V turns each g into a full
 output, and the sequencer latches the hot vector into code.
 
 While the gates sample, a second transmission gate ties each g to its own score, so
-compete starts with every g at its own level. The OTA's mirrors stay at their operating
-point between phases while two enables keep its output open, so the OTA drives g as soon
-as compete rises, and no output device drives g before that. The winner's g settles a
+compete starts with every g at its own level. The OTA's mirrors stay biased between
+phases while two enables keep its output open, so the OTA drives g as soon
+as compete rises, and no output device drives g before that. Two of the three units of
+the OTA's tail are switched out from power-up until sampling ends, so through boost,
+settle and sampling each OTA idles on a third of its tail; one unit joins at hold and
+the other at compete. This keeps the supply current inside its limit for every score
+pattern, the eight-way tie included, and the bias's vbp diode runs two unit legs so
+that the bias lines still settle in time while the tails idle. The winner's g settles a
 few millivolts while every loser slides down, the runner-up last. In power-down every
 node sits at a rail or at its input: the sampling gates stay closed, vb is held at VSSA
 with the drain of Mb opened, vcom, g and the OTA tail with the pair's well are held at
@@ -39,11 +44,11 @@ kick every vb above its level.
 
 | Block | View | Contents |
 |---|---|---|
-| bagwin_bias | xschem | reference diode, vbp mirror, start-up boost, power-down switches |
+| bagwin_bias | xschem | reference diode, vbp mirror of two unit legs, start-up boost, power-down switches |
 | bagwin_ctrl | xschem | VDDA-domain buffers for pu_b, enable, s, s_b, cmp and cmp_b, the preset control pre_b and the buffer hold; s stays high in power-down |
 | bagwin_sampler | xschem | transmission gate with half-size dummies, 133 fF MIM hold capacitor, preset gate from vin to g |
 | bagwin_follower | xschem | buffer Mb with its sink and holds, follower device Mf with its share of the vcom sink and the vcom hold |
-| bagwin_ota | xschem | pfet-input wide-range OTA with a three-unit tail, output enables, power-down holds, series RC compensation |
+| bagwin_ota | xschem | pfet-input wide-range OTA with a three-unit tail, one unit switched in at hold and one at compete, output enables, power-down holds, series RC compensation |
 | bagwin_squarer | xschem | inverter skewed to 0.48 V with a steady pull-up from vbp, then an inverter |
 | bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom, the analog macro |
 | bagwin_array layout | Magic Tcl | layout/bagwin_array.tcl draws the eight cells and two end dummies from the built leaf netlists |
@@ -147,6 +152,8 @@ Targets outside CI:
 | `make offset-budget` | each device group's share of the offset at tt, from the operating point and the kit's mismatch |
 | `make offset-record` | the offset bench with 200 mismatch samples at tt and 30 at ss_cold and ff_hot |
 | `make tie-current` | the system bench at every corner with the two highest scores equal |
+| `make tie8-current` | the system bench at every corner with all eight scores equal at 1.15 V |
+| `make current-table` | the VDDA current by block and phase at tt, for the staggered scores and the tie of eight |
 
 ## Layout of the repository
 

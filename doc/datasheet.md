@@ -36,11 +36,11 @@ and latch, and powers the core down after each decision.
 
 | Block | View | Contents |
 |---|---|---|
-| bagwin_bias | xschem | reference diode, vbp mirror, start-up boost, power-down switches |
+| bagwin_bias | xschem | reference diode, vbp mirror of two unit legs, start-up boost, power-down switches |
 | bagwin_ctrl | xschem | VDDA-domain buffers for the core's controls, the preset control pre_b and the buffer hold |
 | bagwin_sampler | xschem | transmission gate with half-size dummies, 133 fF MIM hold capacitor, preset gate from vin to g |
 | bagwin_follower | xschem | buffer Mb and its sink, follower device Mf with its share of the vcom sink, holds |
-| bagwin_ota | xschem | pfet-input wide-range OTA, three-unit tail, output enables, power-down holds, series RC compensation |
+| bagwin_ota | xschem | pfet-input wide-range OTA, three-unit tail with one unit switched in at hold and one at compete, output enables, power-down holds, series RC compensation |
 | bagwin_squarer | xschem | inverter with its threshold near 0.48 V and a steady pull-up from vbp, then an inverter |
 | bagwin_array | SPICE and Magic layout | eight cells on vcom with an end dummy on each side |
 | bagwin_core | SPICE | bias, control buffers and array |
@@ -90,10 +90,10 @@ A rising pu starts one decision, which takes 3.4 us at 10 MHz.
 | Phase | Length | Core state |
 |---|---|---|
 | synchronise pu | 0.2 to 0.3 us | powered down |
-| settle | 1.0 us, boost for the first 0.4 us | bias up, sampling gates on so vh follows vin, g preset to its score, vb held while boost is high |
+| settle | 1.0 us, boost for the first 0.4 us | bias up, sampling gates on so vh follows vin, g preset to its score, vb held while boost is high, each OTA on one of its three tail units |
 | sample | 0.4 us | as in settle, with the bias settled |
-| hold | 0.1 us | sampling and preset gates off, vh and g held |
-| compete | 1.4 us | every OTA drives its g from the edge of compete, the winner's loop closes |
+| hold | 0.1 us | sampling and preset gates off, vh and g held, the second tail unit joins |
+| compete | 1.4 us | the third tail unit joins and every OTA drives its g from the edge of compete, the winner's loop closes |
 | latch and copy | 0.2 us | hot captured, then copied into code with tie and done |
 
 After the copy the core powers down and code, tie and done hold until pu falls. A low pu

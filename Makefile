@@ -135,7 +135,7 @@ PLOTS := build/plots
 # The sweep's rows miss below 20 mV, where no code is valid inside the window, so its
 # status is not taken; doc/plots.py fails on any run whose waves are missing.
 plots: all
-	-signoff sim $(CONFIG) decide --corner tt --samples 0 --at vwin=1.4 --at step_mv=5,10,15,20,25,30,40 -j 4 \
+	-signoff sim $(CONFIG) decide --corner tt --samples 0 --at pattern=0 --at vwin=1.4 --at step_mv=5,10,15,20,25,30,40 -j 4 \
 	  --out $(PLOTS)/decide
 	signoff sim $(CONFIG) system --corner tt --samples 0 --out $(PLOTS)/system
 	python3 doc/plots.py --run-model --runs $(PLOTS) --out doc

@@ -555,3 +555,12 @@ tt the buffer sinks draw 1.44 uA, the squarers 0.89 uA and the bias 3.71 uA, and
 sets a met row (the buffer's share of the offset, the squarer's threshold, bias_settle).
 The OTA's tail and output ratio, the third lever, were not touched, so the OTA's full
 current in compete, which model_decision bounds, is the one from before.
+
+Plots target and the score-pattern rows
+---------------------------------------
+
+``make plots`` runs the decide bench at tt over seven separations and lets signoff
+choose the points. Once the rows active_current_tie and active_current_crowd gave the
+bench a pattern parameter, signoff also ran each separation as a tie of eight and as a
+crowd, and doc/plots.py stopped at the tie's folders with "no single highest score". The
+target now sets pattern=0, the staggered scores that the plots show.

@@ -11,18 +11,19 @@ the wiring that it reads from the extracted array.
 Whole sign-off run
 ------------------
 
-The figures below come from one run of ``.ci/run`` on a fresh clone of commit 6f68ce0,
-with an empty HOME, on 8 cores, while runs outside CI shared the machine at a lower
-priority. It ran ``make test``: 301 pytest cases and 394 sequencer checks passed.
-``signoff run signoff/bagwin_array.toml`` ended SIGNOFF PASS (DRC, LVS, extraction,
-array_winner_30mv correct at all six points, and the layout fault caught by LVS), and so
-did ``signoff run signoff/bagwin.toml``: every row met but the two stretch rows, which
-gate nothing, and all three circuit and logic faults caught. The compensation fault
-(Ccomp four times its area) left no valid code inside the window at tt and ss_cold with a
-1.4 V winner (the right code came 1.587 and 1.981 us after compete), so decision_worst
-failed. The tail fault moved the model's own decision to 0.762 us, so model_decision
-failed, and the logic fault gave 4 sequencer failures. The whole script took 39 minutes,
-its spec group 32 minutes and the faults 4 minutes.
+The figures below come from one run of ``.ci/run`` on a fresh clone of commit cabcbce,
+with an empty HOME, on 8 cores with nothing else running. It ran ``make test``: 330
+pytest cases and 394 sequencer checks passed. ``signoff run signoff/bagwin_array.toml``
+ended SIGNOFF PASS (DRC, LVS, extraction, array_winner_30mv correct at all six points,
+and the layout fault caught by LVS), and so did ``signoff run signoff/bagwin.toml``:
+every row met but the two stretch rows, which gate nothing, and all four circuit and
+logic faults caught. The compensation fault (Ccomp four times its area) left no valid
+code inside the window at tt and ss_cold with a 1.4 V winner (the right code came 1.597
+and 1.993 us after compete), so decision_worst failed. The tail fault (Mtail2 at L=5)
+moved the model's own decision to 0.762 us, so model_decision failed. The tail-switch
+fault (Mtsw0's gate on pu_b) raised the tie of eight to 61.57 uA at 0.9 V and 60.46 uA
+at 1.15 V, so active_current_tie failed, and the logic fault gave 4 sequencer failures.
+The whole script took 12 min 52 s, its spec group 608 s and the faults 88 s.
 
 .. list-table:: Per-corner figures of that run
    :header-rows: 1
@@ -32,55 +33,68 @@ its spec group 32 minutes and the faults 4 minutes.
      - ss_cold
      - ff_hot
    * - system: correct, t_wake_us, t_decide_us
-     - 1, 3.271, 0.422
-     - 1, 3.271, 0.518
-     - 1, 3.271, 0.355
+     - 1, 3.271, 0.433
+     - 1, 3.271, 0.527
+     - 1, 3.271, 0.365
    * - system: i_active_ua, e_decision_pj
-     - 49.4, 276
-     - 41.7, 220
-     - 58.1, 342
+     - 42.6, 238
+     - 36.3, 191
+     - 49.8, 294
    * - system: i_boost, i_settle, i_sample, i_hold, i_compete (uA)
-     - 24.8, 47.2, 46.7, 56.1, 56.7
-     - 13.7, 39.5, 41.3, 50.2, 49.1
-     - 38.6, 55.1, 52.2, 62.3, 65.4
+     - 19.8, 27.6, 26.1, 47.5, 57.9
+     - 12.7, 23.1, 23.6, 42.4, 49.9
+     - 29.0, 32.5, 29.1, 53.2, 66.5
    * - system: i_down_na, i_down_end_na
-     - 0.687, 0.526
-     - 0.622, 0.461
-     - 1.356, 1.194
+     - 1.071, 0.755
+     - 0.699, 0.528
+     - 1.798, 1.470
    * - decide, vwin 0.9: t_decide_us, runner-up sink Vds (V)
-     - 0.293, 0.237
-     - 0.361, 0.217
-     - 0.253, 0.266
+     - 0.300, 0.244
+     - 0.371, 0.222
+     - 0.257, 0.274
    * - decide, vwin 1.4: t_decide_us, tail Vsd, output pfet Vsd (V)
-     - 0.564, 0.305, 0.382
-     - 0.704, 0.158, 0.278
-     - 0.472, 0.477, 0.487
+     - 0.572, 0.300, 0.376
+     - 0.715, 0.154, 0.273
+     - 0.478, 0.471, 0.479
    * - decide: vcom_overshoot_pct at vwin 0.9, 1.4
-     - 2.8, 4.2
-     - 3.0, 3.4
-     - 2.1, 3.6
+     - 3.2, 4.3
+     - 3.3, 3.4
+     - 2.5, 3.8
    * - loop: phase_margin_deg at vwin 0.9, 1.4
-     - 56.6, 57.3
-     - 61.0, 63.3
-     - 51.7, 50.8
+     - 57.0, 57.7
+     - 61.3, 63.9
+     - 52.0, 51.2
    * - bias: t_settle_us
-     - 0.867
-     - 0.877
-     - 0.856
+     - 0.839
+     - 0.952
+     - 0.834
 
-Every decision was correct. The offset run gave a sigma of 3.05 mV at vrest 0.9 and
-3.02 mV at vrest 1.4, each over 30 fixed-seed mismatch samples at tt, against the
-specification's 6 mV and the project's 4 mV (offset_tight). The aim of 3 mV is reached
-within the spread of a 30-sample estimate, which is about 13 %. The slowest decision, at
-ss_cold with a 1.4 V winner, is 0.704 us against the project's 0.8 us
-(decision_worst). The stretch row decision_time_fast read 0.564 us at tt, and
-resolution_15mv was correct in 29 of 30 samples. Sample 19 resolved to the right
-winner 1.432 us after compete, 32 ns after the window closed, so both stretch rows are
-missed (doc/failures.rst has the attempts).
+Every decision was correct. The offset run gave a sigma of 3.39 mV at vrest 0.9 and
+3.33 mV at vrest 1.4, each over 30 fixed-seed mismatch samples at tt, against the
+specification's 6 mV and the project's 4 mV (offset_tight). The run of commit 6f68ce0
+gave 3.05 and 3.02 mV. The offset budget below is the same on both commits within 0.001 mV
+(3.312 and 3.271 mV on commit cabcbce): the tail switches sit in series with the tail
+units' drains, their share of the offset is nil, and the tail's current in compete is
+unchanged. The new devices take their own mismatch
+draws, so each fixed seed now lands on other values for the devices that matter; 30
+samples estimate a sigma to about 13 %, and the two runs differ by 11 %. The slowest
+decision, at ss_cold with a 1.4 V winner, is 0.715 us against the project's 0.8 us
+(decision_worst), 0.704 us before.
 
-The phase_current row is held at tt, where the largest phase mean is 56.7 uA in compete.
-The OTA's mirrors and the buffers now run through every powered phase, so hold draws
-almost as much (56.1 uA). The energy of one decision is VDDA's mean current times
+The score patterns are rows of their own at tt (decide bench, mean over the sequencer's
+powered interval): a tie of eight reads 57.38, 56.44 and 55.33 uA at vwin 0.9, 1.15 and
+1.4 V (active_current_tie) and the crowd of seven 30 mV under the winner 52.82 and
+50.93 uA at vwin 0.9 and 1.4 V (active_current_crowd), against 65.23, 63.85, 62.28,
+60.63 and 57.88 uA on commit b178705 before the change. In the crowd the right winner
+won, in 0.303 and 0.574 us.
+
+The stretch row decision_time_fast read 0.572 us at tt, and resolution_15mv was correct
+in 29 of 30 samples: sample 20 resolved to the right winner 1.435 us after compete,
+35 ns after the window closed. Both stay missed (doc/failures.rst has the attempts).
+
+The phase_current row is held at tt, where the largest phase mean is 57.9 uA in compete
+(56.7 uA before; the bias's second vbp leg adds 1 uA to every phase). Hold, where one
+tail unit joins, draws 47.5 uA. The energy of one decision is VDDA's mean current times
 VDDA times the time from power-up to power-down.
 
 Offset budget
@@ -135,6 +149,10 @@ through the two 1/5 units of Mmn into two 2/2.5 diode units, and the buffer Mb i
 over a sink of two 1/6 in series. The nfet mirrors, 1/5 units, are now the largest
 group. Longer mirrors would lower it further but would take the mirror poles, and so the
 loop margin, down (doc/failures.rst).
+
+On commit cabcbce, with the tail switches and the bias's second vbp leg, the same target
+gave 3.312 mV at vwin 0.9 and 3.271 mV at vwin 1.4 against the highest of seven, every
+group within 0.001 mV of the figures above, and 0.000 mV for the switches.
 
 Offset record
 -------------
@@ -191,20 +209,21 @@ the top device's Vdsat.
      - output pfet Vdsat (mV), bound (V), result (V)
      - sink stack saturation (mV), bound (V), result (V)
    * - ss_cold
-     - 70, 0.12, 0.158
-     - 200, 0.25, 0.278
-     - 122, 0.175, 0.217
+     - 70, 0.12, 0.154
+     - 200, 0.25, 0.273
+     - 122, 0.175, 0.222
    * - tt
-     - 76, 0.13, 0.305
-     - 223, 0.275, 0.382
-     - 136, 0.19, 0.237
+     - 76, 0.13, 0.300
+     - 223, 0.275, 0.376
+     - 136, 0.19, 0.244
    * - ff_hot
-     - 86, 0.14, 0.477
-     - 253, 0.305, 0.487
-     - 155, 0.205, 0.266
+     - 86, 0.14, 0.471
+     - 253, 0.305, 0.479
+     - 155, 0.205, 0.274
 
-The winner's g now sits about 22 mV above its score at ss_cold, where the first circuit
-had it 4.4 mV below, and the output pfet keeps 78 mV over its saturation voltage there.
+The results are those of the CI run of commit cabcbce. The winner's g sits about 27 mV
+above its score at ss_cold (22 mV on commit 6f68ce0, 4.4 mV below it in the first
+circuit), and the output pfet keeps 73 mV over its saturation voltage there.
 The sink bounds follow the new stack's saturation voltage, 3 mV above the first
 stack's at every corner.
 
@@ -212,9 +231,11 @@ Compete current and energy
 --------------------------
 
 The system bench prints the mean VDDA current of every phase and the energy of one
-decision. With eight scores 30 mV apart it ran in the CI run above. With the two highest
-scores exactly equal (``make tie-current``, commit 6f68ce0) the code is not one-hot,
-as it must be, and the currents are those of a tie.
+decision. The figures below are of commit 6f68ce0, before the current over every score
+pattern was held, and were not run again on commit cabcbce, whose staggered figures are
+in the CI run above and whose tie of eight is in its own section below. With the two
+highest scores exactly equal (``make tie-current``, commit 6f68ce0) the code is not
+one-hot, as it must be, and the currents are those of a tie.
 
 .. list-table:: VDDA current and energy, eight scores 30 mV apart and an exact tie
    :header-rows: 1
@@ -367,6 +388,155 @@ on the same commit (49.444 and 63.852 uA).
 - The control buffers draw 10.6 uA over the 0.1 us of hold, about 1 pC, as they switch
   the array's control lines when sampling ends.
 
+After the change
+~~~~~~~~~~~~~~~~
+
+The same target on commit cabcbce, after two of the OTA's three tail units were switched
+out until sampling ends (one joins at hold, one at compete) and the bias's vbp diode
+was given a second leg (doc/failures.rst, Active current of a tie of eight). Both runs
+took 30 s together on two cores.
+
+.. list-table:: VDDA current in uA after the change, staggered scores then a tie of eight (tt, vwin 1.15)
+   :header-rows: 1
+
+   * - Group
+     - Boost
+     - Settle
+     - Sample
+     - Hold
+     - Compete
+     - Powered
+   * - OTA tails
+     - 3.89, 3.88
+     - 8.17, 8.11
+     - 7.74, 7.65
+     - 15.67, 15.47
+     - 22.90, 22.85
+     - 15.40, 15.35
+   * - OTA pm branches
+     - -0.03, -0.03
+     - 1.04, 1.38
+     - 2.70, 3.84
+     - 5.86, 8.37
+     - 9.76, 22.71
+     - 5.77, 12.75
+   * - OTA output branches
+     - 0.00, 0.00
+     - 0.12, 0.18
+     - 0.04, 0.00
+     - 0.33, 0.38
+     - 9.71, 22.56
+     - 5.05, 11.69
+   * - buffer sinks
+     - 0.00, 0.00
+     - 3.42, 3.83
+     - 1.18, 1.18
+     - 0.87, 0.90
+     - 1.15, 1.17
+     - 1.43, 1.53
+   * - vcom sinks
+     - 6.10, 6.24
+     - 9.77, 9.69
+     - 10.16, 10.19
+     - 9.27, 9.32
+     - 10.16, 10.11
+     - 9.53, 9.51
+   * - squarers
+     - 0.59, 0.57
+     - 1.19, 1.18
+     - 1.14, 1.13
+     - 1.46, 1.45
+     - 0.77, 1.14
+     - 0.90, 1.08
+   * - preset inverters
+     - 0.52, 0.52
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - -0.15, -0.15
+     - 0.00, 0.00
+     - 0.06, 0.06
+   * - bias and reference
+     - 8.14, 8.14
+     - 3.19, 3.19
+     - 3.02, 3.02
+     - 3.08, 3.07
+     - 3.01, 3.02
+     - 3.71, 3.72
+   * - control buffers
+     - 0.88, 0.87
+     - 0.04, 0.04
+     - 0.03, 0.02
+     - 10.57, 10.59
+     - 0.27, 0.26
+     - 0.61, 0.60
+   * - remainder
+     - -0.29, -0.35
+     - 0.64, 0.71
+     - 0.07, 0.00
+     - 0.62, 0.55
+     - 0.14, 0.10
+     - 0.19, 0.16
+   * - total
+     - 19.80, 19.85
+     - 27.56, 28.30
+     - 26.06, 27.03
+     - 47.56, 49.93
+     - 57.85, 83.91
+     - 42.64, 56.44
+
+The tie's total over the powered interval, 56.441 uA, is the decide bench's i_active_ua
+for the tie at 1.15 V in the CI run of the same commit to the last digit shown.
+
+- Through boost, settle and sampling the tails now carry 3.9 to 8.2 uA in place of 10.2
+  to 24.4 uA, and the pm branches 1.0 to 3.8 uA in place of 4.4 to 12.3 uA. That saves
+  about 13 uA of the tie's powered mean, and the bias's second leg gives back 1 uA.
+- In compete nothing moved: the tails carry 22.9 uA and the tie's pm and output branches
+  22.7 and 22.6 uA, as before, so the OTA's full current, which model_decision bounds, is
+  the one from before.
+- Hold, where one unit joins and the mirror nodes charge, draws 47.6 uA for the staggered
+  scores, 8.6 uA under its figure before the change.
+
+Eight equal scores on the system bench
+--------------------------------------
+
+``make tie8-current`` runs the system bench, with the sequencer in d_cosim, at every
+corner with all eight scores at 1.15 V (step=0), on commit cabcbce. The code is then not
+one-hot (code 255 at every corner), so the function rows read as missed there, as they
+must, while every current is printed. The three runs took 2 min 43 s on three cores.
+
+.. list-table:: VDDA current of a tie of eight on the system bench (uA)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - i_active_ua, mean over one decision
+     - 56.44
+     - 48.38
+     - 65.35
+   * - i_boost, i_settle, i_sample, i_hold
+     - 19.8, 28.3, 27.0, 49.9
+     - 12.8, 23.6, 24.5, 44.6
+     - 29.0, 33.1, 29.8, 55.3
+   * - i_compete_ua
+     - 83.9
+     - 72.8
+     - 96.1
+   * - e_decision_pj
+     - 315
+     - 255
+     - 385
+
+At tt the system bench reads 56.443 uA over one decision and the decide bench, whose
+mean is taken over the sequencer's powered interval, 56.441 uA for the same tie at
+1.15 V, so the decide bench stands for the system bench on the pattern rows. Before the
+change the same case read 63.9 uA at tt, 54.4 uA at ss_cold and 74.2 uA at ff_hot, as the
+fourth review round gives them (doc/design_review.rst, U0); that run was not repeated
+here.
+The specification's limit is held at tt; at ff_hot a tie of eight draws 65.4 uA, and
+the datasheet gives it.
+
 Drawn wiring of the winner's OTA
 --------------------------------
 
@@ -381,35 +551,52 @@ made the cell longer, so its inner nets carry more wiring than before.
    * - Net
      - Commit 11a506c
      - Commit 6f68ce0
+     - Commit cabcbce
    * - OTA tail (with the pair's well)
      - 80
      - 146
+     - 151
+   * - OTA tsrc, tsrc2 (switched tail units)
+     -
+     -
+     - 11, 7
    * - OTA dp
      - 49
      - 65
+     - 63
    * - OTA dn
      - 37
      - 50
+     - 49
    * - OTA pm
      - 39
      - 28
+     - 28
    * - OTA cz
+     - 27
      - 27
      - 27
    * - g
      - 57
      - 50
+     - 50
    * - vcom (whole array)
      - 232
      - 318
+     - 324
    * - vbn, vbp (whole array)
      - 187, 117
      - 178, 131
+     - 180, 135
 
-The array is 1046.6 by 88.4 um at a 104.66 um pitch, and signoff gives its area as
-89,788 um2, against 792 by 79 um and 62,800 um2 before. Its extraction holds 5.88 pF of
-capacitance, 1.13 pF of it between VDDA and VSSA, against 4.49 and 0.75 pF before. The
-margin with all of it is 50.8 degrees at ff_hot with a 1.4 V winner, the worst point.
+At commit 6f68ce0 the array was 1046.6 by 88.4 um at a 104.66 um pitch, and signoff gave
+its area as 89,788 um2, against 792 by 79 um and 62,800 um2 before. Its extraction held
+5.88 pF of capacitance, 1.13 pF of it between VDDA and VSSA, against 4.49 and 0.75 pF
+before, and the margin with all of it was 50.8 degrees at ff_hot with a 1.4 V winner, the
+worst point. The three tail switches of commit cabcbce lengthen each cell to a 107.75 um
+pitch: the array is 1077.5 by 89.6 um, signoff gives its area as 93,732 um2, and its
+extraction holds 6.12 pF, 1.18 pF of it between VDDA and VSSA (the CI run of that
+commit). The tail gains 5 fF, and the margin at that worst point is 51.2 degrees.
 
 Compete window
 --------------
@@ -453,9 +640,10 @@ microseconds after entry, so CI's reading at ff_hot, 1.356 nA 5 us after entry, 
 Bench times
 -----------
 
-Times of one run of each bench in the CI run of commit 6f68ce0, from the start and end
-of each run's log, with every core busy and runs outside CI sharing the machine at a
-lower priority.
+Times of one run of each bench in the CI run of commit cabcbce, from the times of the
+first and last file of each run's folder, with every core busy and nothing else
+running. The CI run of commit 6f68ce0 shared the machine with runs outside CI, and its
+times were two to three times longer (system 505 to 557 s, decide 62 to 88 s).
 
 .. list-table::
    :header-rows: 1
@@ -465,19 +653,25 @@ lower priority.
      - Time of one run
    * - system
      - 3
-     - 505 to 557 s
+     - 177 to 200 s
    * - decide
-     - 36 (6 corners and points, 30 mismatch samples of the stretch row)
-     - 62 to 88 s
+     - 41 (6 corners and points, 5 score patterns, 30 mismatch samples of the stretch row)
+     - 17 to 35 s, median 24 s
    * - offset
      - 60 (30 samples at each vrest)
-     - 14 to 229 s, median 165 s
+     - 22 to 90 s, median 49 s
+   * - model
+     - 1
+     - 63 s
+   * - sequencer
+     - 1
+     - 50 s
    * - loop
      - 6
-     - 7 to 11 s
+     - 3 to 4 s
    * - bias
      - 3
-     - 51 to 70 s
+     - 16 to 18 s
    * - reset
      - 1
      - under 1 s
@@ -556,11 +750,13 @@ Model fit
 
 The model bench (model/bench.py) fits bagwin_wta from block benches on the leaf cells,
 loaded with the wiring that it reads from the extracted array, and then runs the model
-and the transistors on the decide bench's stimulus at vwin 1.4. In the CI run above it
-gave a model decision of 0.550 us against 0.564 us on the extracted array, an error of
-2.38 %. The model's defaults in model/bagwin_wta.va are this fit.
+and the transistors on the decide bench's stimulus at vwin 1.4. In the CI run above
+(commit cabcbce) it gave a model decision of 0.558 us against 0.572 us on the extracted
+array, an error of 2.33 %; on commit 6f68ce0 it gave 0.550 against 0.564 us (2.38 %).
+The model's defaults in model/bagwin_wta.va were set to this fit after that run, and the
+sequencer bench then gave 0 failures in 166 checks with them.
 
-.. list-table:: Fitted parameters at tt
+.. list-table:: Fitted parameters at tt, commit cabcbce
    :header-rows: 1
 
    * - Parameter
@@ -584,15 +780,15 @@ gave a model decision of 0.550 us against 0.564 us on the extracted array, an er
      - sink_current, sink_width
      - 10.3 uA, 82 mV
    * - ota_full_current
-     - 5.61 uA
+     - 5.60 uA
      - com_capacitance
-     - 1.31 pF
+     - 1.32 pF
    * - ota_slope, ota_centre
      - 113 mV, 0.38 mV
      - hold_resistance
      - 762 ohm
    * - ota_start, ota_rise
-     - 6.2 ns, 6.6 ns
+     - 7.1 ns, 7.5 ns
      - squarer_threshold
      - 0.478 V
    * - rail_width
@@ -600,21 +796,23 @@ gave a model decision of 0.550 us against 0.564 us on the extracted array, an er
      - squarer_load, squarer_weak
      - 141 nA, 158 nA
    * - g_capacitance
-     - 153 fF
+     - 154 fF
      - squarer_capacitance
      - 40 fF
    * - comp_resistance, comp_capacitance
      - 47.1 kohm, 498 fF
      - bias_time, bias_resistance
-     - 231 ns, 679 kohm
+     - 400 ns, 679 kohm
    * - clamp_resistance
      - 5.10 kohm
      - active_current, down_current
-     - 58.2 uA, 0.35 nA
+     - 59.2 uA, 0.40 nA
 
-The OTA now starts 6.2 ns after compete, where the first circuit's fit gave 113 ns. The
-model's own clean decision, 0.550 us, is held by the project row model_decision at
-0.6 us, 9 % above it.
+The OTA starts 7.1 ns after compete (6.2 ns on commit 6f68ce0, 113 ns in the first
+circuit's fit): the third tail unit joins at compete, so the mirrors start from two
+thirds of their current. bias_time, which the fit reads from the OTA's supply current after
+pu, grew from 231 to 400 ns; that current now rises on one tail unit until hold. The model's own clean decision, 0.558 us, is held by the project row
+model_decision at 0.6 us, 7 % above it.
 
 With the planted tail fault (Mtail2 drawn with L=5, the layout rebuilt from it), the
 model decided in 0.762 us and model_decision failed, as it must.

@@ -176,7 +176,7 @@ commit cabcbce). The current by block and phase is in doc/runs.rst.
 ## Curves
 
 The decision at tt with the winner at 1.4 V on channel 3 and the other scores 30 mV
-apart, from the decide bench on the extracted array (`make plots`, commit 6f68ce0). Every
+apart, from the decide bench on the extracted array (`make plots`, commit 041dac5). Every
 g starts at its own score, preset while the gates sample. From the edge of compete the
 winner's g settles a few millivolts while each loser slides down, the runner-up last,
 and the runner-up's fall through the squarer's threshold sets the decision time.
@@ -184,22 +184,25 @@ and the runner-up's fall through the squarer's threshold sets the decision time.
 ![Decision transient](decision.png)
 
 Decision time against the separation of the scores at tt, from the extracted array and
-from the model on the same stimulus (`make plots`). From 15 mV up both decide inside the 1.4 us
+from the model on the same stimulus (`make plots`, commit 041dac5). From 15 mV up both decide inside the 1.4 us
 window, and at 10 mV the runner-up is still hot when the window closes.
 
 ![Decision time against separation](separation.png)
 
-The offset samples of the offset row at both rest levels, from the CI run above.
+The offset samples of the offset row at both rest levels, from the CI run of commit
+cabcbce above.
 
 ![Offset samples](offset.png)
 
 VDDA's current over one decision at tt with the phase means, from the system bench on the
-extracted array (`make plots`). The edges of the controls are clipped.
+extracted array (`make plots`, commit 041dac5). Each OTA runs on one tail unit until hold,
+where the second joins, and on all three from compete on. The edges of the controls are clipped.
 
 ![Supply current by phase](current.png)
 
 The drawn array: eight cells at a 107.75 um pitch with an end dummy on each side,
-1077.5 by 89.6 um, with vcom on a metal4 strap (commit cabcbce, from the built GDS).
+1077.5 by 89.6 um, with vcom on a metal4 strap (`make plots`, commit 041dac5, from the built
+GDS).
 
 ![Array layout](layout.png)
 

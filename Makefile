@@ -26,8 +26,12 @@ build/xschem/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/bagwin_array.gds
 
+LEAF_GDS := build/layout/bagwin_bias.gds build/layout/bagwin_ctrl.gds
+CORE_GDS := build/layout/bagwin_core.gds
+CORE_LEF := build/layout/bagwin_core.lef
+
 .PHONY: layout
-layout: netlists $(LAYOUT_GDS)
+layout: netlists $(LAYOUT_GDS) $(LEAF_GDS) $(CORE_GDS) $(CORE_LEF)
 
 $(LAYOUT_GDS): layout/bagwin_array.tcl spice/bagwin_cell.spice $(NETLISTS)
 	@mkdir -p build/layout
@@ -36,6 +40,21 @@ $(LAYOUT_GDS): layout/bagwin_array.tcl spice/bagwin_cell.spice $(NETLISTS)
 	  || { cat build/layout/magic.log; exit 1; }
 	@grep '^bagwin_array:' build/layout/magic.log
 	@test -s $@
+
+$(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl build/xschem/%.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@grep '^$*:' build/layout/$*.log
+	@test -s $@
+
+# The core reads its children's GDS and writes its LEF in the same run.
+$(CORE_GDS) $(CORE_LEF) &: layout/bagwin_core.tcl spice/bagwin_core.spice spice/bagwin_array.spice $(LAYOUT_GDS) $(LEAF_GDS)
+	@rm -f $(CORE_GDS) $(CORE_LEF)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bagwin_core.tcl >build/layout/bagwin_core.log 2>&1 \
+	  || { cat build/layout/bagwin_core.log; exit 1; }
+	@grep '^bagwin_core:' build/layout/bagwin_core.log
+	@test -s $(CORE_GDS) && test -s $(CORE_LEF)
 
 # One decision at tt on the extracted array, with the sequencer in d_cosim
 demo: all

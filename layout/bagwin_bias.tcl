@@ -108,16 +108,23 @@ proc channel_nets {items diff_channel gate_channel} {
 }
 channel_nets $items_n c1 c2
 channel_nets $items_p c3 c4
+lappend channel_of(VSSA) c2
+lappend channel_of(VDDA) c4
 foreach net [array names channel_of] { set channel_of($net) [lsort -unique $channel_of($net)] }
 foreach port $ports {
     if {![info exists channel_of($port)]} { leaf_fail $cell "port $port reaches no device" }
 }
 
+# The bias lines take the bottom of each channel with a supply track above them,
+# so no gate line that switches runs beside them.
 proc stack_channel {channel y} {
     global channel_of track_y track_space
     set nets {}
-    foreach net [lsort [array names channel_of]] {
-        if {$channel in $channel_of($net)} { lappend nets $net }
+    foreach group {{vbn vbp} {VSSA VDDA} {}} {
+        foreach net [lsort [array names channel_of]] {
+            if {$channel ni $channel_of($net) || $net in $nets} continue
+            if {$group eq "" || $net in $group} { lappend nets $net }
+        }
     }
     foreach net $nets {
         set half [expr {[width_of $net] / 2.0}]

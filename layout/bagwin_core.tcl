@@ -162,7 +162,7 @@ foreach child $blocks {
     lassign $bbox($child) x1 y1 x2 y2
     set block_width [expr {max($block_width, $x2 - $x1)}]
 }
-set blocks_right [expr {$edge_margin + $block_width}]
+set blocks_right $block_width
 set y $edge_margin
 foreach child $blocks {
     lassign $bbox($child) x1 y1 x2 y2
@@ -274,9 +274,7 @@ while {[llength $left] > 0} {
     lappend order $net
     set left [lsearch -all -inline -not -exact $left $net]
 }
-if {$order ne [lsort -command {apply {{a b} {expr {[rank $a] - [rank $b]}}}} $order]} {
-    puts "bagwin_core: column order $order"
-}
+puts "bagwin_core: columns $order"
 
 # DRAWING
 load $cell
@@ -467,5 +465,5 @@ if {$errors > 0} {
 save $cell
 gds write ../$cell.gds
 property LEFclass BLOCK
-lef write ../$cell.lef
+lef write ../$cell.lef -hide
 quit -noprompt

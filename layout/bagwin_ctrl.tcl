@@ -6,7 +6,7 @@ set ports [dict get $leaf ports]
 set devices [dict get $leaf devices]
 
 # PLACEMENT
-# Each gate's n and p devices stand one above the other, in the order of the schematic's stages.
+# Both rows list the gates' devices in the same order, stage by stage as in the schematic.
 set row_n {
     tap Mpun Menn Msamplen Msamplen2 tap Msn Ms_bn Ms_bn2 tap Mcmpn Mcmp2n Mpren0 Mpren1 Mpren2 tap
     Mboostn Mholdn0 Mholdn1 tap

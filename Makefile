@@ -4,6 +4,7 @@ LEAVES := bagwin_bias bagwin_ctrl bagwin_sampler bagwin_follower bagwin_ota bagw
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/bagwin.toml
 ARRAY_CONFIG := signoff/bagwin_array.toml
+CORE_CONFIG := signoff/bagwin_core.toml
 
 .PHONY: all netlists demo test signoff clean
 
@@ -136,11 +137,12 @@ test: all
 	$(MAKE) -s seq-test
 	$(MAKE) signoff
 
-# The whole sign-off of both configurations; only SIGNOFF PASS is signed off, and
+# The whole sign-off of every configuration; only SIGNOFF PASS is signed off, and
 # SIGNOFF FAIL fails the build.
 signoff: all
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	signoff run $(ARRAY_CONFIG)
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 clean:

@@ -175,7 +175,7 @@ def main():
     parser.add_argument("--runs", default="build/plots", type=Path)
     parser.add_argument("--out", default="doc", type=Path)
     parser.add_argument("--offset-runs", default="build/signoff/bagwin", type=Path)
-    parser.add_argument("--gds", default="build/layout/bagwin_array.gds", type=Path)
+    parser.add_argument("--gds", default="build/layout/bagwin_core.gds", type=Path)
     parser.add_argument("--run-model", action="store_true", help="run the model's separation sweep first")
     args = parser.parse_args()
     try:

@@ -8,10 +8,10 @@ set track_space 0.3
 set wide_tracks {VSSA 0.8 VDDA 0.8}
 set vcom_space 1.2  ;# keeps the supply rails off the winner loop's node
 set vcom_width 0.4
-set vcom_band 2.4  ;# empty band between c2 and c3 for the vcom strap
 set strap_width 0.23
 set column_width 0.4
 set column_pitch 0.9
+set strap_clearance 0.41  ;# via1 pads of two straps at one x
 set diff_space 0.3
 set tap_width 0.5
 set tap_height 1.0
@@ -126,25 +126,30 @@ foreach port $cell_ports {
 set rails [lsearch -all -inline -not -exact $globals vcom]
 
 # PLACEMENT
-# Rows from left to right. "tap" is a body tie, "gap" separates two n-wells,
-# and "pair" interleaves the OTA input pair with a dummy finger at each end.
-set row_n {
-    tap sampler.Mdummyn sampler.Mgaten sampler.Mpren sampler.Mprein tap squarer.Moutn squarer.Mtrip tap
-    follower.Mb follower.Msb0 follower.Msb1 follower.Mvbl tap follower.Mf follower.Msc follower.Mvch tap
-    ota.Mclamp ota.Mne ota.Mon0 ota.Mon1 ota.Mmn0 ota.Mmn1 tap ota.Mdp ota.Mdph ota.Mtailh ota.Mdnh ota.Mdn tap
-}
-set row_p {
-    tap sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei tap squarer.Moutp squarer.Mload
-    squarer.Mweak1 squarer.Mweak0 tap follower.Mbd ota.Mop0 ota.Mop1 ota.Mpe tap ota.Mpmh ota.Mdpp0 ota.Mdpp1 tap
-    ota.Mtail0 ota.Mtail1 ota.Mtail2 ota.Mtsw0 ota.Mtsw1 ota.Mtsw2 tap gap pair
+# Rows from the bottom up, each an n or a p row listed from the left. "tap" is a
+# body tie, "gap" separates two n-wells, and "pair" is the OTA input pair.
+set rows {
+    n {
+        tap ota.Mclamp ota.Mne ota.Mon0 ota.Mon1 tap ota.Mmn0 ota.Mmn1 ota.Mdp ota.Mdph tap
+        ota.Mtailh ota.Mdnh ota.Mdn tap
+    }
+    p {
+        tap squarer.Moutp squarer.Mweak1 squarer.Mweak0 tap gap pair
+    }
+    p {
+        tap sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei squarer.Mload follower.Mbd tap ota.Mop0 ota.Mop1
+        ota.Mpe ota.Mpmh ota.Mdpp0 ota.Mdpp1 tap ota.Mtail0 ota.Mtail1 ota.Mtail2 ota.Mtsw0 ota.Mtsw1 ota.Mtsw2 tap
+    }
+    n {
+        tap sampler.Mdummyn sampler.Mgaten sampler.Mpren sampler.Mprein squarer.Moutn squarer.Mtrip tap
+        follower.Mb follower.Msb0 follower.Msb1 tap follower.Mvbl follower.Mf follower.Msc follower.Mvch tap
+    }
 }
 set pair {ota.Minp ota.Minn}
 set bottom {sampler.Chold ota.Ccomp ota.Rcomp}
-set dummy_devices {follower.Mb follower.Mf pair}
+set dummy_devices {follower.Mb follower.Mf}
 
-# Track order in every channel from the bottom, vcom aside. The hold capacitors sit below
-# the first channel, and s and s_b take the row side of the gate channels while
-# g takes the far side, so neither comes near the switch controls.
+# Track order in every channel from the bottom, vcom and the bias lines aside.
 set track_order {
     VSSA VDDA s s_b pre_b vcom cmp_b cmp enable pu_b hold vbn vbp vin vh mbd sb vb tail tsrc tsrc2 dp dn pm pout nout cz
     weak pre OTHER g_b hot g
@@ -158,70 +163,110 @@ proc take {name} {
     return $devices($name)
 }
 
-# A finger: kind, w, l, and the nets of its left diffusion, gate and right diffusion.
-proc mos_fingers {name} {
-    set device [take $name]
-    lassign [dict get $device pins] drain gate source body
+proc device_nets {name} {
     set leaf [lindex [split $name .] 0]
     set nets {}
-    foreach net [list $drain $gate $source $body] { lappend nets [cell_net $leaf $net] }
-    lassign $nets drain gate source body
-    set nf [dict get $device nf]
-    set fingers {}
-    for {set index 0} {$index < $nf} {incr index} {
-        if {$index % 2 == 0} { set left $source; set right $drain } else { set left $drain; set right $source }
-        lappend fingers [dict create device $name kind [dict get $device kind] w [expr {[dict get $device w] / $nf}] \
-            l [dict get $device l] left $left gate $gate right $right body $body]
-    }
-    return $fingers
+    foreach pin [dict get [take $name] pins] { lappend nets [cell_net $leaf $pin] }
+    return $nets
 }
 
-proc pair_fingers {} {
+# A unit is one call of the kit's generator: nf fingers of width w in one
+# diffusion, the nets of its nf + 1 contacts from the left and each finger's gate.
+proc finger_pitch {l} { return [expr {$l + 0.29}] }
+
+proc unit {name kind w l contacts gates {ties {}}} {
+    set nf [llength $gates]
+    if {[llength $contacts] != $nf + 1} { fail "$name: $nf fingers need [expr {$nf + 1}] contacts" }
+    set half [expr {($nf * [finger_pitch $l] + 0.29) / 2.0}]
+    return [dict create device $name kind $kind w $w l $l nf $nf contacts $contacts gates $gates ties $ties half $half]
+}
+
+# Gates of the unit's fingers that go to a channel, as index and net.
+proc strapped_gates {item} {
+    set result {}
+    set index 0
+    foreach net [dict get $item gates] {
+        if {$index ni [dict get $item ties]} { lappend result $index $net }
+        incr index
+    }
+    return $result
+}
+
+proc mos_unit {name} {
+    set device [take $name]
+    lassign [device_nets $name] drain gate source body
+    set nf [dict get $device nf]
+    set contacts {}
+    set gates {}
+    for {set index 0} {$index <= $nf} {incr index} {
+        lappend contacts [expr {$index % 2 == 0 ? $source : $drain}]
+        if {$index < $nf} { lappend gates $gate }
+    }
+    return [unit $name [dict get $device kind] [expr {[dict get $device w] / $nf}] [dict get $device l] $contacts $gates]
+}
+
+# The pair shares its source contacts. Each half runs A B B A A B ... with the
+# drains alternating between the sides, the right half mirrors the left, and a
+# dummy finger closes each end of a half on the drain it stands beside, so dp
+# and dn see the same diffusion. A dummy's gate is tied to that drain inside the
+# unit, which leaves it shorted for LVS and keeps the drains out of the gate channel.
+proc pair_units {} {
     global pair
     lassign $pair name_a name_b
-    set fingers_a [mos_fingers $name_a]
-    set fingers_b [mos_fingers $name_b]
-    if {[llength $fingers_a] != [llength $fingers_b]} { fail "pair fingers differ" }
-    set body [dict get [lindex $fingers_a 0] body]
-    set dummy [lindex $fingers_a 0]
-    foreach key {left gate right} { dict set dummy $key $body }
-    set fingers [list [dict create tap 1 net $body] $dummy]
+    set device_a [take $name_a]
+    set device_b [take $name_b]
+    lassign [device_nets $name_a] drain_a gate_a source body
+    lassign [device_nets $name_b] drain_b gate_b source_b body_b
+    set nf [dict get $device_a nf]
+    foreach key {w l nf kind} {
+        if {[dict get $device_a $key] != [dict get $device_b $key]} { fail "pair differs in $key" }
+    }
+    if {$source ne $source_b || $body ne $body_b || $nf % 2} { fail "pair can't share its sources" }
+    set w [expr {[dict get $device_a w] / $nf}]
+    set l [dict get $device_a l]
 
-    # A wide pair gets a well tap at its centre, which keeps every finger within
-    # the latch-up distance of a tap and leaves the pattern symmetric.
-    set count [llength $fingers_a]
-    set index 0
-    foreach finger_a $fingers_a finger_b $fingers_b {
-        if {$index % 2 == 0} {
-            lappend fingers $finger_a $finger_b
+    set contacts {}
+    set gates {}
+    set count_a 0
+    for {set index 0} {$index <= $nf} {incr index} {
+        if {$index % 2} {
+            lappend contacts $source
         } else {
-            lappend fingers $finger_b $finger_a
-        }
-        incr index
-        if {$count > 6 && $index == $count / 2} {
-            lappend fingers $dummy [dict create tap 1 net $body] $dummy
+            lappend contacts [expr {($index / 2) % 2 == 0 ? $drain_a : $drain_b}]
         }
     }
-    lappend fingers $dummy [dict create tap 1 net $body]
-    return $fingers
+    for {set index 0} {$index < $nf} {incr index} {
+        set drain [lindex $contacts [expr {$index % 2 ? $index + 1 : $index}]]
+        lappend gates [expr {$drain eq $drain_a ? $gate_a : $gate_b}]
+        if {$drain eq $drain_a} { incr count_a }
+    }
+    if {$count_a * 2 != $nf} { fail "pair halves are not balanced" }
+    set contacts [list [lindex $contacts 0] {*}$contacts [lindex $contacts end]]
+    set gates [list [lindex $contacts 0] {*}$gates [lindex $contacts end]]
+    set ties [list 0 [expr {[llength $gates] - 1}]]
+    set left [unit pair [dict get $device_a kind] $w $l $contacts $gates $ties]
+    set right [unit pair [dict get $device_a kind] $w $l [lreverse $contacts] [lreverse $gates] $ties]
+    set tap [dict create tap 1 net $body]
+    return [list $tap $left $tap $right $tap]
 }
 
-# Items of one row: fingers, taps and gaps, with x positions packed from the left.
+# Items of one row: units, taps and gaps, with x positions packed from the left.
 proc pack_row {row kind start} {
-    global diff_space tap_width tap_space well_margin
+    global diff_space tap_width tap_space well_margin devices
     set items {}
     foreach entry $row {
         switch -- $entry {
             tap { lappend items [dict create tap 1 net [expr {$kind eq "n" ? "VSSA" : "VDDA"}]] }
             gap { lappend items [dict create gap 1] }
-            pair { lappend items {*}[pair_fingers] }
+            pair { lappend items {*}[pair_units] }
             default {
-                global devices
                 if {![info exists devices($entry)]} {
                     puts "bagwin_array: $entry is not in the netlist, left out"
                     continue
                 }
-                lappend items {*}[mos_fingers $entry]
+                set item [mos_unit $entry]
+                if {[dict get $item kind] ne $kind} { fail "$entry is no $kind device" }
+                lappend items $item
             }
         }
     }
@@ -239,14 +284,14 @@ proc pack_row {row kind start} {
         if {[dict exists $item tap]} {
             set half [expr {$tap_width / 2.0}]
             set space $tap_space
+            dict set item half $half
         } else {
-            set half [expr {[dict get $item l] / 2.0 + 0.29}]
+            set half [dict get $item half]
             set space [expr {$previous eq "tap" ? $tap_space : $diff_space}]
         }
         if {$previous in {"" gap}} { set space 0 }
         set x [expr {$x + $space + $half}]
         dict set item x $x
-        dict set item half $half
         lappend placed $item
         set x [expr {$x + $half}]
         set previous [expr {[dict exists $item tap] ? "tap" : "mos"}]
@@ -263,36 +308,41 @@ proc dummy_row {placed rail well_rail} {
         if {[dict exists $item tap]} {
             dict set item net $net
         } else {
-            foreach key {left gate right body} { dict set item $key $net }
+            dict set item contacts [lrepeat [llength [dict get $item contacts]] $net]
+            dict set item gates [lrepeat [llength [dict get $item gates]] $net]
         }
         lappend result $item
     }
     return $result
 }
 
-lassign [pack_row $row_n n 0.8] cell_n width_n
-lassign [pack_row $row_p p 0.8] cell_p width_p
+set row_count 0
+foreach {kind entries} $rows {
+    incr row_count
+    set row_kind($row_count) $kind
+    lassign [pack_row $entries $kind 0.8] row_items($row_count) row_width($row_count)
+}
 foreach name [lsort [array names devices]] {
     if {[dict get $devices($name) kind] in {n p} && $name ni $drawn} { fail "$name has no place in the rows" }
 }
 
-# Mark the pair's n-well and the fingers that the end dummies copy.
-set in_pair 0
-set marked {}
-foreach item $cell_p {
-    if {[dict exists $item gap]} { set in_pair 1 }
-    if {$in_pair && ![dict exists $item gap]} { dict set item well pair; dict set item keep 1 }
-    lappend marked $item
-}
-set cell_p $marked
-set marked {}
-foreach item $cell_n {
-    if {[dict exists $item tap] || ([dict exists $item device] && [dict get $item device] in $dummy_devices)} {
-        dict set item keep 1
+# The end dummies copy the pair's n-well, the n-row taps and the listed devices.
+for {set r 1} {$r <= $row_count} {incr r} {
+    set in_pair 0
+    set marked {}
+    foreach item $row_items($r) {
+        if {[dict exists $item gap]} { set in_pair 1 }
+        if {$row_kind($r) eq "p"} {
+            if {$in_pair && ![dict exists $item gap]} { dict set item well pair; dict set item keep 1 }
+        } elseif {[dict exists $item tap] || ([dict exists $item device] && [dict get $item device] in $dummy_devices)} {
+            dict set item keep 1
+        }
+        lappend marked $item
     }
-    lappend marked $item
+    set row_items($r) $marked
+    set rail [expr {$row_kind($r) eq "n" ? "VSSA" : "VDDA"}]
+    set dummy_items($r) [dummy_row $marked $rail VDDA]
 }
-set cell_n $marked
 
 # BOTTOM DEVICES
 set x 1.0
@@ -300,9 +350,7 @@ set bottom_items {}
 set bottom_height 0
 foreach name $bottom {
     set device [take $name]
-    set leaf [lindex [split $name .] 0]
-    set nets {}
-    foreach pin [dict get $device pins] { lappend nets [cell_net $leaf $pin] }
+    set nets [device_nets $name]
     set w [dict get $device w]
     set l [dict get $device l]
     if {[dict get $device kind] eq "cap"} {
@@ -330,28 +378,39 @@ foreach name [lsort [array names devices]] {
 }
 
 # CHANNELS
-# c1 takes the n-row diffusions and the bottom devices, c2 the n-row gates,
-# c3 the p-row diffusions and c4 the p-row gates.
+# Channel c0 lies under row 1 and takes its diffusions and the bottom devices;
+# channel cN takes the gates of row N and the diffusions of row N + 1.
 proc channel_nets {items diff_channel gate_channel} {
-    global channel_of
+    global channel_of gate_nets
     foreach item $items {
         if {[dict exists $item gap]} continue
         if {[dict exists $item tap]} {
             lappend channel_of([dict get $item net]) $diff_channel
             continue
         }
-        lappend channel_of([dict get $item left]) $diff_channel
-        lappend channel_of([dict get $item right]) $diff_channel
-        lappend channel_of([dict get $item gate]) $gate_channel
+        foreach net [dict get $item contacts] { lappend channel_of($net) $diff_channel }
+        foreach {index net} [strapped_gates $item] {
+            lappend channel_of($net) $gate_channel
+            lappend gate_nets($gate_channel) $net
+        }
     }
 }
-channel_nets $cell_n c1 c2
-channel_nets $cell_p c3 c4
-foreach device $bottom_items {
-    foreach net [dict get $device nets] { lappend channel_of($net) c1 }
+for {set r 1} {$r <= $row_count} {incr r} {
+    channel_nets $row_items($r) c[expr {$r - 1}] c$r
 }
-lappend channel_of(VSSA) c1 c2
-lappend channel_of(VDDA) c1 c3 c4
+foreach device $bottom_items {
+    foreach net [dict get $device nets] { lappend channel_of($net) c0 }
+}
+
+# Every channel with a bias line also carries that line's supply, which shields it.
+set shields {}
+foreach {supply bias} {VSSA vbn VDDA vbp} {
+    if {![info exists channel_of($bias)]} continue
+    foreach channel $channel_of($bias) {
+        lappend channel_of($supply) $channel
+        lappend shields $channel,$supply
+    }
+}
 foreach net $globals { lappend channel_of($net) }
 foreach net [array names channel_of] { set channel_of($net) [lsort -unique $channel_of($net)] }
 
@@ -377,39 +436,114 @@ proc track_width_of {net} {
 }
 
 # Stack the channels and rows upward; track_y(channel,net) is a track's centre.
-set max_w_n 0
-foreach item $cell_n { if {[dict exists $item w]} { set max_w_n [expr {max($max_w_n, [dict get $item w])}] } }
-set max_w_p 0
-foreach item $cell_p { if {[dict exists $item w]} { set max_w_p [expr {max($max_w_p, [dict get $item w])}] } }
+# Strap ends per channel, from the cells and the end dummies: lower ones rise
+# from the gates of the row under the channel, upper ones drop from the
+# diffusions and taps of the row over it.
+proc collect_straps {items_name tag} {
+    upvar #0 $items_name items
+    global row_count straps
+    for {set r 1} {$r <= $row_count} {incr r} {
+        set diff_channel c[expr {$r - 1}]
+        foreach item $items($r) {
+            if {[dict exists $item gap]} continue
+            set x [dict get $item x]
+            if {[dict exists $item tap]} {
+                lappend straps($diff_channel,upper) [list [dict get $item net] $x $tag]
+                continue
+            }
+            set pitch [finger_pitch [dict get $item l]]
+            set nf [dict get $item nf]
+            set index 0
+            foreach net [dict get $item contacts] {
+                lappend straps($diff_channel,upper) [list $net [expr {$x + ($index - $nf / 2.0) * $pitch}] $tag]
+                incr index
+            }
+            foreach {index net} [strapped_gates $item] {
+                lappend straps(c$r,lower) [list $net [expr {$x + ($index - ($nf - 1) / 2.0) * $pitch}] $tag]
+            }
+        }
+    }
+}
+collect_straps row_items cell
+collect_straps dummy_items dummy
 
 proc stack_channel {channel y} {
-    global channel_of track_y track_space channel_top vcom_space
+    global channel_of gate_nets track_y track_space channel_top vcom_space straps bridges strap_clearance
     set nets {}
     foreach net [array names channel_of] {
         if {$channel in $channel_of($net)} { lappend nets $net }
     }
     set nets [lsort -command by_order $nets]
 
-    # A bias line takes the far side of its gate channel behind its supply track,
-    # so no control that switches during a decision runs beside it.
+    # vcom takes the track next to the row it serves, which keeps its straps short.
+    set vcom_first 0
+    if {"vcom" in $nets} {
+        set vcom_first [expr {[info exists gate_nets($channel)] && "vcom" in $gate_nets($channel)}]
+        set nets [lsearch -all -inline -not -exact $nets vcom]
+        set nets [expr {$vcom_first ? [linsert $nets 0 vcom] : [linsert $nets end vcom]}]
+    }
+
+    # A bias line takes the side of the channel away from vcom, behind its supply
+    # track, so no control that switches during a decision runs beside it.
+    set biases {}
     foreach {supply bias} {VSSA vbn VDDA vbp} {
-        if {$bias in $nets && $supply in $nets && $channel in {c2 c4}} {
-            set nets [lsearch -all -inline -not -exact $nets $supply]
-            set nets [lsearch -all -inline -not -exact $nets $bias]
+        if {$bias ni $nets} continue
+        lappend biases $bias $supply
+        set nets [lsearch -all -inline -not -exact $nets $supply]
+        set nets [lsearch -all -inline -not -exact $nets $bias]
+        if {"vcom" in $nets && !$vcom_first} {
+            set nets [linsert $nets 0 $bias $supply]
+        } else {
             lappend nets $supply $bias
         }
     }
 
-    # vcom takes the track next to the row it serves, which keeps its
-    # straps and its column short.
-    if {"vcom" in $nets} {
-        set nets [lsearch -all -inline -not -exact $nets vcom]
-        set nets [expr {$channel eq "c4" ? [linsert $nets 0 vcom] : [linsert $nets end vcom]}]
+    # A strap rising to a track must end under any strap of another net that
+    # drops beside it; straps of one net that meet beside each other are bridged.
+    set under {}
+    set bridges($channel) {}
+    if {[info exists straps($channel,lower)] && [info exists straps($channel,upper)]} {
+        foreach lower $straps($channel,lower) {
+            lassign $lower net_low x_low tag_low
+            foreach upper $straps($channel,upper) {
+                lassign $upper net_up x_up tag_up
+                if {$tag_low ne $tag_up || abs($x_low - $x_up) >= $strap_clearance} continue
+                if {$net_low eq $net_up} {
+                    lappend bridges($channel) [list $net_low $x_low $x_up $tag_low]
+                } else {
+                    lappend under [list $net_low $net_up]
+                }
+            }
+        }
     }
-    foreach net $nets {
+    set placed {}
+    while {[llength $nets]} {
+        set chosen ""
+        foreach net $nets {
+            set ready 1
+            foreach pair $under {
+                lassign $pair low high
+                if {$high eq $net && $low ni $placed} { set ready 0; break }
+            }
+            if {$ready} { set chosen $net; break }
+        }
+        if {$chosen eq ""} { fail "$channel: straps cross in a cycle among $nets" }
+        lappend placed $chosen
+        set nets [lsearch -all -inline -not -exact $nets $chosen]
+    }
+    set last [expr {[llength $placed] - 1}]
+    foreach {bias supply} $biases {
+        set index [lsearch -exact $placed $bias]
+        if {$index ni [list 0 $last] || abs($index - [lsearch -exact $placed $supply]) != 1} {
+            fail "$channel: $bias lost its place at the edge behind $supply"
+        }
+    }
+
+    set y_start $y
+    foreach net $placed {
         set width [track_width_of $net]
         set space [expr {$net eq "vcom" ? $vcom_space : $track_space}]
-        if {$net eq "vcom"} { set y [expr {$y + $vcom_space - $track_space}] }
+        if {$net eq "vcom" && $y > $y_start} { set y [expr {$y + $vcom_space - $track_space}] }
         set track_y($channel,$net) [expr {$y + $width / 2.0}]
         set y [expr {$y + $width + $space}]
     }
@@ -417,43 +551,66 @@ proc stack_channel {channel y} {
     return $y
 }
 
+for {set r 1} {$r <= $row_count} {incr r} {
+    set max_w($r) 0
+    foreach item $row_items($r) {
+        if {[dict exists $item w]} { set max_w($r) [expr {max($max_w($r), [dict get $item w])}] }
+    }
+}
+
 set bottom_base 0.6
 set y [expr {$bottom_base + $bottom_height + 1.0}]
-set y [stack_channel c1 $y]
-set row_n_top [expr {$y + 0.9 + $max_w_n}]
-set y [stack_channel c2 [expr {$row_n_top + 0.9}]]
-set vcom_y [expr {$y + $vcom_band / 2.0}]
-set y [stack_channel c3 [expr {$y + $vcom_band}]]
-set row_p_top [expr {$y + 1.2 + $max_w_p}]
-set y [stack_channel c4 [expr {$row_p_top + 1.0}]]
+set y [stack_channel c0 $y]
+for {set r 1} {$r <= $row_count} {incr r} {
+    set below [expr {$row_kind($r) eq "p" ? 1.2 : 0.9}]
+    set above [expr {$row_kind($r) eq "p" ? 1.0 : 0.9}]
+    set row_top($r) [expr {$y + $below + $max_w($r)}]
+    set y [stack_channel c$r [expr {$row_top($r) + $above}]]
+}
 set height [expr {$y + 0.5}]
+
+# The vcom strap runs over the row between vcom's lowest and highest channels,
+# on metal4, where only the rows' vertical straps lie beneath it.
+set vcom_channels [lsort $channel_of(vcom)]
+set vcom_row [expr {[string range [lindex $vcom_channels 0] 1 end] + 1}]
+if {$vcom_row > $row_count} { fail "vcom has no row above its lowest channel" }
+set vcom_y [expr {$row_top($vcom_row) - $max_w($vcom_row) / 2.0}]
 
 # Vertical links on metal3, one column for each net in more than one channel.
 set link_nets {}
 foreach net [lsort -command by_order [array names channel_of]] {
     if {[llength $channel_of($net)] > 1} { lappend link_nets $net }
 }
-set row_width [expr {max($width_n, $width_p, $width_bottom)}]
+set cell_width $width_bottom
+for {set r 1} {$r <= $row_count} {incr r} { set cell_width [expr {max($cell_width, $row_width($r))}] }
 
 # The rows' end wells must clear the next cell's wells by the n-well spacing.
-set pitch [expr {$row_width + 2.2}]
+set pitch [expr {$cell_width + 2.2}]
 
 # Terminal positions of each net in a cell, the bottom devices' metal3 included.
 proc terminal_positions {} {
-    global cell_n cell_p bottom_items terminals keepout
+    global row_items row_count bottom_items terminals keepout
     array unset terminals
     set keepout {}
-    foreach item [concat $cell_n $cell_p] {
-        if {[dict exists $item gap]} continue
-        set x [dict get $item x]
-        if {[dict exists $item tap]} {
-            lappend terminals([dict get $item net]) $x
-            continue
+    for {set r 1} {$r <= $row_count} {incr r} {
+        foreach item $row_items($r) {
+            if {[dict exists $item gap]} continue
+            set x [dict get $item x]
+            if {[dict exists $item tap]} {
+                lappend terminals([dict get $item net]) $x
+                continue
+            }
+            set pitch [finger_pitch [dict get $item l]]
+            set nf [dict get $item nf]
+            set index 0
+            foreach net [dict get $item contacts] {
+                lappend terminals($net) [expr {$x + ($index - $nf / 2.0) * $pitch}]
+                incr index
+            }
+            foreach {index net} [strapped_gates $item] {
+                lappend terminals($net) [expr {$x + ($index - ($nf - 1) / 2.0) * $pitch}]
+            }
         }
-        set offset [expr {[dict get $item l] / 2.0 + 0.145}]
-        lappend terminals([dict get $item left]) [expr {$x - $offset}]
-        lappend terminals([dict get $item right]) [expr {$x + $offset}]
-        lappend terminals([dict get $item gate]) $x
     }
     foreach device $bottom_items {
         set x [dict get $device x]
@@ -499,23 +656,15 @@ proc nearest_free {target taken} {
 }
 
 # Each column stands near the middle of its net's terminals, so its tracks stay
-# short. vcom takes the place nearest the gap before the input pair, where
-# neither row has a device. Nets with more terminals choose first.
+# short. Nets with more terminals choose first, vcom before all.
 terminal_positions
-foreach item $cell_p {
-    if {[dict exists $item gap]} { set gap_x [expr {[dict get $item x] - $well_margin - 0.7}] }
-}
 set taken {}
-if {"vcom" in $link_nets} {
-    set link_x(vcom) [nearest_free $gap_x $taken]
-    lappend taken $link_x(vcom)
-}
 set order {}
 foreach net $link_nets {
-    if {$net eq "vcom"} continue
     if {![info exists terminals($net)]} { fail "link net $net has no terminal" }
     set xs $terminals($net)
-    lappend order [list $net [llength $xs] [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    set count [expr {$net eq "vcom" ? 1000 : [llength $xs]}]
+    lappend order [list $net $count [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
 }
 foreach entry [lsort -integer -decreasing -index 1 $order] {
     lassign $entry net count centre
@@ -594,8 +743,8 @@ proc tap_draw {kind x y_top net diff_channel} {
     strap $x $y_mid $diff_channel $net
 }
 
-# Fingers stand with the top of their diffusion on the row line and the gate
-# contact above it. The generator centres a device on its box, with the
+# Units stand with the top of their diffusion on the row line and the gate
+# contacts above it. The generator centres a device on its box, with the
 # diffusion shifted down by the gate contact (0.155 um for nfets, 0.18 um for pfets).
 proc row_draw {items kind x0 row_top diff_channel gate_channel} {
     set shift [expr {$kind eq "n" ? 0.155 : 0.18}]
@@ -608,12 +757,26 @@ proc row_draw {items kind x0 row_top diff_channel gate_channel} {
         }
         set w [dict get $item w]
         set l [dict get $item l]
+        set nf [dict get $item nf]
+        set pitch [finger_pitch $l]
         set y [expr {$row_top - $w / 2.0 + $shift}]
-        device_draw $kind $x $y w $w l $l nf 1 guard 0 topc 1 botc 0
-        set offset [expr {$l / 2.0 + 0.145}]
-        strap [expr {$x - $offset}] $y $diff_channel [dict get $item left]
-        strap [expr {$x + $offset}] $y $diff_channel [dict get $item right]
-        strap $x [expr {$y + $w / 2.0 + 0.13}] $gate_channel [dict get $item gate]
+        device_draw $kind $x $y w $w l $l nf $nf guard 0 topc 1 botc 0
+        set index 0
+        foreach net [dict get $item contacts] {
+            strap [expr {$x + ($index - $nf / 2.0) * $pitch}] $y $diff_channel $net
+            incr index
+        }
+        foreach {index net} [strapped_gates $item] {
+            strap [expr {$x + ($index - ($nf - 1) / 2.0) * $pitch}] [expr {$y + $w / 2.0 + 0.13}] $gate_channel $net
+        }
+
+        # A tied finger's gate contact drops to a bar across its two diffusion contacts.
+        foreach index [dict get $item ties] {
+            set x_gate [expr {$x + ($index - ($nf - 1) / 2.0) * $pitch}]
+            set x_left [expr {$x + ($index - $nf / 2.0) * $pitch}]
+            rect m1 [expr {$x_left - 0.115}] [expr {$row_top - 0.45}] [expr {$x_left + $pitch + 0.115}] [expr {$row_top - 0.1}]
+            rect m1 [expr {$x_gate - 0.115}] [expr {$row_top - 0.45}] [expr {$x_gate + 0.115}] [expr {$row_top + 0.3}]
+        }
     }
 }
 
@@ -648,16 +811,16 @@ proc bottom_draw {items x0} {
             set y [expr {$bottom_base + $bottom_height - $l / 2.0 - 0.2}]
             device_draw cap $x $y w $w l $l
             set plate_x [expr {$x - 0.73}]
-            set y_to $track_y(c1,$top_net)
+            set y_to $track_y(c0,$top_net)
             rect m4 [expr {$plate_x - 0.5}] $y [expr {$plate_x + 0.5}] [expr {$y_to + 0.25}]
             via3_at $plate_x $y_to
             via2_at $plate_x $y_to
-            lappend attach(c1,$top_net) $plate_x
+            lappend attach(c0,$top_net) $plate_x
             set side_x [expr {$x + $w / 2.0 + 0.53}]
-            set y_to $track_y(c1,$bottom_net)
+            set y_to $track_y(c0,$bottom_net)
             rect m3 [expr {$side_x - 0.4}] [expr {$y + $l / 2.0}] [expr {$side_x + 0.4}] [expr {$y_to + 0.2}]
             via2_at $side_x $y_to
-            lappend attach(c1,$bottom_net) $side_x
+            lappend attach(c0,$bottom_net) $side_x
         } else {
             lassign [dict get $device nets] end_a end_b
             set segments [dict get $device segments]
@@ -677,31 +840,41 @@ proc bottom_draw {items x0} {
                 rect m1 [expr {$x_end - 0.125}] $pad_top [expr {$x_end + 0.125}] $y_via
                 via1_at $x_end $y_via
                 via2_at $x_end $y_via
-                set y_to $track_y(c1,$net)
+                set y_to $track_y(c0,$net)
                 rect m3 [expr {$x_end - 0.2}] $y_via [expr {$x_end + 0.2}] $y_to
                 via2_at $x_end $y_to
-                lappend attach(c1,$net) $x_end
+                lappend attach(c0,$net) $x_end
             }
         }
     }
 }
 
 # One cell: rows, wells, bottom devices, links and its local tracks.
-proc cell_draw {x0 items_n items_p items_bottom renames} {
-    global row_n_top row_p_top max_w_n max_w_p attach track_y channel_of link_x rails
+proc cell_draw {kind x0 items items_bottom renames} {
+    global row_count row_kind row_top max_w attach track_y channel_of link_x rails shields bridges
     global column_width track_space label_at vcom_y vcom_taps
     array unset attach
-    row_draw $items_n n $x0 $row_n_top c1 c2
-    row_draw $items_p p $x0 $row_p_top c3 c4
-    wells_draw $items_p $x0 $row_p_top $max_w_p
+    array set row $items
+    for {set r 1} {$r <= $row_count} {incr r} {
+        row_draw $row($r) $row_kind($r) $x0 $row_top($r) c[expr {$r - 1}] c$r
+        if {$row_kind($r) eq "p"} { wells_draw $row($r) $x0 $row_top($r) $max_w($r) }
+    }
     bottom_draw $items_bottom $x0
+    foreach channel [array names bridges] {
+        foreach bridge $bridges($channel) {
+            lassign $bridge net x_a x_b tag
+            if {$tag ne $kind} continue
+            set y $track_y($channel,$net)
+            rect m1 [expr {$x0 + min($x_a, $x_b) - 0.13}] [expr {$y - 0.16}] [expr {$x0 + max($x_a, $x_b) + 0.13}] [expr {$y + 0.16}]
+        }
+    }
 
     # A link joins the channels where the net has terminals in this cell; a
     # global net is always present in its home channel, the lowest.
     foreach net [lsort [array names link_x]] {
         set channels {}
         foreach channel $channel_of($net) {
-            set home [expr {$net in $rails && $channel eq [lindex $channel_of($net) 0]}]
+            set home [expr {($net in $rails && $channel eq [lindex $channel_of($net) 0]) || "$channel,$net" in $shields}]
             if {$home || [info exists attach($channel,$net)]} { lappend channels $channel }
         }
         if {[llength $channels] < 2} continue
@@ -724,7 +897,7 @@ proc cell_draw {x0 items_n items_p items_bottom renames} {
     # Track pieces inside the cell; the home tracks of global nets come later.
     foreach key [array names attach] {
         lassign [split $key ,] channel net
-        if {$net in $rails && $channel eq [lindex $channel_of($net) 0]} continue
+        if {($net in $rails && $channel eq [lindex $channel_of($net) 0]) || $key in $shields} continue
         set width [track_width_of $net]
         set xs $attach($key)
         set y $track_y($key)
@@ -744,29 +917,32 @@ foreach stale [glob -nocomplain *.mag *.ext] { file delete $stale }
 load bagwin_array
 drc off
 
-set dummy_n [dummy_row $cell_n VSSA VDDA]
-set dummy_p [dummy_row $cell_p VDDA VDDA]
 set total [expr {($cells + 2) * $pitch}]
 set vcom_taps {}
 for {set slot 0} {$slot < $cells + 2} {incr slot} {
     set x0 [expr {$slot * $pitch}]
     if {$slot == 0 || $slot == $cells + 1} {
-        cell_draw $x0 $dummy_n $dummy_p {} {}
+        cell_draw dummy $x0 [array get dummy_items] {} {}
     } else {
         set k [expr {$slot - 1}]
-        cell_draw $x0 $cell_n $cell_p $bottom_items [list vin vin$k hot hot$k]
+        cell_draw cell $x0 [array get row_items] $bottom_items [list vin vin$k hot hot$k]
     }
 }
 
-# Rails run the whole row in their home channel. The vcom strap joins only
-# the columns of the eight cells.
+# Rails run the whole row in their home channel, and so do the supply tracks
+# that shield the bias lines. The vcom strap joins only the columns of the eight cells.
+set full_tracks {}
 foreach net $rails {
     if {![info exists channel_of($net)] || [llength $channel_of($net)] == 0} continue
-    set key [lindex $channel_of($net) 0],$net
+    lappend full_tracks [lindex $channel_of($net) 0],$net
+}
+lappend full_tracks {*}$shields
+foreach key $full_tracks {
+    set net [lindex [split $key ,] 1]
     set width [track_width_of $net]
     set y $track_y($key)
     rect m2 0 [expr {$y - $width / 2.0}] $total [expr {$y + $width / 2.0}]
-    set label_at($net) [list 0 $y $width metal2]
+    if {![info exists label_at($net)]} { set label_at($net) [list 0 $y $width metal2] }
 }
 if {[llength $vcom_taps] != $cells} { fail "vcom reaches [llength $vcom_taps] of $cells cells" }
 set vcom_left [expr {[tcl::mathfunc::min {*}$vcom_taps] - 0.25}]
@@ -798,13 +974,18 @@ drc style drc(full)
 drc check
 drc catchup
 set errors [drc list count total]
-puts "bagwin_array: rows [format %.1f $width_n] [format %.1f $width_p], bottom [format %.1f $width_bottom], [llength $link_nets] links"
+set widths {}
+for {set r 1} {$r <= $row_count} {incr r} { lappend widths [format %.1f $row_width($r)] }
+puts "bagwin_array: rows [join $widths { }], bottom [format %.1f $width_bottom], [llength $link_nets] links"
 puts "bagwin_array: pitch [format %.2f $pitch] um, array [format %.2f $total] x [format %.2f $height] um, DRC errors $errors"
 if {$errors > 0} {
     foreach {rule boxes} [drc listall why] {
         puts "  [llength $boxes] x $rule: [lrange [lindex $boxes 0] 0 3]"
+        if {[info exists ::env(BAGWIN_DRC_ALL)]} { foreach b $boxes { puts "    $b" } }
     }
 }
+for {set r 1} {$r <= $row_count} {incr r} { puts "row $r top $row_top($r) max_w $max_w($r)" }
+foreach c [lsort [array names channel_top]] { puts "channel $c top $channel_top($c)" }
 save bagwin_array
 gds write bagwin_array.gds
 quit -noprompt

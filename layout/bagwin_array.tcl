@@ -134,15 +134,15 @@ set rows {
         ota.Mtailh ota.Mdnh ota.Mdn tap
     }
     p {
-        tap squarer.Moutp squarer.Mweak1 squarer.Mweak0 tap gap pair
-    }
-    p {
-        tap sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei squarer.Mload follower.Mbd tap ota.Mop0 ota.Mop1
+        tap follower.Mbd sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei squarer.Mload tap ota.Mop0 ota.Mop1
         ota.Mpe ota.Mpmh ota.Mdpp0 ota.Mdpp1 tap ota.Mtail0 ota.Mtail1 ota.Mtail2 ota.Mtsw0 ota.Mtsw1 ota.Mtsw2 tap
     }
+    p {
+        tap squarer.Moutp squarer.Mweak1 squarer.Mweak0 tap gap pair
+    }
     n {
-        tap sampler.Mdummyn sampler.Mgaten sampler.Mpren sampler.Mprein squarer.Moutn squarer.Mtrip tap
-        follower.Mb follower.Msb0 follower.Msb1 tap follower.Mvbl follower.Mf follower.Msc follower.Mvch tap
+        tap follower.Mvch follower.Msc follower.Mf follower.Mvbl tap follower.Msb0 follower.Mb tap follower.Msb1
+        sampler.Mdummyn sampler.Mgaten sampler.Mpren sampler.Mprein squarer.Moutn squarer.Mtrip tap
     }
 }
 set pair {ota.Minp ota.Minn}
@@ -483,15 +483,17 @@ proc stack_channel {channel y} {
         set nets [expr {$vcom_first ? [linsert $nets 0 vcom] : [linsert $nets end vcom]}]
     }
 
-    # A bias line takes the side of the channel away from vcom, behind its supply
-    # track, so no control that switches during a decision runs beside it.
+    # A bias line takes an edge of the channel behind its supply track, so no
+    # control that switches during a decision runs beside it: the bottom edge
+    # where it rises from the gates under the channel, unless vcom is there.
     set biases {}
     foreach {supply bias} {VSSA vbn VDDA vbp} {
         if {$bias ni $nets} continue
         lappend biases $bias $supply
         set nets [lsearch -all -inline -not -exact $nets $supply]
         set nets [lsearch -all -inline -not -exact $nets $bias]
-        if {"vcom" in $nets && !$vcom_first} {
+        set rising [expr {[info exists gate_nets($channel)] && $bias in $gate_nets($channel)}]
+        if {!$vcom_first && ($rising || "vcom" in $nets)} {
             set nets [linsert $nets 0 $bias $supply]
         } else {
             lappend nets $supply $bias
@@ -535,7 +537,9 @@ proc stack_channel {channel y} {
     foreach {bias supply} $biases {
         set index [lsearch -exact $placed $bias]
         if {$index ni [list 0 $last] || abs($index - [lsearch -exact $placed $supply]) != 1} {
-            fail "$channel: $bias lost its place at the edge behind $supply"
+            set blocking {}
+            foreach pair $under { if {[lindex $pair 1] in [list $bias $supply]} { lappend blocking $pair } }
+            fail "$channel: $bias lost its place at the edge behind $supply, held by [lsort -unique $blocking]"
         }
     }
 
@@ -572,14 +576,14 @@ set height [expr {$y + 0.5}]
 # The vcom strap runs over the row between vcom's lowest and highest channels,
 # on metal4, where only the rows' vertical straps lie beneath it.
 set vcom_channels [lsort $channel_of(vcom)]
-set vcom_row [expr {[string range [lindex $vcom_channels 0] 1 end] + 1}]
-if {$vcom_row > $row_count} { fail "vcom has no row above its lowest channel" }
+set vcom_row [expr {min([string range [lindex $vcom_channels 0] 1 end] + 1, $row_count)}]
 set vcom_y [expr {$row_top($vcom_row) - $max_w($vcom_row) / 2.0}]
 
-# Vertical links on metal3, one column for each net in more than one channel.
+# Vertical links on metal3, one column for each net in more than one channel
+# and one for vcom, which reaches its strap.
 set link_nets {}
 foreach net [lsort -command by_order [array names channel_of]] {
-    if {[llength $channel_of($net)] > 1} { lappend link_nets $net }
+    if {[llength $channel_of($net)] > 1 || $net eq "vcom"} { lappend link_nets $net }
 }
 set cell_width $width_bottom
 for {set r 1} {$r <= $row_count} {incr r} { set cell_width [expr {max($cell_width, $row_width($r))}] }
@@ -677,7 +681,7 @@ foreach entry [lsort -integer -decreasing -index 1 $order] {
 # its own subcell, placed by its origin.
 proc device_draw {kind x y args} {
     set name $kind
-    foreach {key value} $args { append name _$key[string map {. p} $value] }
+    foreach {key value} $args { append name _$key[string map {. p + b} $value] }
     if {[lsearch -exact [cellname list allcells] $name] < 0} {
         load $name
         set generator [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 \
@@ -760,22 +764,23 @@ proc row_draw {items kind x0 row_top diff_channel gate_channel} {
         set nf [dict get $item nf]
         set pitch [finger_pitch $l]
         set y [expr {$row_top - $w / 2.0 + $shift}]
-        device_draw $kind $x $y w $w l $l nf $nf guard 0 topc 1 botc 0
+        device_draw $kind $x $y w $w l $l nf $nf guard 0 topc 1 botc 0 viasrc +5 viadrn +5
         set index 0
         foreach net [dict get $item contacts] {
-            strap [expr {$x + ($index - $nf / 2.0) * $pitch}] $y $diff_channel $net
+            strap [expr {$x + ($index - $nf / 2.0) * $pitch}] [expr {$row_top - $w + 0.2}] $diff_channel $net
             incr index
         }
         foreach {index net} [strapped_gates $item] {
             strap [expr {$x + ($index - ($nf - 1) / 2.0) * $pitch}] [expr {$y + $w / 2.0 + 0.13}] $gate_channel $net
         }
 
-        # A tied finger's gate contact drops to a bar across its two diffusion contacts.
+        # A tied finger's gate contact drops on local interconnect to a bar across
+        # its two diffusion contacts, which carry metal only at their bottom.
         foreach index [dict get $item ties] {
             set x_gate [expr {$x + ($index - ($nf - 1) / 2.0) * $pitch}]
             set x_left [expr {$x + ($index - $nf / 2.0) * $pitch}]
-            rect m1 [expr {$x_left - 0.115}] [expr {$row_top - 0.45}] [expr {$x_left + $pitch + 0.115}] [expr {$row_top - 0.1}]
-            rect m1 [expr {$x_gate - 0.115}] [expr {$row_top - 0.45}] [expr {$x_gate + 0.115}] [expr {$row_top + 0.3}]
+            rect li [expr {$x_left - 0.085}] [expr {$row_top - 0.4}] [expr {$x_left + $pitch + 0.085}] [expr {$row_top - 0.1}]
+            rect li [expr {$x_gate - 0.085}] [expr {$row_top - 0.4}] [expr {$x_gate + 0.085}] [expr {$row_top + 0.3}]
         }
     }
 }
@@ -877,7 +882,7 @@ proc cell_draw {kind x0 items items_bottom renames} {
             set home [expr {($net in $rails && $channel eq [lindex $channel_of($net) 0]) || "$channel,$net" in $shields}]
             if {$home || [info exists attach($channel,$net)]} { lappend channels $channel }
         }
-        if {[llength $channels] < 2} continue
+        if {[llength $channels] < ($net eq "vcom" ? 1 : 2)} continue
         set x [expr {$x0 + $link_x($net)}]
         set ys {}
         foreach channel $channels {

@@ -130,12 +130,13 @@ set rails [lsearch -all -inline -not -exact $globals vcom]
 # body tie, "gap" separates two n-wells, and "pair" is the OTA input pair.
 set rows {
     n {
-        tap ota.Mclamp ota.Mne ota.Mon0 ota.Mon1 tap ota.Mmn0 ota.Mmn1 ota.Mdp ota.Mdph tap
-        ota.Mtailh ota.Mdnh ota.Mdn tap
+        tap ota.Mclamp ota.Mne ota.Mon0 ota.Mon1 ota.Mdp ota.Mdph tap ota.Mtailh tap
+        ota.Mdnh ota.Mdn ota.Mmn0 ota.Mmn1 tap
     }
     p {
-        tap follower.Mbd sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei squarer.Mload tap ota.Mop0 ota.Mop1
-        ota.Mpe ota.Mpmh ota.Mdpp0 ota.Mdpp1 tap ota.Mtail0 ota.Mtail1 ota.Mtail2 ota.Mtsw0 ota.Mtsw1 ota.Mtsw2 tap
+        tap follower.Mbd sampler.Mdummyp sampler.Mgatep sampler.Mprep sampler.Mprei squarer.Mload tap
+        ota.Mtail0 ota.Mtail1 ota.Mtail2 ota.Mtsw0 ota.Mtsw1 ota.Mtsw2 tap ota.Mop0 ota.Mop1 ota.Mpe ota.Mpmh
+        ota.Mdpp0 ota.Mdpp1 tap
     }
     p {
         tap squarer.Moutp squarer.Mweak1 squarer.Mweak0 tap gap pair
@@ -435,7 +436,6 @@ proc track_width_of {net} {
     return $track_width
 }
 
-# Stack the channels and rows upward; track_y(channel,net) is a track's centre.
 # Strap ends per channel, from the cells and the end dummies: lower ones rise
 # from the gates of the row under the channel, upper ones drop from the
 # diffusions and taps of the row over it.
@@ -467,13 +467,39 @@ proc collect_straps {items_name tag} {
 collect_straps row_items cell
 collect_straps dummy_items dummy
 
+# Stack the channels and rows upward; track_y(channel,net) is a track's centre.
 proc stack_channel {channel y} {
-    global channel_of gate_nets track_y track_space channel_top vcom_space straps bridges strap_clearance
+    global channel_of gate_nets track_y track_space vcom_space straps bridges strap_clearance
     set nets {}
     foreach net [array names channel_of] {
         if {$channel in $channel_of($net)} { lappend nets $net }
     }
     set nets [lsort -command by_order $nets]
+
+    # Nets that only rise from the row under the channel come first and those
+    # that only drop from the row over it last, the most strapped nearest their
+    # row, which keeps the straps short where they run side by side.
+    foreach net $nets { set rise_count($net) 0; set drop_count($net) 0 }
+    foreach {direction counter} {lower rise_count upper drop_count} {
+        if {![info exists straps($channel,$direction)]} continue
+        foreach strap_end $straps($channel,$direction) {
+            lassign $strap_end net x tag
+            if {$tag eq "cell" && $net in $nets} { incr ${counter}($net) }
+        }
+    }
+    set keyed {}
+    foreach net $nets {
+        if {$rise_count($net) && !$drop_count($net)} {
+            set key [expr {-1000 - $rise_count($net)}]
+        } elseif {$drop_count($net) && !$rise_count($net)} {
+            set key [expr {1000 + $drop_count($net)}]
+        } else {
+            set key 0
+        }
+        lappend keyed [list $net $key]
+    }
+    set nets {}
+    foreach entry [lsort -integer -index 1 $keyed] { lappend nets [lindex $entry 0] }
 
     # vcom takes the track next to the row it serves, which keeps its straps short.
     set vcom_first 0
@@ -551,7 +577,6 @@ proc stack_channel {channel y} {
         set track_y($channel,$net) [expr {$y + $width / 2.0}]
         set y [expr {$y + $width + $space}]
     }
-    set channel_top($channel) $y
     return $y
 }
 
@@ -563,7 +588,7 @@ for {set r 1} {$r <= $row_count} {incr r} {
 }
 
 set bottom_base 0.6
-set y [expr {$bottom_base + $bottom_height + 1.0}]
+set y [expr {$bottom_base + $bottom_height + 1.6}]  ;# MIM spacing to the link columns
 set y [stack_channel c0 $y]
 for {set r 1} {$r <= $row_count} {incr r} {
     set below [expr {$row_kind($r) eq "p" ? 1.2 : 0.9}]
@@ -573,8 +598,8 @@ for {set r 1} {$r <= $row_count} {incr r} {
 }
 set height [expr {$y + 0.5}]
 
-# The vcom strap runs over the row between vcom's lowest and highest channels,
-# on metal4, where only the rows' vertical straps lie beneath it.
+# The vcom strap runs on metal4 over the row above vcom's lowest channel, where
+# only the rows' vertical straps lie beneath it.
 set vcom_channels [lsort $channel_of(vcom)]
 set vcom_row [expr {min([string range [lindex $vcom_channels 0] 1 end] + 1, $row_count)}]
 set vcom_y [expr {$row_top($vcom_row) - $max_w($vcom_row) / 2.0}]
@@ -986,11 +1011,8 @@ puts "bagwin_array: pitch [format %.2f $pitch] um, array [format %.2f $total] x 
 if {$errors > 0} {
     foreach {rule boxes} [drc listall why] {
         puts "  [llength $boxes] x $rule: [lrange [lindex $boxes 0] 0 3]"
-        if {[info exists ::env(BAGWIN_DRC_ALL)]} { foreach b $boxes { puts "    $b" } }
     }
 }
-for {set r 1} {$r <= $row_count} {incr r} { puts "row $r top $row_top($r) max_w $max_w($r)" }
-foreach c [lsort [array names channel_top]] { puts "channel $c top $channel_top($c)" }
 save bagwin_array
 gds write bagwin_array.gds
 quit -noprompt

@@ -7,11 +7,19 @@ set track_width 0.3
 set track_space 0.3
 set wide_tracks {VSSA 0.8 VDDA 0.8}
 set vcom_space 1.2  ;# keeps the supply rails off the winner loop's node
+set held_space 1.2
+set held_pitch 2.7
 set vcom_width 0.4
 set strap_width 0.23
 set column_width 0.4
 set column_pitch 0.9
 set strap_clearance 0.41  ;# via1 pads of two straps at one x
+
+# vh floats in hold and vb has only a weak sink, so a loser's g_b rising beside
+# them lifts the pair's input back toward vcom. Their tracks and columns keep
+# clear of every net but the supplies and biases.
+set held_nets {vh vb}
+set quiet_nets {VSSA VDDA vbn vbp}
 set diff_space 0.3
 set tap_width 0.5
 set tap_height 1.0
@@ -430,6 +438,13 @@ proc by_order {a b} {
     return [string compare $a $b]
 }
 
+proc space_of {net} {
+    global vcom_space held_space held_nets track_space
+    if {$net eq "vcom"} { return $vcom_space }
+    if {[short_name $net] in $held_nets} { return $held_space }
+    return $track_space
+}
+
 proc track_width_of {net} {
     global wide_tracks track_width
     if {[dict exists $wide_tracks $net]} { return [dict get $wide_tracks $net] }
@@ -469,7 +484,7 @@ collect_straps dummy_items dummy
 
 # Stack the channels and rows upward; track_y(channel,net) is a track's centre.
 proc stack_channel {channel y} {
-    global channel_of gate_nets track_y track_space vcom_space straps bridges strap_clearance
+    global channel_of gate_nets track_y straps bridges strap_clearance
     set nets {}
     foreach net [array names channel_of] {
         if {$channel in $channel_of($net)} { lappend nets $net }
@@ -569,15 +584,15 @@ proc stack_channel {channel y} {
         }
     }
 
-    set y_start $y
+    set previous ""
     foreach net $placed {
+        if {$previous ne ""} { set y [expr {$y + max([space_of $previous], [space_of $net])}] }
         set width [track_width_of $net]
-        set space [expr {$net eq "vcom" ? $vcom_space : $track_space}]
-        if {$net eq "vcom" && $y > $y_start} { set y [expr {$y + $vcom_space - $track_space}] }
         set track_y($channel,$net) [expr {$y + $width / 2.0}]
-        set y [expr {$y + $width + $space}]
+        set y [expr {$y + $width}]
+        set previous $net
     }
-    return $y
+    return [expr {$y + [space_of $previous]}]
 }
 
 for {set r 1} {$r <= $row_count} {incr r} {
@@ -662,9 +677,17 @@ proc terminal_positions {} {
 }
 
 # The free column position nearest target: clear of the bottom devices' metal3
-# and one column pitch from every column already placed.
-proc nearest_free {target taken} {
-    global keepout column_width column_pitch pitch
+# and at its column gap from every column already placed.
+proc column_gap {net other} {
+    global column_pitch held_pitch held_nets quiet_nets
+    foreach {a b} [list $net $other $other $net] {
+        if {[short_name $a] in $held_nets && [short_name $b] ni $quiet_nets} { return $held_pitch }
+    }
+    return $column_pitch
+}
+
+proc nearest_free {net target taken} {
+    global keepout column_width pitch
     set best ""
     for {set step 0} {$step < 4000} {incr step} {
         foreach sign {1 -1} {
@@ -675,8 +698,8 @@ proc nearest_free {target taken} {
                 lassign $zone centre half
                 if {abs($x - $centre) < $half + 0.3 + $column_width / 2.0} { set free 0; break }
             }
-            foreach other $taken {
-                if {abs($x - $other) < $column_pitch} { set free 0; break }
+            foreach {other other_x} $taken {
+                if {abs($x - $other_x) < [column_gap $net $other]} { set free 0; break }
             }
             if {$free} { return [expr {round($x * 200.0) / 200.0}] }
         }
@@ -697,8 +720,8 @@ foreach net $link_nets {
 }
 foreach entry [lsort -integer -decreasing -index 1 $order] {
     lassign $entry net count centre
-    set link_x($net) [nearest_free $centre $taken]
-    lappend taken $link_x($net)
+    set link_x($net) [nearest_free $net $centre $taken]
+    lappend taken $net $link_x($net)
 }
 
 # DRAWING

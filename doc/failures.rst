@@ -564,3 +564,30 @@ choose the points. Once the rows active_current_tie and active_current_crowd gav
 bench a pattern parameter, signoff also ran each separation as a tie of eight and as a
 crowd, and doc/plots.py stopped at the tie's folders with "no single highest score". The
 target now sets pattern=0, the staggered scores that the plots show.
+
+Compact cell: a losing cell's input lifted by g_b
+-------------------------------------------------
+
+The first compact cell (four rows with shared channels, 490.2 by 97.1 um for the array)
+passed DRC and LVS, but on the decide bench at tt with a 0.9 V winner the runner-up's g
+slid to 0.28 V and then climbed back to 0.47 V, just under the squarer's threshold, and
+stayed there. Its vb sat about 20 mV high in compete, which cancels most of the 30 mV
+separation after the buffer's gain of 0.83, so its OTA ran near balance: compete drew
+64.8 uA against 59.3 uA, phase_current read 62.9 uA at tt against its 60 uA, and
+resolution_15mv was right in 19 of 30 samples. The held node vh and the buffer output
+vb ran beside g_b, which swings from 0 to 1.8 V when a cell loses: in cell 1, vh to g_b
+was 5.44 fF and vb to g_b 3.11 fF, against 0.37 and 0.07 fF in the long cell. vh has
+nothing driving it and vb only its 0.17 uA sink, so the charge stays. With those 16
+capacitors taken out of the extracted deck, the runner-up's vh stayed at 0.859 V in
+place of 0.904 V and compete drew 58.3 uA. vh and vb now keep 1.2 um from every other
+track and their link columns 2.7 um from every column but the supplies and the bias
+lines, which leaves 0.71 and 1.38 fF and costs 7 um of height (the array is 490.2 by
+104.3 um).
+
+The winner's vcom still overshoots more than with the long cell: 10.4 % at tt with a
+0.9 V winner against 3.2 %, up to 16 % at ff_hot. The winner's vb lost about half its
+wiring to VSSA (41 to 21 fF), so the pair's gate capacitance to the tail now dominates it
+and vb follows the tail when vcom steps. Adding 20 fF from the winner's vb to VSSA in a
+copy of the extracted deck brought the overshoot to 4.4 %. No row bounds the overshoot,
+the loop's margin rose (53.6 degrees at ff_hot), and every row is met, so it is recorded
+here and not drawn in.

@@ -552,42 +552,52 @@ made the cell longer, so its inner nets carry more wiring than before.
      - Commit 11a506c
      - Commit 6f68ce0
      - Commit cabcbce
+     - Compact cell
    * - OTA tail (with the pair's well)
      - 80
      - 146
      - 151
+     - 72
    * - OTA tsrc, tsrc2 (switched tail units)
      -
      -
      - 11, 7
+     - 5, 4
    * - OTA dp
      - 49
      - 65
      - 63
+     - 33
    * - OTA dn
      - 37
      - 50
      - 49
+     - 32
    * - OTA pm
      - 39
      - 28
      - 28
+     - 17
    * - OTA cz
      - 27
      - 27
      - 27
+     - 25
    * - g
      - 57
      - 50
      - 50
+     - 53
    * - vcom (whole array)
      - 232
      - 318
      - 324
+     - 251
    * - vbn, vbp (whole array)
      - 187, 117
      - 178, 131
      - 180, 135
+     - 126, 95
 
 At commit 6f68ce0 the array was 1046.6 by 88.4 um at a 104.66 um pitch, and signoff gave
 its area as 89,788 um2, against 792 by 79 um and 62,800 um2 before. Its extraction held
@@ -597,6 +607,68 @@ worst point. The three tail switches of commit cabcbce lengthen each cell to a 1
 pitch: the array is 1077.5 by 89.6 um, signoff gives its area as 93,732 um2, and its
 extraction holds 6.12 pF, 1.18 pF of it between VDDA and VSSA (the CI run of that
 commit). The tail gains 5 fF, and the margin at that worst point is 51.2 degrees.
+
+The compact cell places each leaf's devices together in four rows (OTA nfets, OTA pfets
+with the sampler's pfets, the input pair with the squarer's pfets, then the follower,
+sampler and squarer nfets) with the capacitors and the resistor below, and every
+channel serves the gates of the row below and the diffusions of the row above. Mf and
+Mtrip are drawn with their own nf of 2, every other device stays a unit as in the
+schematic, and the pair is two generator blocks of twelve fingers, each interdigitated
+A B B A with a shared source and a dummy finger at each end, the right block mirroring
+the left. The array is 490.2 by 104.3 um at a 49.02 um pitch, 49,868 um2 by signoff
+against 93,732 um2, so it misses the aim of half the area by 6 %. Its extraction holds
+4.30 pF, 0.64 pF of it between VDDA and VSSA. The inner nets of the winner's OTA carry
+4 to 72 fF in place of 5 to 151 fF, so the aim of 15 fF on each is met on tsrc, tsrc2,
+pout and nout only: dp and dn run along the pair and down to the OTA's nfet row, cz is
+mostly Ccomp's own plate over VSSA, and the tail's 72 fF holds 33 fF of the pair's
+well. The first cut put vh and vb beside g_b and lifted a losing cell's input in
+compete (doc/failures.rst, Compact cell). These figures come from ``signoff run
+signoff/bagwin_array.toml`` and the loop bench at tt on the compact cell as merged.
+
+Whole core drawn
+----------------
+
+bagwin_bias and bagwin_ctrl are drawn by layout/bagwin_bias.tcl and
+layout/bagwin_ctrl.tcl, which hold each leaf's placement and share layout/leaf.tcl for
+the netlist reading and the drawing of two rows of unit devices with their channels.
+The bias's matched units stand side by side in one orientation (the vbn diode with Mln
+and Mln1, the two vbp diode legs, the replica diodes and legs), and in every channel
+vbn and vbp take the bottom tracks with a supply track above them. layout/bagwin_core.tcl
+places the ctrl buffers and the bias at the left of the array, runs one metal3 column
+for each net between them and the array, and labels every port of bagwin_core on metal
+at the core's edge: the supplies and controls at the bottom on metal3, vin0 to vin7 at
+the bottom and hot0 to hot7 at the top on metal5, and vcom on metal4 at the right end of
+its strap. It takes the array's size and pins from the array's GDS, so a redrawn array
+drops in. Magic writes the LEF abstract with only the labelled pin shapes and
+obstructions.
+
+.. list-table:: The drawn core (signoff run of signoff/bagwin_core.toml)
+   :header-rows: 1
+
+   * - Cell
+     - With the long cell (commit 38c8d49)
+     - With the compact cell
+   * - bagwin_bias
+     - 68.46 x 28.30 um
+     - 68.46 x 28.30 um
+   * - bagwin_ctrl
+     - 26.80 x 44.50 um
+     - 26.80 x 44.50 um
+   * - bagwin_array
+     - 1077.50 x 89.60 um
+     - 490.20 x 104.30 um
+   * - bagwin_core
+     - 1168.46 x 88.79 um, 103,748 um2, 6,851 fF of wiring
+     - 581.16 x 103.53 um, 60,167 um2, 5,046 fF of wiring
+
+signoff/bagwin_core.toml passes DRC, LVS, extraction and the LEF check on the core,
+and its row core_winner_30mv is correct at every corner with the winner at 0.9 and
+1.4 V. Its planted fault (the assembly script leaves the array's stubs open, so vbn,
+vbp, enable and six more nets reach no column) is caught by LVS. On the extracted core
+with the compact cell, every block drawn, the decide bench gives 0.306 and 0.547 us at
+tt (vwin 0.9 and 1.4), 0.381 and 0.694 us at ss_cold and 0.257 and 0.451 us at ff_hot,
+and 43.5 and 41.9 uA at tt. signoff/bagwin.toml still simulates the extracted array with
+bias and ctrl from their schematics, which stands in signoff/pending (core_benches).
 
 Compete window
 --------------

@@ -52,6 +52,8 @@ kick every vb above its level.
 | bagwin_squarer | xschem | inverter skewed to 0.48 V with a steady pull-up from vbp, then an inverter |
 | bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom, the analog macro |
 | bagwin_array layout | Magic Tcl | layout/bagwin_array.tcl draws the eight cells and two end dummies from the built leaf netlists |
+| bagwin_bias, bagwin_ctrl layouts | Magic Tcl | layout/bagwin_bias.tcl and layout/bagwin_ctrl.tcl give each leaf's placement; layout/leaf.tcl reads the netlist and draws the rows |
+| bagwin_core layout and LEF | Magic Tcl | layout/bagwin_core.tcl places and wires bias, ctrl and array, labels every port at the edge and writes the LEF abstract |
 | bagwin_seq | SystemVerilog | sequencer, capture rank and code registers |
 | bagwin_wta | Verilog-A | behavioural model of bagwin_core, fitted from block benches at the corner |
 
@@ -91,6 +93,7 @@ every one of its nets with the wiring read from the extracted array. Corners are
 | function_typical, function_corners (system bench with the sequencer) | correct | correct at all three corners | |
 | winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | |
+| core_winner_30mv (signoff/bagwin_core.toml), the whole drawn core | correct | correct at all six points | |
 | offset_sigma, 30 mismatch samples at tt | at most 6 mV | 3.39 mV (3.33 mV at vrest 1.4) | tt, vrest 0.9 |
 | decision_time | at most 1.5 us | 0.715 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
@@ -116,7 +119,8 @@ every one of its nets with the wiring read from the extracted array. Corners are
 | decision_time_fast (stretch) | at most 0.3 us | 0.572 us, missed | tt, vwin 1.4 |
 | resolution_15mv (stretch) | correct in every sample | 29 of 30 samples correct, missed | tt, vwin 1.15 |
 
-The drawn array passes DRC and LVS, and its layout fault is caught. The energy of one
+The drawn array and the whole drawn core pass DRC and LVS, the core's LEF passes
+signoff's lef check, and both layout faults are caught. The energy of one
 decision is 238 pJ at tt (191 at ss_cold, 294 at ff_hot). Eight equal scores at 1.15 V,
 the worst pattern, draw 56.4 uA over a decision at tt on the system bench (48.4 uA at
 ss_cold, 65.4 uA at ff_hot; `make tie8-current`, commit cabcbce). The crossing runs
@@ -133,9 +137,11 @@ make demo    # one decision at tt: prints the code, the decision time and the cu
 make test    # the Python and logic tests, then the whole sign-off
 ```
 
-`make test` runs the project's sign-off, `signoff`, whole on both configurations:
+`make test` runs the project's sign-off, `signoff`, whole on every configuration:
 signoff/bagwin_array.toml (kind analog: DRC, LVS and extraction of the drawn array, with
-array_winner_30mv) and signoff/bagwin.toml (every other row, on the extracted array).
+array_winner_30mv), signoff/bagwin_core.toml (kind analog: DRC, LVS, extraction and the
+LEF abstract of the whole drawn core, with core_winner_30mv) and signoff/bagwin.toml
+(every other row, on the extracted array).
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending, which the run prints. SIGNOFF
 FAIL fails the build.

@@ -43,7 +43,7 @@ and latch, and powers the core down after each decision.
 | bagwin_ota | xschem | pfet-input wide-range OTA, three-unit tail with one unit switched in at hold and one at compete, output enables, power-down holds, series RC compensation |
 | bagwin_squarer | xschem | inverter with its threshold near 0.48 V and a steady pull-up from vbp, then an inverter |
 | bagwin_array | SPICE and Magic layout | eight cells on vcom with an end dummy on each side |
-| bagwin_core | SPICE | bias, control buffers and array |
+| bagwin_core | SPICE and Magic layout, LEF | bias, control buffers and array, every port at the edge |
 | bagwin_seq | SystemVerilog | sequencer and result registers |
 | bagwin_wta | Verilog-A | behavioural model of bagwin_core |
 
@@ -115,6 +115,7 @@ drawn array. The model is bagwin_wta with the parameters fitted at the corner.
 | function_typical, function_corners: right code from the system bench with the sequencer | correct | correct at tt, ss_cold and ff_hot | | extracted, sequencer in d_cosim |
 | winner_30mv: one-hot winner 30 mV apart, winner at 0.9 V and 1.4 V | correct | correct at all six points | | extracted |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | | extracted |
+| core_winner_30mv (signoff/bagwin_core.toml): the whole drawn core | correct | correct at all six points | | extracted core (bias, ctrl and array drawn) |
 | offset_sigma: 30 fixed-seed mismatch samples at tt | at most 6 mV | 3.39 mV at vrest 0.9, 3.33 mV at vrest 1.4 | vrest 0.9 | extracted |
 | decision_time: compete to a valid one-hot code at 30 mV | at most 1.5 us | 0.715 us | ss_cold, vwin 1.4 | extracted |
 | wake_time: pu to the first valid code | at most 4 us | 3.27 us | every corner alike | extracted, sequencer in d_cosim |
@@ -200,11 +201,14 @@ where the second joins, and on all three from compete on. The edges of the contr
 
 ![Supply current by phase](current.png)
 
-The drawn array: eight cells at a 107.75 um pitch with an end dummy on each side,
-1077.5 by 89.6 um, with vcom on a metal4 strap (`make plots`, commit 041dac5, from the built
-GDS).
+The drawn core, from its built GDS: the control buffers and the bias at the left, then
+the array of eight cells at a 49.02 um pitch with an end dummy on each side and vcom on a
+metal4 strap. The core is 581.16 by 103.53 um, 60,167 um2 (the array 490.2 by
+104.3 um). Supplies and controls are pinned at the bottom edge on metal3, vin0 to vin7 at
+the bottom and hot0 to hot7 at the top on metal5, and vcom at the right end on metal4.
+Magic writes the LEF abstract (build/layout/bagwin_core.lef, made by `make layout`).
 
-![Array layout](layout.png)
+![Core layout](layout.png)
 
 ## Model
 
@@ -247,13 +251,15 @@ libraries with a 5 % derate.
   3.19 mV over the 192 tt samples that finished in time (doc/runs.rst).
 - Power-down was held for 100 us only outside CI (`make powerdown-record`, commit
   6f68ce0), at ff_hot: 1.02 nA after 100 us, against 1.36 nA 5 us after entry in the CI run of that commit.
-- The routed sequencer was not simulated with the analog core, and the drawn array and
-  the routed sequencer were not assembled into one layout. bagwin_bias and bagwin_ctrl
-  are not drawn yet.
+- The routed sequencer was not simulated with the analog core, and the drawn core and
+  the routed sequencer were not assembled into one layout. The rows of signoff/bagwin.toml
+  simulate the extracted array with bias and ctrl from their schematics; only
+  core_winner_30mv runs on the whole drawn core so far.
 
 ## Open items
 
 | Item | Reason |
 |---|---|
 | cascade | two macros cascaded for sixteen classes are later work |
+| core_benches | the benches of signoff/bagwin.toml on the whole extracted core |
 | resolution_15mv, decision_time_fast | stretch rows, missed as given above, with the attempts in doc/failures.rst |

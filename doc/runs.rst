@@ -11,6 +11,69 @@ the wiring that it reads from the extracted array.
 Whole sign-off run
 ------------------
 
+The README and the datasheet give the figures of one run of ``.ci/run`` on a fresh clone
+of commit 63439b4, with an empty HOME, on 8 cores that also ran other benches of the
+project at the same time. It is the circuit of commit cabcbce below with the compact cell
+in the array and the whole core drawn. It ran ``make test``: 330 pytest cases and 394
+sequencer checks passed. ``signoff run`` ended SIGNOFF PASS on signoff/bagwin_array.toml
+(area 49,868 um2), on signoff/bagwin_core.toml (DRC, LVS, extraction and the LEF check
+of the whole core, 60,167 um2, core_winner_30mv correct at every corner, its layout fault
+caught by LVS) and on signoff/bagwin.toml, where every row was met but the stretch row
+decision_time_fast (0.542 us) and the four faults were caught (the tail-switch fault
+gave 61.85 uA for the tie at 0.9 V, the tail fault a model decision of 0.785 us). The
+whole script took 24 min 40 s.
+
+.. list-table:: Per-corner figures of the run of commit 63439b4
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system: t_wake_us, t_decide_us
+     - 3.271, 0.424
+     - 3.271, 0.525
+     - 3.271, 0.352
+   * - system: i_active_ua, e_decision_pj
+     - 42.8, 239
+     - 36.4, 192
+     - 49.9, 294
+   * - system: i_boost, i_settle, i_sample, i_hold, i_compete (uA)
+     - 20.8, 28.8, 26.1, 45.1, 57.5
+     - 13.7, 24.1, 23.4, 40.1, 49.7
+     - 30.3, 33.4, 29.2, 50.6, 66.1
+   * - system: i_down_na
+     - 0.930
+     - 0.645
+     - 1.607
+   * - decide: t_decide_us at vwin 0.9, 1.4
+     - 0.306, 0.542
+     - 0.385, 0.687
+     - 0.256, 0.447
+   * - decide: vcom_overshoot_pct at vwin 0.9, 1.4
+     - 10.4, 10.2
+     - 8.6, 7.5
+     - 15.1, 16.0
+   * - loop: phase_margin_deg at vwin 0.9, 1.4
+     - 58.8, 59.6
+     - 62.3, 65.3
+     - 54.1, 53.6
+   * - bias: t_settle_us
+     - 0.799
+     - 0.814
+     - 0.808
+
+The offset run gave 3.29 mV at vrest 0.9 and 3.28 mV at vrest 1.4. resolution_15mv was
+right in all 30 samples, the slowest resolving 1.114 us after compete, so the stretch
+row is met for the first time. The model decided in 0.584 us against the transistors'
+0.542 us (7.73 %), which leaves model_decision 2.7 % under its 0.6 us. The vcom
+overshoot is larger than with the long cell (doc/failures.rst, Compact cell); no row
+bounds it. Every bench here still simulates the extracted array with bias and ctrl from
+their schematics; only core_winner_30mv runs on the whole drawn core.
+
+Sign-off run of commit cabcbce
+------------------------------
+
 The figures below come from one run of ``.ci/run`` on a fresh clone of commit cabcbce,
 with an empty HOME, on 8 cores with nothing else running. It ran ``make test``: 330
 pytest cases and 394 sequencer checks passed. ``signoff run signoff/bagwin_array.toml``
@@ -536,6 +599,11 @@ fourth review round gives them (doc/design_review.rst, U0); that run was not rep
 here.
 The specification's limit is held at tt; at ff_hot a tie of eight draws 65.4 uA, and
 the datasheet gives it.
+
+On commit 63439b4, with the compact cell, the same target read 56.69, 48.61 and
+65.58 uA over one decision at tt, ss_cold and ff_hot, 83.8, 72.7 and 96.0 uA in
+compete and 47.5, 42.3 and 52.7 uA in hold (3 min 30 s on three cores, beside other
+runs). The decide bench's tie at 1.15 V in the CI run of that commit read 56.689 uA.
 
 Drawn wiring of the winner's OTA
 --------------------------------

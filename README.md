@@ -80,7 +80,7 @@ and leaves done low.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a fresh clone of commit cabcbce, recorded
+The figures come from one run of `.ci/run` on a fresh clone of commit 63439b4, recorded
 in doc/runs.rst, which ended SIGNOFF PASS on both configurations. Every bench simulates
 the drawn array, extracted with its wiring capacitance (bias and ctrl from their
 schematics), except the loop bench, which builds the winner from its leaves and loads
@@ -94,34 +94,34 @@ every one of its nets with the wiring read from the extracted array. Corners are
 | winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | |
 | core_winner_30mv (signoff/bagwin_core.toml), the whole drawn core | correct | correct at all six points | |
-| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 3.39 mV (3.33 mV at vrest 1.4) | tt, vrest 0.9 |
-| decision_time | at most 1.5 us | 0.715 us | ss_cold, vwin 1.4 |
+| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 3.29 mV (3.28 mV at vrest 1.4) | tt, vrest 0.9 |
+| decision_time | at most 1.5 us | 0.687 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
-| active_current, mean over a decision | at most 60 uA | 42.6 uA | tt |
-| powerdown_current | at most 200 nA | 1.80 nA | ff_hot |
-| loop_stability | at least 45 deg | 51.2 deg | ff_hot, vwin 1.4 |
+| active_current, mean over a decision | at most 60 uA | 42.8 uA | tt |
+| powerdown_current | at most 200 nA | 1.61 nA | ff_hot |
+| loop_stability | at least 45 deg | 53.6 deg | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
-| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 2.33 % (model 0.558 us, transistors 0.572 us) | tt |
+| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 7.73 % (model 0.584 us, transistors 0.542 us) | tt |
 | sequencer_bench, bagwin_seq in d_cosim around the model | 0 failures | 0 of 166 checks | |
 | flow_routing | 0 violations | 0 | |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.79 ns, 0.367 ns | |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.59 ns, 0.095 ns | |
-| offset_tight (project row), the offset row's run | at most 4 mV at tt | 3.39 mV, 3.33 mV | tt, vrest 0.9 |
-| decision_worst (project row) | at most 0.8 us at every corner | 0.715 us | ss_cold, vwin 1.4 |
-| model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.558 us | tt |
-| bias_settle (project row) | at most 1.0 us | 0.952 us | ss_cold |
-| phase_current (project row), largest phase mean | at most 60 uA at tt | 57.9 uA (compete) | tt |
-| active_current_tie (project row), eight equal scores at 0.9, 1.15 and 1.4 V | at most 60 uA at tt | 57.4 uA (56.4, 55.3 uA) | tt, vwin 0.9 |
-| active_current_crowd (project row), seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 52.8 uA (50.9 uA) | tt, vwin 0.9 |
-| winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.154, 0.300, 0.471 V | ss_cold |
-| output_pfet_* (project rows), 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.273, 0.376, 0.479 V | ss_cold |
-| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.222, 0.244, 0.274 V | ss_cold |
-| decision_time_fast (stretch) | at most 0.3 us | 0.572 us, missed | tt, vwin 1.4 |
-| resolution_15mv (stretch) | correct in every sample | 29 of 30 samples correct, missed | tt, vwin 1.15 |
+| offset_tight (project row), the offset row's run | at most 4 mV at tt | 3.29 mV, 3.28 mV | tt, vrest 0.9 |
+| decision_worst (project row) | at most 0.8 us at every corner | 0.687 us | ss_cold, vwin 1.4 |
+| model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.584 us | tt |
+| bias_settle (project row) | at most 1.0 us | 0.814 us | ss_cold |
+| phase_current (project row), largest phase mean | at most 60 uA at tt | 57.5 uA (compete) | tt |
+| active_current_tie (project row), eight equal scores at 0.9, 1.15 and 1.4 V | at most 60 uA at tt | 57.6 uA (56.7, 55.6 uA) | tt, vwin 0.9 |
+| active_current_crowd (project row), seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 52.9 uA (50.7 uA) | tt, vwin 0.9 |
+| winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.156, 0.302, 0.474 V | ss_cold |
+| output_pfet_* (project rows), 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.275, 0.379, 0.483 V | ss_cold |
+| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.217, 0.239, 0.268 V | ss_cold |
+| decision_time_fast (stretch) | at most 0.3 us | 0.542 us, missed | tt, vwin 1.4 |
+| resolution_15mv (stretch) | correct in every sample | 30 of 30 samples correct | tt, vwin 1.15 |
 
 The drawn array and the whole drawn core pass DRC and LVS, the core's LEF passes
 signoff's lef check, and both layout faults are caught. The energy of one
-decision is 238 pJ at tt (191 at ss_cold, 294 at ff_hot). Eight equal scores at 1.15 V,
+decision is 239 pJ at tt (192 at ss_cold, 294 at ff_hot). Eight equal scores at 1.15 V,
 the worst pattern, draw 56.4 uA over a decision at tt on the system bench (48.4 uA at
 ss_cold, 65.4 uA at ff_hot; `make tie8-current`, commit cabcbce). The crossing runs
 outside CI (`make crossings`, commit 6f68ce0, not run again since) met every limit and

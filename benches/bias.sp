@@ -1,5 +1,6 @@
 Bagwin bias bench: bias lines from power-down into the array's load
 .include $ROOT/spice/bagwin_array.spice
+.include $ROOT/spice/bagwin_core.spice
 .include $ROOT/build/xschem/bagwin_bias.spice
 .include $ROOT/build/xschem/bagwin_ctrl.spice
 .include $ROOT/benches/lib/bench_parts.spice
@@ -27,42 +28,41 @@ xboost boost VDDD 0 bench_control t_rise=1u t_fall=1.4u
 xsample sample VDDD 0 bench_control t_rise=1u t_fall=10u
 xcompete compete VDDD 0 bench_control t_rise=10u t_fall=11u
 
-* BIAS, CONTROL BUFFERS AND ARRAY
-xctrl VDDA 0 pu sample compete boost pu_b s s_b cmp_b enable cmp pre_b hold bagwin_ctrl
-xbias VDDA 0 ibias pu pu_b boost vbn vbp enable bagwin_bias
-xarray VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7
-+ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom vbn vbp s s_b cmp cmp_b pu_b pre_b enable hold bagwin_array
+* MACRO
+xcore VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 ibias pu boost sample compete
++ hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom bagwin_core
 
-* TAIL PROBE
-* The drawn array's devices carry no names to read, so a ninth OTA from the leaf stands
-* for one tail. It adds one tail to vbp. Its holds are driven as in power-down, so its
-* pair, mirrors and output are off and its tail current flows through the tail hold, and
-* vprobe reads that current where it leaves by the probe's VSSA pin. The probe's VDDA
-* pin would also carry a few tens of nA that creep through the gates of its off pair.
-vprobe probe_vss 0 0
-vprobe_in probe_in 0 0.64
-vprobe_hold probe_hold 0 {vdd}
-xprobe VDDA probe_vss probe_in probe_in probe_out vbp 0 0 probe_hold 0 0 bagwin_ota
+* TAIL REPLICA
+* vbp and the OTA tails are inside the core, and its devices carry no names to read, so
+* the current of the 1.4 V winner's tail unit Mtail0 is read from a kit pfet of the same
+* size whose gate and drain are forced to that unit's vbp and tail node. Behavioural
+* sources force them and load neither line. Until compete, Mtail0 is the only unit on.
+bgate replica_gate 0 v=v(xcore.vbp)
+btail replica_tail 0 v=v(xcore.xarray.xcell0_xota_tail)
+vreplica replica_drain replica_tail 0
+xreplica replica_drain replica_gate VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
-save v(VDDA) v(VDDD) v(pu) v(vbn) v(vbp)
-+ i(vprobe)
+save v(VDDA) v(VDDD) v(pu) v(xcore.vbn) v(xcore.vbp) v(xcore.xarray.xcell0_xota_tail) i(vreplica)
 tran 1n 4u
 
 * FINAL VALUES
-let tail = i(vprobe)
+let vbn = v(xcore.vbn)
+let vbp = v(xcore.vbp)
+let tail = i(vreplica)
 let last = length(time) - 1
-let vbn_v = v(vbn)[last]
-let vbp_v = v(vbp)[last]
+let vbn_v = vbn[last]
+let vbp_v = vbp[last]
 let i_tail_ua = tail[last] * 1e6
+let tail_vsd_v = v(VDDA)[last] - v(xcore.xarray.xcell0_xota_tail)[last]
 
 * SETTLING
 * The last sample outside any 1 % band marks the settling time.
 let half = 0.5 * v(VDDD)[0]
 let t_pu = -1
 meas tran t_pu when v(pu)=$&half rise=1
-let outside = (abs(v(vbn) - vbn_v) gt 0.01 * vbn_v) + (abs(v(vbp) - vbp_v) gt 0.01 * vbp_v)
+let outside = (abs(vbn - vbn_v) gt 0.01 * vbn_v) + (abs(vbp - vbp_v) gt 0.01 * vbp_v)
 let outside = outside + (abs(tail * 1e6 - i_tail_ua) gt 0.01 * i_tail_ua)
 let last_outside = vecmax(time * (outside gt 0))
 let t_settle_us = (last_outside - t_pu) * 1e6
@@ -74,6 +74,6 @@ if t_pu > 0
     print t_settle_us
   end
 end
-print vbn_v vbp_v i_tail_ua
+print vbn_v vbp_v i_tail_ua tail_vsd_v
 .endc
 .end

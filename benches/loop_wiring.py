@@ -15,6 +15,9 @@ OWN = {"wire_g": "g", "wire_vb": "vb"}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 DECK = Path("benches/loop.sp")
+CORE = "bagwin_core"
+ARRAY = "bagwin_array"
+ARRAY_PREFIX = "xarray_"    # the array instance's nets in the flat extraction of the core
 OTA = "bagwin_ota"
 WIRED_OTA = "bagwin_ota_wired"
 WIRED_OTA_FILE = "ota_wired.spice"
@@ -87,10 +90,35 @@ def elements(text, name):
     return [words for words in subckt_lines(text, name) if not words[0].startswith(("*", "."))]
 
 
-def wiring(text, cell="bagwin_array"):
+def defines(text, name):
+    pattern = rf"^\.subckt\s+{re.escape(name)}\s"
+    return re.search(pattern, text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def strip_prefix(words, prefix):
+    """One element line with prefix taken off each node name; the element's own name is kept."""
+    size = len(prefix)
+    return [words[0]] + [word[size:] if word.lower().startswith(prefix) else word for word in words[1:]]
+
+
+def array_elements(text):
+    """The element lines of the drawn array, each net named as bagwin_array names it.
+
+    An extracted core holds the array flat among the bias and control buffers, its inner
+    nets under the instance's prefix and its ports under their own names, so the prefix is
+    taken off. A core built from its schematic leads to bagwin_array itself.
+    """
+    if defines(text, CORE):
+        lines = elements(text, CORE)
+        if not any(instance_of(words) == ARRAY for words in lines):
+            return [strip_prefix(words, ARRAY_PREFIX) for words in lines]
+    return elements(text, ARRAY)
+
+
+def wiring(text):
     """Capacitance on every net of the array, coupling included, in farads; zero where a net has none."""
     totals = {}
-    for words in elements(text, cell):
+    for words in array_elements(text):
         for net in element_nets(words):
             totals.setdefault(net, 0.0)
         if words[0].lower().startswith("c") and len(words) >= 4:
@@ -100,9 +128,10 @@ def wiring(text, cell="bagwin_array"):
     return totals
 
 
-def is_schematic(text, cell="bagwin_array"):
-    """True where the array is built from bagwin_cell instances rather than extracted."""
-    return any(instance_of(words) == "bagwin_cell" for words in elements(text, cell))
+def is_schematic(text, cell=None):
+    """True where the array, or the subcircuit cell, is built from bagwin_cell instances rather than extracted."""
+    lines = array_elements(text) if cell is None else elements(text, cell)
+    return any(instance_of(words) == "bagwin_cell" for words in lines)
 
 
 def inner_nets(text):

@@ -15,8 +15,9 @@ BLOCKS = Path("benches/model")
 DECIDE = Path("benches/decide.sp")
 VWIN = 1.4
 
-# Includes of the blocks that $SIGNOFF_NETLIST holds, and of the core that the model replaces
-LISTED = re.compile(r"^\.include\s+\$ROOT/(spice/bagwin_array\.spice|build/xschem/\S+\.spice)\s*\n",
+# Includes of the blocks that $SIGNOFF_NETLIST holds, the extracted core among them, and
+# of the core that the model replaces
+LISTED = re.compile(r"^\.include\s+\$ROOT/(spice/bagwin_(array|core)\.spice|build/xschem/\S+\.spice)\s*\n",
                     re.IGNORECASE | re.MULTILINE)
 CORE = re.compile(r"^\.include\s+\$ROOT/spice/bagwin_core\.spice\s*\n", re.IGNORECASE | re.MULTILINE)
 INSTANCE = re.compile(r"^xcore\s((?:.*\n\+.*)*.*)\bbagwin_core\s*$", re.IGNORECASE | re.MULTILINE)

@@ -1,6 +1,6 @@
 import re
 
-from benches.loop_wiring import spice_number, subckt_lines
+from benches.loop_wiring import array_elements, spice_number
 from measure.waves import MeasureError
 
 CELLS = 8
@@ -88,11 +88,11 @@ def _ground(wiring, kind, name, value):
         _add(wiring.shared, (name, "VSSA"), value)
 
 
-def split(text, cell="bagwin_array"):
+def split(text):
     """Wiring of the extracted array: per-cell parts as the mean over the cells, shared lines whole."""
     wiring = Wiring()
     seen, named = set(), set()
-    for words in subckt_lines(text, cell):
+    for words in array_elements(text):
         if not words[0].lower().startswith("c") or len(words) < 4:
             continue
         value = spice_number(words[3])

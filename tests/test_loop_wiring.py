@@ -139,3 +139,33 @@ def test_missing_or_cut_leaf_fails(damage, message):
 def test_unreadable_leaf_element_fails():
     with pytest.raises(MeasureError, match="element QMhold"):
         loop_wiring.cell_wiring(ota_case().replace("XMhold", "QMhold"), 3)
+
+
+# ARRAY INSIDE THE EXTRACTED CORE
+def test_extracted_core_gives_the_arrays_wiring_with_its_prefix_taken_off():
+    parameters, caps = loop_wiring.cell_wiring(ota_case("loop_core_wiring.spice"), 3)
+    expected = {"wire_vcom": 200, "wire_vbn": 175, "wire_vbp": 120, "wire_g": 57, "wire_vb": 31}
+    assert parameters == pytest.approx({name: value * FF for name, value in expected.items()})
+    assert caps == pytest.approx({"tail": 89 * FF, "dp": 49 * FF, "cz": 27 * FF})
+
+
+def test_extracted_core_wins_over_a_schematic_array():
+    text = ota_case("loop_core_wiring.spice")
+    assert not loop_wiring.is_schematic(text)
+    assert loop_wiring.is_schematic(text, "bagwin_array")
+    assert loop_wiring.wiring(text)["xbias_xp"] == pytest.approx(60 * FF)
+
+
+def test_core_net_without_the_prefix_fails():
+    text = ota_case("loop_core_wiring.spice").replace("xarray_xcell3_xota_dp", "net_5_5")
+    with pytest.raises(MeasureError, match="xcell3_xota_dp"):
+        loop_wiring.cell_wiring(text, 3)
+
+
+def test_schematic_core_leads_to_the_array():
+    text = ota_case().replace(".subckt bagwin_array VDDA VSSA vcom vbn vbp cmp_b pu_b",
+                              ".subckt bagwin_core VDDA VSSA vcom\n"
+                              "xarray VDDA VSSA vcom vbn vbp cmp_b pu_b bagwin_array\n"
+                              ".ends bagwin_core\n"
+                              ".subckt bagwin_array VDDA VSSA vcom vbn vbp cmp_b pu_b")
+    assert loop_wiring.cell_wiring(text, 3) == loop_wiring.cell_wiring(ota_case(), 3)

@@ -371,10 +371,11 @@ def test_model_deck_takes_the_place_of_the_core():
     assert ".param vwin=1.4" in deck and "wrdata decide.txt" in deck
 
 
-def test_transistor_deck_keeps_the_core_and_drops_listed_blocks():
+def test_transistor_deck_takes_every_block_from_the_netlist():
     template = Path("benches/decide.sp").read_text()
     deck = bench.transistor_deck(template, ["header.spice", "cells.spice"], {"vwin": 1.4})
-    assert "bagwin_core.spice" in deck and "xschem" not in deck and "bagwin_array.spice" not in deck
+    assert "bagwin_core.spice" not in deck and "xschem" not in deck and "bagwin_array.spice" not in deck
+    assert bench.INSTANCE.search(deck)
     assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
 
 
@@ -395,3 +396,26 @@ def test_block_decks_give_each_block_its_ports(deck):
         assert path.is_file(), f"no {path}: run make netlists"
         ports = loop_wiring.subckt_ports(path.read_text(), block)
         assert len(loop_wiring.positional(words)) - 1 == len(ports), line
+
+
+def core_of(text):
+    """The array case as an extracted core names it: inner nets under xarray_, bias nets beside them."""
+    text = re.sub(r"\bxcell(\d)", r"xarray_xcell\1", text).replace("bagwin_array", "bagwin_core")
+    return text.replace(".ends bagwin_core", "C90 vbp xbias_xp 7f\nC91 xbias_xp VSSA 9f\n.ends bagwin_core")
+
+
+def test_core_wiring_matches_the_arrays_with_bias_coupling_to_ground():
+    text = (CASES / "model_wiring.spice").read_text()
+    array, core = netlist.split(text), netlist.split(core_of(text))
+    for instance, table in array.leaves.items():
+        assert core.leaves[instance] == pytest.approx(table)
+    assert core.cell == pytest.approx(array.cell)
+    shared = dict(array.shared)
+    shared[("vbp", "VSSA")] = shared.get(("vbp", "VSSA"), 0.0) + 7e-15
+    assert core.shared == pytest.approx(shared)
+
+
+def test_core_with_an_unlabelled_cell_fails():
+    text = core_of((CASES / "model_wiring.spice").read_text()).replace("xarray_xcell6_", "net_6_")
+    with pytest.raises(MeasureError, match="wiring found in 7 cells"):
+        netlist.split(text)

@@ -33,10 +33,12 @@ xcore VDDA 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 ibias pu boost sample compe
 + hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom bagwin_core
 
 * TAIL REPLICA
-* vbp and the OTA tails are inside the core, and its devices carry no names to read, so
-* the current of the 1.4 V winner's tail unit Mtail0 is read from a kit pfet of the same
-* size whose gate and drain are forced to that unit's vbp and tail node. Behavioural
-* sources force them and load neither line. Until compete, Mtail0 is the only unit on.
+* vbp and the OTA tails are inside the core, whose extracted devices carry no names to
+* read. So a kit pfet the size of Mtail0 has its gate and drain forced to vbp and to the
+* tail node of the 1.4 V winner's OTA, and its current stands for that tail's. The
+* behavioural sources load neither node. With sample held high, Mtail0 is the only tail
+* unit that conducts. The tail node goes by its extracted flat name, so the bench needs
+* the layout.
 bgate replica_gate 0 v=v(xcore.vbp)
 btail replica_tail 0 v=v(xcore.xarray.xcell0_xota_tail)
 vreplica replica_drain replica_tail 0

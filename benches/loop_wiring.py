@@ -101,6 +101,11 @@ def strip_prefix(words, prefix):
     return [words[0]] + [word[size:] if word.lower().startswith(prefix) else word for word in words[1:]]
 
 
+def extracted_core(text):
+    """True where the netlist holds the core flat, as extracted, rather than built from bagwin_array."""
+    return defines(text, CORE) and not any(instance_of(words) == ARRAY for words in elements(text, CORE))
+
+
 def array_elements(text):
     """The element lines of the drawn array, each net named as bagwin_array names it.
 
@@ -108,10 +113,8 @@ def array_elements(text):
     nets under the instance's prefix and its ports under their own names, so the prefix is
     taken off. A core built from its schematic leads to bagwin_array itself.
     """
-    if defines(text, CORE):
-        lines = elements(text, CORE)
-        if not any(instance_of(words) == ARRAY for words in lines):
-            return [strip_prefix(words, ARRAY_PREFIX) for words in lines]
+    if extracted_core(text):
+        return [strip_prefix(words, ARRAY_PREFIX) for words in elements(text, CORE)]
     return elements(text, ARRAY)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop_wiring import loop_deck, with_includes
+from benches.loop_wiring import extracted_core, loop_deck, with_includes
 from measure import decide
 from measure.waves import MeasureError, column, first_crossing, read_wrdata
 from model import fit, netlist
@@ -62,8 +62,12 @@ def block_deck(name, includes, parameters):
     return loop_deck(with_includes((BLOCKS / f"{name}.sp").read_text(), includes), parameters)
 
 
-def transistor_deck(template, includes, parameters):
-    return loop_deck(with_includes(LISTED.sub("", template), includes), parameters)
+def transistor_deck(template, includes, parameters, flat=False):
+    """The decide deck on the listed blocks; flat names its probes into the array as the extracted core does."""
+    text = LISTED.sub("", template)
+    if flat:
+        text = re.sub(r"\bxcore\.xarray\.", "xcore.xarray_", text, flags=re.IGNORECASE)
+    return loop_deck(with_includes(text, includes), parameters)
 
 
 def model_deck(template, includes, parameters, values, control=MODEL_CONTROL):
@@ -234,7 +238,8 @@ def main():
         (folder / name).mkdir(exist_ok=True)
     run_ngspice(folder / "model", "decide", model_deck(template, [header, source], {"vwin": VWIN}, values))
     t_model = decision_time(folder / "model", vdd)
-    run_ngspice(folder / "transistor", "decide", transistor_deck(template, [header, source], {"vwin": VWIN}))
+    run_ngspice(folder / "transistor", "decide",
+                transistor_deck(template, [header, source], {"vwin": VWIN}, flat=extracted_core(text)))
     t_transistor = decision_time(folder / "transistor", vdd)
 
     print(f"t_decide_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.2f}")

@@ -169,3 +169,8 @@ def test_schematic_core_leads_to_the_array():
                               ".ends bagwin_core\n"
                               ".subckt bagwin_array VDDA VSSA vcom vbn vbp cmp_b pu_b")
     assert loop_wiring.cell_wiring(text, 3) == loop_wiring.cell_wiring(ota_case(), 3)
+
+
+def test_only_a_flat_core_counts_as_extracted():
+    assert loop_wiring.extracted_core(ota_case("loop_core_wiring.spice"))
+    assert not loop_wiring.extracted_core(ota_case())

@@ -376,7 +376,14 @@ def test_transistor_deck_takes_every_block_from_the_netlist():
     deck = bench.transistor_deck(template, ["header.spice", "cells.spice"], {"vwin": 1.4})
     assert "bagwin_core.spice" not in deck and "xschem" not in deck and "bagwin_array.spice" not in deck
     assert bench.INSTANCE.search(deck)
+    assert "v(xcore.xarray.xcell3_g)" in deck
     assert deck.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
+
+
+def test_transistor_deck_on_the_extracted_core_names_its_probes_flat():
+    template = Path("benches/decide.sp").read_text()
+    deck = bench.transistor_deck(template, ["cells.spice"], {"vwin": 1.4}, flat=True)
+    assert "v(xcore.xarray_xcell3_xota_tail)" in deck and "xcore.xarray." not in deck
 
 
 def test_deck_without_the_core_fails():

@@ -564,3 +564,15 @@ choose the points. Once the rows active_current_tie and active_current_crowd gav
 bench a pattern parameter, signoff also ran each separation as a tie of eight and as a
 crowd, and doc/plots.py stopped at the tie's folders with "no single highest score". The
 target now sets pattern=0, the staggered scores that the plots show.
+
+Bias bench on the extracted core
+--------------------------------
+
+Once the benches simulate the whole extracted core, vbp is a net inside bagwin_core and
+the ninth OTA that stood for one tail can no longer hang on it. The bench now reads the
+tail unit Mtail0 of the 1.4 V winner's OTA through a kit pfet of the same size, whose
+gate and drain behavioural sources force to vbp and to that OTA's tail node. On the
+schematic core at ss_cold, where Mtail0 itself can be read, the copy ended at 0.7960 uA
+against Mtail0's 0.7951 uA, and the two came within 1 % of their final values 0.781 and
+0.784 us after pu. On the extracted core the row reads 0.978 us at ss_cold, against
+0.952 us with the ninth OTA on the extracted array.

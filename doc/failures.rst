@@ -591,3 +591,15 @@ and vb follows the tail when vcom steps. Adding 20 fF from the winner's vb to VS
 copy of the extracted deck brought the overshoot to 4.4 %. No row bounds the overshoot,
 the loop's margin rose (53.6 degrees at ff_hot), and every row is met, so it is recorded
 here and not drawn in.
+
+Bias bench on the extracted core
+--------------------------------
+
+Once the benches simulate the whole extracted core, vbp is a net inside bagwin_core and
+the ninth OTA that stood for one tail can no longer hang on it. The bench now reads the
+tail unit Mtail0 of the 1.4 V winner's OTA through a kit pfet of the same size, whose
+gate and drain behavioural sources force to vbp and to that OTA's tail node. On the
+schematic core at ss_cold, where Mtail0 itself can be read, the copy ended at 0.7960 uA
+against Mtail0's 0.7951 uA, and the two came within 1 % of their final values 0.781 and
+0.784 us after pu. On the extracted core the row reads 0.978 us at ss_cold, against
+0.952 us with the ninth OTA on the extracted array.

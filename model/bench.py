@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop_wiring import loop_deck, with_includes
+from benches.loop_wiring import extracted_core, loop_deck, with_includes
 from measure import decide
 from measure.waves import MeasureError, column, first_crossing, read_wrdata
 from model import fit, netlist
@@ -15,8 +15,9 @@ BLOCKS = Path("benches/model")
 DECIDE = Path("benches/decide.sp")
 VWIN = 1.4
 
-# Includes of the blocks that $SIGNOFF_NETLIST holds, and of the core that the model replaces
-LISTED = re.compile(r"^\.include\s+\$ROOT/(spice/bagwin_array\.spice|build/xschem/\S+\.spice)\s*\n",
+# Includes of the blocks that $SIGNOFF_NETLIST holds, the extracted core among them, and
+# of the core that the model replaces
+LISTED = re.compile(r"^\.include\s+\$ROOT/(spice/bagwin_(array|core)\.spice|build/xschem/\S+\.spice)\s*\n",
                     re.IGNORECASE | re.MULTILINE)
 CORE = re.compile(r"^\.include\s+\$ROOT/spice/bagwin_core\.spice\s*\n", re.IGNORECASE | re.MULTILINE)
 INSTANCE = re.compile(r"^xcore\s((?:.*\n\+.*)*.*)\bbagwin_core\s*$", re.IGNORECASE | re.MULTILINE)
@@ -61,8 +62,12 @@ def block_deck(name, includes, parameters):
     return loop_deck(with_includes((BLOCKS / f"{name}.sp").read_text(), includes), parameters)
 
 
-def transistor_deck(template, includes, parameters):
-    return loop_deck(with_includes(LISTED.sub("", template), includes), parameters)
+def transistor_deck(template, includes, parameters, flat=False):
+    """The decide deck on the listed blocks; flat names its probes into the array as the extracted core does."""
+    text = LISTED.sub("", template)
+    if flat:
+        text = re.sub(r"\bxcore\.xarray\.", "xcore.xarray_", text, flags=re.IGNORECASE)
+    return loop_deck(with_includes(text, includes), parameters)
 
 
 def model_deck(template, includes, parameters, values, control=MODEL_CONTROL):
@@ -233,7 +238,8 @@ def main():
         (folder / name).mkdir(exist_ok=True)
     run_ngspice(folder / "model", "decide", model_deck(template, [header, source], {"vwin": VWIN}, values))
     t_model = decision_time(folder / "model", vdd)
-    run_ngspice(folder / "transistor", "decide", transistor_deck(template, [header, source], {"vwin": VWIN}))
+    run_ngspice(folder / "transistor", "decide",
+                transistor_deck(template, [header, source], {"vwin": VWIN}, flat=extracted_core(text)))
     t_transistor = decision_time(folder / "transistor", vdd)
 
     print(f"t_decide_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.2f}")

@@ -55,7 +55,7 @@ module bagwin_wta(VDDA, VSSA, vin0, vin1, vin2, vin3, vin4, vin5, vin6, vin7, ib
 
     // SAMPLER
     parameter real sample_resistance = 2.785e3 from (0:inf);       // transmission gate on, at 1.15 V
-    parameter real hold_capacitance = 218.2e-15 from (0:inf);       // vh with the buffer's gate and wiring
+    parameter real hold_capacitance = 218.3e-15 from (0:inf);       // vh with the buffer's gate and wiring
     parameter real preset_resistance = 5.571e3 from (0:inf);       // vin to g while sampling, at 1.15 V
 
     // BUFFER
@@ -77,9 +77,9 @@ module bagwin_wta(VDDA, VSSA, vin0, vin1, vin2, vin3, vin4, vin5, vin6, vin7, ib
     parameter real ota_slope = 0.1126 from (0:inf);               // input difference per unit of tanh
     parameter real ota_centre = 0.38e-3;                          // input difference of zero output
     parameter real rail_width = 0.1286 from (0:inf);              // output current's fall near a rail
-    parameter real g_capacitance = 155.8e-15 from (0:inf);
-    parameter real comp_resistance = 46.94e3 from (0:inf);
-    parameter real comp_capacitance = 495.7e-15 from (0:inf);
+    parameter real g_capacitance = 156.0e-15 from (0:inf);
+    parameter real comp_resistance = 46.95e3 from (0:inf);
+    parameter real comp_capacitance = 498.8e-15 from (0:inf);
     parameter real clamp_resistance = 5.10e3 from (0:inf);        // g clamped in power-down
 
     // FOLLOWER DEVICE AND SHARED NODE
@@ -89,7 +89,7 @@ module bagwin_wta(VDDA, VSSA, vin0, vin1, vin2, vin3, vin4, vin5, vin6, vin7, ib
     parameter real mf_body = 1.184 from (0:inf);                  // weight of vcom against the gate
     parameter real sink_current = 10.25e-6 from (0:inf);          // the eight shares of the vcom sink
     parameter real sink_width = 0.0823 from (0:inf);
-    parameter real com_capacitance = 1232e-15 from (0:inf);
+    parameter real com_capacitance = 1238e-15 from (0:inf);
     parameter real hold_resistance = 762 from (0:inf);            // vcom held in power-down
 
     // SQUARER
@@ -98,7 +98,7 @@ module bagwin_wta(VDDA, VSSA, vin0, vin1, vin2, vin3, vin4, vin5, vin6, vin7, ib
     parameter real squarer_weak = 158e-9 from (0:inf);            // weak pair's pull-up at the threshold
     parameter real squarer_trip_slope = 0.0390 from (0:inf);      // Mtrip's current rises e-fold per slope
     parameter real squarer_pull_slope = 0.176 from (0:inf);       // the weak pair's falls e-fold per slope
-    parameter real squarer_capacitance = 62.1e-15 from (0:inf);   // first stage's output
+    parameter real squarer_capacitance = 62.2e-15 from (0:inf);   // first stage's output
     parameter real output_threshold = 0.679 from (0:inf);         // g_b at which hot falls
     parameter real output_resistance = 11.98e3 from (0:inf);
 

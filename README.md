@@ -81,10 +81,10 @@ and leaves done low.
 ## Results
 
 The figures come from one run of `.ci/run` on a fresh clone of commit 63439b4, recorded
-in doc/runs.rst, which ended SIGNOFF PASS on both configurations. Every bench simulates
-the drawn array, extracted with its wiring capacitance (bias and ctrl from their
-schematics), except the loop bench, which builds the winner from its leaves and loads
-every one of its nets with the wiring read from the extracted array. Corners are tt
+in doc/runs.rst, which ended SIGNOFF PASS on every configuration. Every bench simulates
+the whole drawn core (bias, ctrl and array), extracted with its wiring capacitance,
+except the loop bench, which builds the winner from its leaves and loads every one of
+its nets with the wiring read from the extracted core. Corners are tt
 (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_hot (1.9 V,
 70 C, 1.1 uA, low R and C).
 

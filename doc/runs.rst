@@ -12,6 +12,73 @@ Whole sign-off run
 ------------------
 
 The README and the datasheet give the figures of one run of ``.ci/run`` on a fresh clone
+of commit aee3e80, with an empty HOME, on 8 cores with nothing else running. From this
+commit on, every bench of signoff/bagwin.toml simulates the whole drawn core, extracted
+with its wiring, and the loop and model benches read the core's wiring. It ran ``make
+test``: 338 pytest cases and 394 sequencer checks passed, and ``signoff run`` ended
+SIGNOFF PASS on all three configurations, every row met but the stretch row
+decision_time_fast and every fault caught: the compensation fault left no valid code in
+the window at tt and ss_cold with a 1.4 V winner, the tail fault moved the model's
+decision to 0.786 us, the tail-switch fault raised the tie of eight to 61.66 uA at
+0.9 V, and the logic fault gave 4 sequencer failures. The whole script took 18 min 11 s,
+the spec group of signoff/bagwin.toml 796 s and its faults 140 s. On the extracted core
+one decide run took 27 to 47 s (median 37 s, 41 runs), one offset run 27 to 95 s
+(median 58 s, 60 runs) and one system run 229 to 265 s, against 17 to 35 s, 22 to
+90 s and 177 to 200 s on the extracted array in the run of commit cabcbce.
+
+.. list-table:: Per-corner figures of the run of commit aee3e80 (whole extracted core)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system: t_wake_us, t_decide_us
+     - 3.271, 0.425
+     - 3.271, 0.531
+     - 3.271, 0.346
+   * - system: i_active_ua, e_decision_pj
+     - 42.5, 237
+     - 36.3, 191
+     - 49.7, 293
+   * - system: i_boost, i_settle, i_sample, i_hold, i_compete (uA)
+     - 20.0, 28.9, 26.1, 46.7, 57.1
+     - 12.8, 24.1, 23.6, 41.6, 49.6
+     - 29.4, 33.8, 29.2, 52.1, 65.7
+   * - system: i_down_na
+     - 1.006
+     - 0.757
+     - 1.706
+   * - decide: t_decide_us at vwin 0.9, 1.4
+     - 0.306, 0.547
+     - 0.381, 0.694
+     - 0.257, 0.451
+   * - decide: vcom_overshoot_pct at vwin 0.9, 1.4
+     - 10.1, 10.5
+     - 8.5, 7.7
+     - 14.7, 16.3
+   * - loop: phase_margin_deg at vwin 0.9, 1.4
+     - 58.9, 59.7
+     - 62.4, 65.4
+     - 54.2, 53.7
+   * - bias: t_settle_us
+     - 0.800
+     - 0.836
+     - 0.818
+
+The offset run gave 2.76 mV at vrest 0.9 and 2.74 mV at vrest 1.4 over 30 samples at tt,
+under the 3 mV aim for the first time. resolution_15mv was right in all 30 samples, the
+slowest resolving 1.249 us after compete. The model decided in 0.587 us against the
+transistors' 0.547 us (7.24 %), which leaves model_decision 2.2 % under its 0.6 us, the
+thinnest margin of any row. The tie of eight reads 57.51, 56.63 and 55.55 uA at vwin
+0.9, 1.15 and 1.4 V and the crowd 52.76 and 50.62 uA. The bias bench now reads one tail
+through a kit copy of its unit on the extracted core (doc/failures.rst, Bias bench on
+the extracted core).
+
+Sign-off run of commit 63439b4
+------------------------------
+
+One run of ``.ci/run`` on a fresh clone
 of commit 63439b4, with an empty HOME, on 8 cores that also ran other benches of the
 project at the same time. It is the circuit of commit cabcbce below with the compact cell
 in the array and the whole core drawn. It ran ``make test``: 330 pytest cases and 394
@@ -68,8 +135,8 @@ right in all 30 samples, the slowest resolving 1.114 us after compete, so the st
 row is met for the first time. The model decided in 0.584 us against the transistors'
 0.542 us (7.73 %), which leaves model_decision 2.7 % under its 0.6 us. The vcom
 overshoot is larger than with the long cell (doc/failures.rst, Compact cell); no row
-bounds it. Every bench here still simulates the extracted array with bias and ctrl from
-their schematics; only core_winner_30mv runs on the whole drawn core.
+bounds it. Every bench of that run simulated the extracted array with bias and ctrl from their
+schematics; only core_winner_30mv ran on the whole drawn core.
 
 Sign-off run of commit cabcbce
 ------------------------------
@@ -735,8 +802,8 @@ and its row core_winner_30mv is correct at every corner with the winner at 0.9 a
 vbp, enable and six more nets reach no column) is caught by LVS. On the extracted core
 with the compact cell, every block drawn, the decide bench gives 0.306 and 0.547 us at
 tt (vwin 0.9 and 1.4), 0.381 and 0.694 us at ss_cold and 0.257 and 0.451 us at ff_hot,
-and 43.5 and 41.9 uA at tt. signoff/bagwin.toml still simulates the extracted array with
-bias and ctrl from their schematics, which stands in signoff/pending (core_benches).
+and 43.5 and 41.9 uA at tt (signoff/bagwin_core.toml on commit 63439b4). From commit
+aee3e80 on, every bench of signoff/bagwin.toml runs on the whole extracted core as well.
 
 Compete window
 --------------

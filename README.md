@@ -80,7 +80,7 @@ and leaves done low.
 
 ## Results
 
-The figures come from one run of `.ci/run` on a fresh clone of commit 63439b4, recorded
+The figures come from one run of `.ci/run` on a fresh clone of commit aee3e80, recorded
 in doc/runs.rst, which ended SIGNOFF PASS on every configuration. Every bench simulates
 the whole drawn core (bias, ctrl and array), extracted with its wiring capacitance,
 except the loop bench, which builds the winner from its leaves and loads every one of
@@ -94,34 +94,34 @@ its nets with the wiring read from the extracted core. Corners are tt
 | winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | |
 | core_winner_30mv (signoff/bagwin_core.toml), the whole drawn core | correct | correct at all six points | |
-| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 3.29 mV (3.28 mV at vrest 1.4) | tt, vrest 0.9 |
-| decision_time | at most 1.5 us | 0.687 us | ss_cold, vwin 1.4 |
+| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 2.76 mV (2.74 mV at vrest 1.4) | tt, vrest 0.9 |
+| decision_time | at most 1.5 us | 0.694 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
-| active_current, mean over a decision | at most 60 uA | 42.8 uA | tt |
-| powerdown_current | at most 200 nA | 1.61 nA | ff_hot |
-| loop_stability | at least 45 deg | 53.6 deg | ff_hot, vwin 1.4 |
+| active_current, mean over a decision | at most 60 uA | 42.5 uA | tt |
+| powerdown_current | at most 200 nA | 1.71 nA | ff_hot |
+| loop_stability | at least 45 deg | 53.7 deg | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
-| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 7.73 % (model 0.584 us, transistors 0.542 us) | tt |
+| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 7.24 % (model 0.587 us, transistors 0.547 us) | tt |
 | sequencer_bench, bagwin_seq in d_cosim around the model | 0 failures | 0 of 166 checks | |
 | flow_routing | 0 violations | 0 | |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.79 ns, 0.367 ns | |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.59 ns, 0.095 ns | |
-| offset_tight (project row), the offset row's run | at most 4 mV at tt | 3.29 mV, 3.28 mV | tt, vrest 0.9 |
-| decision_worst (project row) | at most 0.8 us at every corner | 0.687 us | ss_cold, vwin 1.4 |
-| model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.584 us | tt |
-| bias_settle (project row) | at most 1.0 us | 0.814 us | ss_cold |
-| phase_current (project row), largest phase mean | at most 60 uA at tt | 57.5 uA (compete) | tt |
-| active_current_tie (project row), eight equal scores at 0.9, 1.15 and 1.4 V | at most 60 uA at tt | 57.6 uA (56.7, 55.6 uA) | tt, vwin 0.9 |
-| active_current_crowd (project row), seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 52.9 uA (50.7 uA) | tt, vwin 0.9 |
+| offset_tight (project row), the offset row's run | at most 4 mV at tt | 2.76 mV, 2.74 mV | tt, vrest 0.9 |
+| decision_worst (project row) | at most 0.8 us at every corner | 0.694 us | ss_cold, vwin 1.4 |
+| model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.587 us | tt |
+| bias_settle (project row) | at most 1.0 us | 0.836 us | ss_cold |
+| phase_current (project row), largest phase mean | at most 60 uA at tt | 57.1 uA (compete) | tt |
+| active_current_tie (project row), eight equal scores at 0.9, 1.15 and 1.4 V | at most 60 uA at tt | 57.5 uA (56.6, 55.5 uA) | tt, vwin 0.9 |
+| active_current_crowd (project row), seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 52.8 uA (50.6 uA) | tt, vwin 0.9 |
 | winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.156, 0.302, 0.474 V | ss_cold |
 | output_pfet_* (project rows), 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.275, 0.379, 0.483 V | ss_cold |
-| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.217, 0.239, 0.268 V | ss_cold |
-| decision_time_fast (stretch) | at most 0.3 us | 0.542 us, missed | tt, vwin 1.4 |
+| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.214, 0.234, 0.261 V | ss_cold |
+| decision_time_fast (stretch) | at most 0.3 us | 0.547 us, missed | tt, vwin 1.4 |
 | resolution_15mv (stretch) | correct in every sample | 30 of 30 samples correct | tt, vwin 1.15 |
 
 The drawn array and the whole drawn core pass DRC and LVS, the core's LEF passes
 signoff's lef check, and both layout faults are caught. The energy of one
-decision is 239 pJ at tt (192 at ss_cold, 294 at ff_hot). Eight equal scores at 1.15 V,
+decision is 237 pJ at tt (191 at ss_cold, 293 at ff_hot). Eight equal scores at 1.15 V,
 the worst pattern, draw 56.4 uA over a decision at tt on the system bench (48.4 uA at
 ss_cold, 65.4 uA at ff_hot; `make tie8-current`, commit cabcbce). The crossing runs
 outside CI (`make crossings`, commit 6f68ce0, not run again since) met every limit and
@@ -141,7 +141,7 @@ make test    # the Python and logic tests, then the whole sign-off
 signoff/bagwin_array.toml (kind analog: DRC, LVS and extraction of the drawn array, with
 array_winner_30mv), signoff/bagwin_core.toml (kind analog: DRC, LVS, extraction and the
 LEF abstract of the whole drawn core, with core_winner_30mv) and signoff/bagwin.toml
-(every other row, on the extracted array).
+(every other row, on the whole extracted core).
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the list of open items in signoff/pending, which the run prints. SIGNOFF
 FAIL fails the build.

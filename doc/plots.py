@@ -59,7 +59,7 @@ def plot_decision(decide_runs, out):
     shown = (t > start - 0.1e-6) & (t < start + 1.4e-6)
     figure, axes = new_figure()
     for k in range(CHANNELS):
-        g = column(waves, f"v(xcore.xarray.xcell{k}_g)")
+        g = column(waves, f"v(xcore.xarray_xcell{k}_g)")
         score = column(waves, f"v(score{k})")
         level = score[np.searchsorted(t, start)]
         axes.plot((t[shown] - start) * 1e6, g[shown], lw=1.2 if k == 3 else 0.8,
@@ -68,7 +68,7 @@ def plot_decision(decide_runs, out):
     axes.axhline(0.48, color="0.5", lw=0.6, ls=":")
     axes.set_xlabel("time from compete (us)")
     axes.set_ylabel("V")
-    axes.set_title("Decision at tt, scores 30 mV apart, winner 1.4 V on channel 3 (extracted array)", fontsize=9)
+    axes.set_title("Decision at tt, scores 30 mV apart, winner 1.4 V on channel 3 (extracted core)", fontsize=9)
     axes.legend(fontsize=7, ncol=3)
     save(figure, out / "decision.png")
 
@@ -101,7 +101,7 @@ def run_model(root):
 
 def plot_separation(decide_runs, model_runs, out):
     figure, axes = new_figure()
-    curves = [("transistors, extracted array", decide_runs, "decide", "decide.txt", "o-"),
+    curves = [("transistors, extracted core", decide_runs, "decide", "decide.txt", "o-"),
               ("model bagwin_wta", model_runs, "model_decide", "model_decide.txt", "s--")]
     for label, root, bench, file_name, style in curves:
         points = separation_curve(root, bench, "tt*vwin_1.4*", file_name)
@@ -133,7 +133,7 @@ def plot_offset(offset_runs, out):
     axes.set_yticks([0, 1], ["0.9 V", "1.4 V"])
     axes.set_ylim(-0.6, 1.9)
     axes.set_xlabel("input-referred offset of cell 0 (mV)")
-    axes.set_title("Offset over the fixed-seed mismatch run at tt (extracted array), limit sigma 6 mV", fontsize=9)
+    axes.set_title("Offset over the fixed-seed mismatch run at tt (extracted core), limit sigma 6 mV", fontsize=9)
     axes.legend(fontsize=8, loc="upper left")
     save(figure, out / "offset.png")
 
@@ -156,7 +156,7 @@ def plot_current(system_runs, out):
     axes.set_xlabel("time from power-up of the core (us)")
     axes.set_ylabel("uA")
     axes.set_ylim(0, 120)
-    axes.set_title("Analog supply current over one decision at tt (system bench, extracted array, "
+    axes.set_title("Analog supply current over one decision at tt (system bench, extracted core, "
                    "edges clipped)", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     save(figure, out / "current.png")

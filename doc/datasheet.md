@@ -178,7 +178,7 @@ commit aee3e80, on the whole extracted core). The current by block and phase is 
 ## Curves
 
 The decision at tt with the winner at 1.4 V on channel 3 and the other scores 30 mV
-apart, from the decide bench on the extracted array (`make plots`, commit 041dac5). Every
+apart, from the decide bench on the whole extracted core (`make plots`, commit cdd74c6). Every
 g starts at its own score, preset while the gates sample. From the edge of compete the
 winner's g settles a few millivolts while each loser slides down, the runner-up last,
 and the runner-up's fall through the squarer's threshold sets the decision time.
@@ -186,18 +186,19 @@ and the runner-up's fall through the squarer's threshold sets the decision time.
 ![Decision transient](decision.png)
 
 Decision time against the separation of the scores at tt, from the extracted array and
-from the model on the same stimulus (`make plots`, commit 041dac5). From 15 mV up both decide inside the 1.4 us
-window, and at 10 mV the runner-up is still hot when the window closes.
+from the model on the same stimulus (`make plots`, commit cdd74c6). The transistors decide
+inside the 1.4 us window from 10 mV up (1.26 us at 10 mV), the model from 15 mV up, and at
+5 mV the runner-up is still hot when the window closes.
 
 ![Decision time against separation](separation.png)
 
 The offset samples of the offset row at both rest levels, from the CI run of commit
-cabcbce above.
+aee3e80 above.
 
 ![Offset samples](offset.png)
 
 VDDA's current over one decision at tt with the phase means, from the system bench on the
-extracted array (`make plots`, commit 041dac5). Each OTA runs on one tail unit until hold,
+whole extracted core (`make plots`, commit cdd74c6). Each OTA runs on one tail unit until hold,
 where the second joins, and on all three from compete on. The edges of the controls are clipped.
 
 ![Supply current by phase](current.png)

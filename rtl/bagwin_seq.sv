@@ -2,23 +2,24 @@
 `timescale 1ns / 1ps
 
 module bagwin_seq #(
+    parameter int CHANNELS       = 8,     // 16 for a cascade of two cores
     parameter int SETTLE_CYCLES  = 10,
     parameter int BOOST_CYCLES   = 4,
     parameter int SAMPLE_CYCLES  = 4,
     parameter int HOLD_CYCLES    = 1,
     parameter int COMPETE_CYCLES = 14
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       pu,
-    input  logic [7:0] hot,
-    output logic       ana_pu,
-    output logic       ana_boost,
-    output logic       ana_sample,
-    output logic       ana_compete,
-    output logic [7:0] code,
-    output logic       done,
-    output logic       tie
+    input  logic                clk,
+    input  logic                rst_n,
+    input  logic                pu,
+    input  logic [CHANNELS-1:0] hot,
+    output logic                ana_pu,
+    output logic                ana_boost,
+    output logic                ana_sample,
+    output logic                ana_compete,
+    output logic [CHANNELS-1:0] code,
+    output logic                done,
+    output logic                tie
 );
 
     typedef enum logic [2:0] {
@@ -45,7 +46,7 @@ module bagwin_seq #(
     logic [COUNT_BITS-1:0] count, count_next;
     logic                  start, capture, copy;
     logic                  pu_q, boost_q, sample_q, compete_q;
-    logic [7:0]            rank;
+    logic [CHANNELS-1:0]   rank;
 
     // RESET SYNCHRONISER
     always_ff @(posedge clk or negedge rst_n)

@@ -7,12 +7,17 @@ IVERILOG := iverilog -g2012 -Wall
 
 rtl: cosim
 
-# d_cosim loads this image, so the module is its only root
-cosim: $(RTL_BUILD)/bagwin_seq.vvp
+# d_cosim loads these images, so the module is each one's only root
+cosim: $(RTL_BUILD)/bagwin_seq.vvp $(RTL_BUILD)/bagwin_seq16.vvp
 
 $(RTL_BUILD)/bagwin_seq.vvp: $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s bagwin_seq -o $@ $(SEQ_RTL)
+
+# Sixteen channels, for a cascade of two cores
+$(RTL_BUILD)/bagwin_seq16.vvp: $(SEQ_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s bagwin_seq -P bagwin_seq.CHANNELS=16 -o $@ $(SEQ_RTL)
 
 $(RTL_BUILD)/%_tb.vvp: tests/rtl/%_tb.sv $(SEQ_RTL)
 	@mkdir -p $(@D)

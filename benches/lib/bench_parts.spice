@@ -9,6 +9,34 @@ iset pg 0 {iref_ua*1u}
 xout ibias pg VDDA VDDA sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bench_reference
 
+* REFERENCE OF A CASCADE
+* One reference for both cores of a cascade, through a two-output mirror whose ratio error
+* is 5 %. split=1 gives ibias_a the larger share, split=-1 gives it to ibias_b. Each output
+* sits on its own core's supply, so that supply carries the current its core takes.
+.subckt bench_reference_pair VDDA_A VDDA_B vref ibias_a ibias_b split=0
+xdiode pg pg vref vref sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+iset pg 0 {iref_ua*1u}
+xout_a ibias_a pg VDDA_A VDDA_A sky130_fd_pr__pfet_01v8 L=2 W={2*(1+0.025*split)} nf=1
++ ad={0.29*2*(1+0.025*split)} as={0.29*2*(1+0.025*split)} pd={2*(2*(1+0.025*split)+0.29)} ps={2*(2*(1+0.025*split)+0.29)}
+xout_b ibias_b pg VDDA_B VDDA_B sky130_fd_pr__pfet_01v8 L=2 W={2*(1-0.025*split)} nf=1
++ ad={0.29*2*(1-0.025*split)} as={0.29*2*(1-0.025*split)} pd={2*(2*(1-0.025*split)+0.29)} ps={2*(2*(1-0.025*split)+0.29)}
+.ends bench_reference_pair
+
+* VCOM JOINING WIRE
+* The wire between the vcom pins of a cascade's two cores: 500 um of met4, 1 um wide, the
+* longest the datasheet allows, as three pi sections. Per um it carries 56 mohm and
+* 95.5 aF (area 10.7 aF/um2 and two edges at 42.4 aF/um), the kit's Magic extraction
+* values at their high corner.
+.subckt bench_vcom_wire end_a end_b
+cwire0 end_a 0 7.96f
+rwire0 end_a mid0 9.33
+cwire1 mid0 0 15.92f
+rwire1 mid0 mid1 9.33
+cwire2 mid1 0 15.92f
+rwire2 mid1 end_b 9.33
+cwire3 end_b 0 7.96f
+.ends bench_vcom_wire
+
 * CONTROL DRIVER
 * One sequencer output as the chip gives it: a kit buffer on VDDD. A second pulse from
 * t_rise2 to t_fall2 is left beyond any run unless asked for.

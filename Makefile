@@ -34,7 +34,7 @@ CORE_LEF := build/layout/bagwin_core.lef
 .PHONY: layout
 layout: netlists $(LAYOUT_GDS) $(LEAF_GDS) $(CORE_GDS) $(CORE_LEF)
 
-$(LAYOUT_GDS): layout/bagwin_array.tcl spice/bagwin_cell.spice $(NETLISTS)
+$(LAYOUT_GDS): layout/bagwin_array.tcl layout/draw.tcl spice/bagwin_cell.spice $(NETLISTS)
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bagwin_array.tcl >build/layout/magic.log 2>&1 \
@@ -42,7 +42,7 @@ $(LAYOUT_GDS): layout/bagwin_array.tcl spice/bagwin_cell.spice $(NETLISTS)
 	@grep '^bagwin_array:' build/layout/magic.log
 	@test -s $@
 
-$(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl build/xschem/%.spice
+$(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl layout/draw.tcl build/xschem/%.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
@@ -50,7 +50,7 @@ $(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl build/xschem/%.spi
 	@test -s $@
 
 # The core reads its children's GDS and writes its LEF in the same run.
-$(CORE_GDS) $(CORE_LEF) &: layout/bagwin_core.tcl spice/bagwin_core.spice spice/bagwin_array.spice $(LAYOUT_GDS) $(LEAF_GDS)
+$(CORE_GDS) $(CORE_LEF) &: layout/bagwin_core.tcl layout/draw.tcl spice/bagwin_core.spice spice/bagwin_array.spice $(LAYOUT_GDS) $(LEAF_GDS)
 	@rm -f $(CORE_GDS) $(CORE_LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bagwin_core.tcl >build/layout/bagwin_core.log 2>&1 \
 	  || { cat build/layout/bagwin_core.log; exit 1; }

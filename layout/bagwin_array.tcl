@@ -26,39 +26,19 @@ set tap_height 1.0
 set tap_space 0.45
 set well_margin 0.5
 
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 proc fail {message} {
     puts stderr "bagwin_array: $message"
     exit 1
 }
 
-# NETLIST READING
-proc read_spice {path} {
-    if {![file readable $path]} { fail "can't read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-    return [split $text \n]
-}
+source layout/draw.tcl
 
-proc param {line key} {
-    if {[regexp "(?:^|\\s)$key=(\[0-9.eE+-\]+)(?:\\s|$)" $line -> value]} { return $value }
-    return ""
-}
+# NETLIST READING
 
 # Each leaf device becomes a dict: kind, pins, w, l, nf (MOS) or w, l (capacitor and resistor).
 proc read_leaf {leaf} {
     global leaf_dir leaf_ports devices
-    set lines [read_spice $leaf_dir/bagwin_$leaf.spice]
+    set lines [spice_lines $leaf_dir/bagwin_$leaf.spice]
     set found 0
     foreach line $lines {
         set line [string trim $line]
@@ -98,7 +78,7 @@ proc read_leaf {leaf} {
 # Leaf ports map to the cell's nets; inner nets keep the leaf's name as a prefix.
 proc read_cell {} {
     global cell_ports leaf_nets
-    foreach line [read_spice spice/bagwin_cell.spice] {
+    foreach line [spice_lines spice/bagwin_cell.spice] {
         set line [string trim $line]
         if {[regexp -nocase {^\.subckt\s+bagwin_cell\s+(.*)$} $line -> ports]} {
             set cell_ports [regexp -all -inline {\S+} $ports]
@@ -752,23 +732,6 @@ proc device_draw {kind x y args} {
 }
 
 # Attachment points per track: attach(channel,net) holds x positions.
-proc via1_at {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2_at {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3_at {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 proc strap {x y_from channel net} {
     global track_y strap_width attach

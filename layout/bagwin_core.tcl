@@ -18,29 +18,12 @@ set column_order {
     sample compete pu boost ibias VSSA vbn vbp VDDA pu_b enable cmp_b s s_b pre_b cmp hold
 }
 
-proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 proc fail {message} {
     puts stderr "bagwin_core: $message"
     exit 1
 }
 
-proc via2_at {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3_at {x y} {
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+source layout/draw.tcl
 
 proc via4_at {x y} {
     global escape_pad escape_width
@@ -52,15 +35,6 @@ proc via4_at {x y} {
 }
 
 # NETLIST READING
-proc spice_lines {path} {
-    if {![file readable $path]} { fail "can't read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-    return [split $text \n]
-}
-
 proc subckt_ports {name} {
     foreach path [list spice/$name.spice build/xschem/$name.spice] {
         if {![file exists $path]} continue

@@ -1,27 +1,19 @@
-# NETLIST READING
-proc leaf_fail {cell message} {
+proc fail {message} {
+    global cell
     puts stderr "$cell: $message"
     exit 1
 }
 
-proc leaf_param {line key} {
-    if {[regexp "(?:^|\\s)$key=(\[0-9.eE+-\]+)(?:\\s|$)" $line -> value]} { return $value }
-    return ""
-}
+source layout/draw.tcl
 
+# NETLIST READING
 # Returns a dict with the subcircuit's ports and, in netlist order, one record
 # per device: kind (n or p), pins (d g s b), w, l and nf.
 proc read_leaf {path cell} {
-    if {![file readable $path]} { leaf_fail $cell "can't read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
-
     set ports ""
     set devices [dict create]
     set inside 0
-    foreach line [split $text \n] {
+    foreach line [spice_lines $path] {
         set line [string trim $line]
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> names]} {
             set ports [regexp -all -inline {\S+} $names]
@@ -37,17 +29,17 @@ proc read_leaf {path cell} {
         switch -- $model {
             sky130_fd_pr__nfet_01v8 { set kind n }
             sky130_fd_pr__pfet_01v8 { set kind p }
-            default { leaf_fail $cell "$name: model $model is not drawn" }
+            default { fail "$name: model $model is not drawn" }
         }
         foreach key {m mult} {
-            set count [leaf_param $line $key]
-            if {$count ne "" && $count != 1} { leaf_fail $cell "$name: $key=$count is not drawn" }
+            set count [param $line $key]
+            if {$count ne "" && $count != 1} { fail "$name: $key=$count is not drawn" }
         }
-        set nf [leaf_param $line nf]
+        set nf [param $line nf]
         dict set devices $name [dict create kind $kind pins [lrange $words 0 3] \
-            w [leaf_param $line W] l [leaf_param $line L] nf [expr {$nf eq "" ? 1 : $nf}]]
+            w [param $line W] l [param $line L] nf [expr {$nf eq "" ? 1 : $nf}]]
     }
-    if {$ports eq ""} { leaf_fail $cell "no subcircuit $cell in $path" }
+    if {$ports eq ""} { fail "no subcircuit $cell in $path" }
     return [dict create ports $ports devices $devices]
 }
 
@@ -69,25 +61,6 @@ set tap_width 0.5
 set tap_height 1.0
 set tap_space 0.45
 
-proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc via1_at {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2_at {x y} {
-    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
 proc width_of {net} {
     global track_width power_width
     return [expr {$net in {VDDA VSSA} ? $power_width : $track_width}]
@@ -106,10 +79,10 @@ proc pack_row {names kind} {
             set half [expr {$tap_width / 2.0}]
             set item [dict create tap 1 net [expr {$kind eq "n" ? "VSSA" : "VDDA"}]]
         } else {
-            if {![dict exists $devices $name]} { leaf_fail $cell "placement names $name, which the netlist lacks" }
+            if {![dict exists $devices $name]} { fail "placement names $name, which the netlist lacks" }
             set device [dict get $devices $name]
-            if {[dict get $device kind] ne $kind} { leaf_fail $cell "$name is not in the $kind row" }
-            if {[dict get $device nf] != 1} { leaf_fail $cell "$name: nf [dict get $device nf] is not drawn" }
+            if {[dict get $device kind] ne $kind} { fail "$name is not in the $kind row" }
+            if {[dict get $device nf] != 1} { fail "$name: nf [dict get $device nf] is not drawn" }
             lassign [dict get $device pins] drain gate source body
             set half [expr {[dict get $device l] / 2.0 + 0.29}]
             set item [dict create name $name w [dict get $device w] l [dict get $device l] \
@@ -131,7 +104,7 @@ lassign [pack_row $row_n n] items_n width_n
 lassign [pack_row $row_p p] items_p width_p
 set placed [concat $row_n $row_p]
 dict for {name device} $devices {
-    if {$name ni $placed} { leaf_fail $cell "$name has no place in a row" }
+    if {$name ni $placed} { fail "$name has no place in a row" }
 }
 set width [expr {max($width_n, $width_p) + 0.6}]
 
@@ -147,7 +120,7 @@ proc channel_nets {items diff_channel gate_channel} {
         lappend channel_of([dict get $item left]) $diff_channel
         lappend channel_of([dict get $item right]) $diff_channel
         lappend channel_of([dict get $item gate]) $gate_channel
-        if {[dict get $item body] ni {VDDA VSSA}} { leaf_fail $::cell "[dict get $item name]: body is not a supply" }
+        if {[dict get $item body] ni {VDDA VSSA}} { fail "[dict get $item name]: body is not a supply" }
     }
 }
 channel_nets $items_n c1 c2
@@ -158,7 +131,7 @@ if {$shielded ne ""} {
 }
 foreach net [array names channel_of] { set channel_of($net) [lsort -unique $channel_of($net)] }
 foreach port $ports {
-    if {![info exists channel_of($port)]} { leaf_fail $cell "port $port reaches no device" }
+    if {![info exists channel_of($port)]} { fail "port $port reaches no device" }
 }
 
 # Shielded lines take the bottom of each channel with a supply track above them,
@@ -220,7 +193,7 @@ foreach net [lsort [array names channel_of]] {
         foreach other $taken { if {abs($x - $other) < $column_pitch} { set free 0; break } }
         if {$free} break
     }
-    if {!$free} { leaf_fail $cell "no room for the $net column" }
+    if {!$free} { fail "no room for the $net column" }
     set link_x($net) $x
     lappend taken $x
 }

@@ -23,10 +23,15 @@ $(RTL_BUILD)/%_tb.vvp: tests/rtl/%_tb.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -s $*_tb -o $@ $(SEQ_RTL) $<
 
-# TESTS
-# vvp -N turns the benches' $stop into a non-zero exit.
-reset: $(RTL_BUILD)/bagwin_seq_reset_tb.vvp
-	vvp -N $< </dev/null
+$(RTL_BUILD)/%_tb16.vvp: tests/rtl/%_tb.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -s $*_tb -P $*_tb.CHANNELS=16 -o $@ $(SEQ_RTL) $<
 
-seq-test: $(RTL_BUILD)/bagwin_seq_tb.vvp
-	vvp -N $< </dev/null
+# TESTS
+# vvp -N turns the benches' $stop into a non-zero exit. Both widths run even after the
+# first fails, so each prints its figure.
+reset: $(RTL_BUILD)/bagwin_seq_reset_tb.vvp $(RTL_BUILD)/bagwin_seq_reset_tb16.vvp
+	@status=0; for image in $^; do vvp -N $$image </dev/null || status=1; done; exit $$status
+
+seq-test: $(RTL_BUILD)/bagwin_seq_tb.vvp $(RTL_BUILD)/bagwin_seq_tb16.vvp
+	@status=0; for image in $^; do vvp -N $$image </dev/null || status=1; done; exit $$status

@@ -1,24 +1,26 @@
 // Reset test of bagwin_seq with unknown and random inputs.
 `timescale 1ns / 1ps
 
-module bagwin_seq_reset_tb;
+module bagwin_seq_reset_tb #(
+    parameter int CHANNELS = 8
+);
 
     localparam int TRIALS = 40;
     localparam int CYCLES_AFTER = 80;
-    localparam int OUTPUT_BITS = 14;
+    localparam int OUTPUT_BITS = CHANNELS + 6;
 
-    logic       clk, rst_n, pu;
-    logic [7:0] hot;
-    logic       ana_pu, ana_boost, ana_sample, ana_compete;
-    logic [7:0] code;
-    logic       done, tie;
+    logic                clk, rst_n, pu;
+    logic [CHANNELS-1:0] hot;
+    logic                ana_pu, ana_boost, ana_sample, ana_compete;
+    logic [CHANNELS-1:0] code;
+    logic                done, tie;
 
     logic [OUTPUT_BITS-1:0] outputs;
     logic [OUTPUT_BITS-1:0] unknown_seen = '0;
     int                     seed = 1729;
     int                     unknown_outputs;
 
-    bagwin_seq dut (.*);
+    bagwin_seq #(.CHANNELS(CHANNELS)) dut (.*);
 
     assign outputs = {ana_pu, ana_boost, ana_sample, ana_compete, code, done, tie};
 
@@ -49,7 +51,7 @@ module bagwin_seq_reset_tb;
             for (int step = 0; step < 6; step++) begin
                 clk = ($random(seed) % 3 == 0) ? 1'bx : 1'($random(seed));
                 pu  = ($random(seed) % 3 == 0) ? 1'bx : 1'($random(seed));
-                hot = ($random(seed) % 2 == 0) ? 'x : 8'($random(seed));
+                hot = ($random(seed) % 2 == 0) ? 'x : CHANNELS'($random(seed));
                 #13;
                 check_outputs();
             end
@@ -76,7 +78,9 @@ module bagwin_seq_reset_tb;
         end
 
         unknown_outputs = $countones(unknown_seen);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        // The eight-channel figure keeps its name, which a locked row reads.
+        if (CHANNELS == 8) $display("unknown_outputs = %0d", unknown_outputs);
+        else               $display("unknown_outputs_%0d = %0d", CHANNELS, unknown_outputs);
         if (unknown_outputs != 0) begin
             $display("unknown (ana_pu ana_boost ana_sample ana_compete code done tie) = %b",
                      unknown_seen);

@@ -3,16 +3,18 @@
 
 // Hot outputs of the core: low unless the core is powered and competing, all
 // high shortly after compete rises, then the result after decide_ns.
-module hot_stand_in (
-    input  logic       ana_pu,
-    input  logic       ana_compete,
-    output logic [7:0] hot
+module hot_stand_in #(
+    parameter int CHANNELS = 8
+) (
+    input  logic                ana_pu,
+    input  logic                ana_compete,
+    output logic [CHANNELS-1:0] hot
 );
-    real         rise_ns   = 20.0;
-    real         decide_ns = 600.0;
-    logic [7:0]  result    = 8'b0000_0100;
-    int unsigned race      = 0;
-    logic        active;
+    real                 rise_ns   = 20.0;
+    real                 decide_ns = 600.0;
+    logic [CHANNELS-1:0] result    = 'b0000_0100;
+    int unsigned         race      = 0;
+    logic                active;
 
     assign active = ana_pu & ana_compete;
 
@@ -36,7 +38,9 @@ module hot_stand_in (
 endmodule
 
 
-module bagwin_seq_tb;
+module bagwin_seq_tb #(
+    parameter int CHANNELS = 8
+);
 
     localparam real PERIOD = 100.0;
     localparam int  SETTLE_CYCLES  = 10;
@@ -47,19 +51,20 @@ module bagwin_seq_tb;
     localparam int  ACTIVE_CYCLES  = SETTLE_CYCLES + SAMPLE_CYCLES + HOLD_CYCLES + COMPETE_CYCLES + 2;
     localparam int  DONE_CYCLES    = ACTIVE_CYCLES - 1;     // ana_pu rise to done rise
 
-    logic       clk = 1'b0;
-    logic       clock_on = 1'b1;
-    logic       rst_n;
-    logic       pu;
-    logic [7:0] hot;
-    logic       ana_pu, ana_boost, ana_sample, ana_compete;
-    logic [7:0] code;
-    logic       done, tie;
+    logic                clk = 1'b0;
+    logic                clock_on = 1'b1;
+    logic                rst_n;
+    logic                pu;
+    logic [CHANNELS-1:0] hot;
+    logic                ana_pu, ana_boost, ana_sample, ana_compete;
+    logic [CHANNELS-1:0] code;
+    logic                done, tie;
 
     int passed = 0;
     int failed = 0;
 
     bagwin_seq #(
+        .CHANNELS      (CHANNELS),
         .SETTLE_CYCLES (SETTLE_CYCLES),
         .BOOST_CYCLES  (BOOST_CYCLES),
         .SAMPLE_CYCLES (SAMPLE_CYCLES),
@@ -67,7 +72,7 @@ module bagwin_seq_tb;
         .COMPETE_CYCLES(COMPETE_CYCLES)
     ) dut (.*);
 
-    hot_stand_in core (.ana_pu, .ana_compete, .hot);
+    hot_stand_in #(.CHANNELS(CHANNELS)) core (.ana_pu, .ana_compete, .hot);
 
     // CLOCK
     always begin
@@ -86,11 +91,11 @@ module bagwin_seq_tb;
 
     // MONITORS
     // One entry per cycle of ana_pu, sampled mid-cycle: {boost, sample, compete}.
-    logic [2:0]  trace[$];
-    int          done_rises = 0;
-    realtime     pu_rise_time, ana_pu_rise_time, done_rise_time;
-    logic [7:0]  code_at_done;
-    logic        tie_at_done;
+    logic [2:0]          trace[$];
+    int                  done_rises = 0;
+    realtime             pu_rise_time, ana_pu_rise_time, done_rise_time;
+    logic [CHANNELS-1:0] code_at_done;
+    logic                tie_at_done;
 
     always @(negedge clk)
         if (ana_pu) trace.push_back({ana_boost, ana_sample, ana_compete});
@@ -148,7 +153,7 @@ module bagwin_seq_tb;
     endtask
 
     // Raise pu mid-cycle and wait until the decision has finished.
-    task automatic decide(input logic [7:0] result, input real decide_ns);
+    task automatic decide(input logic [CHANNELS-1:0] result, input real decide_ns);
         core.result = result;
         core.decide_ns = decide_ns;
         @(negedge clk);
@@ -164,7 +169,7 @@ module bagwin_seq_tb;
         check(done === 1'b0, "done low at once when pu falls");
     endtask
 
-    task automatic check_decision(input logic [7:0] result, input string what);
+    task automatic check_decision(input logic [CHANNELS-1:0] result, input string what);
         check(trace_is_decision(), {what, ": phase sequence and counts"});
         check(code === result && code_at_done === result, {what, ": code"});
         check(done === 1'b1, {what, ": done"});
@@ -172,17 +177,22 @@ module bagwin_seq_tb;
         check(controls_low(), {what, ": power-down after the decision"});
     endtask
 
+    function automatic logic [CHANNELS-1:0] hot_channel(input int channel);
+        hot_channel = '0;
+        hot_channel[channel] = 1'b1;
+    endfunction
+
     initial begin
-        logic [7:0] old_code;
-        logic       old_tie;
-        int         rises_before;
+        logic [CHANNELS-1:0] old_code;
+        logic                old_tie;
+        int                  rises_before;
 
         // RESET
         #5;
         rst_n = 1'b0;
         pu = 1'b0;
         #25;
-        check(code === 8'h00 && done === 1'b0 && tie === 1'b0 && controls_low(), "outputs cleared in reset");
+        check(code === '0 && done === 1'b0 && tie === 1'b0 && controls_low(), "outputs cleared in reset");
         wait_cycles(3);
         rst_n = 1'b1;
         wait_cycles(5);
@@ -216,7 +226,7 @@ module bagwin_seq_tb;
         drop_pu();
         settle_down();
         decide(8'b0000_0001, COMPETE_CYCLES * PERIOD + 5.0);
-        check(code === 8'hFF && tie === 1'b1 && done === 1'b1, "result just after the capture edge: all hot, tie");
+        check(code === '1 && tie === 1'b1 && done === 1'b1, "result just after the capture edge: all hot, tie");
         drop_pu();
         settle_down();
 
@@ -387,18 +397,67 @@ module bagwin_seq_tb;
         #17;
         rst_n = 1'b0;
         #1;
-        check(controls_low() && code === 8'h00 && done === 1'b0 && tie === 1'b0, "reset clears at once");
+        check(controls_low() && code === '0 && done === 1'b0 && tie === 1'b0, "reset clears at once");
         wait_cycles(3);
         pu = 1'b0;
         wait_cycles(2);
         rst_n = 1'b1;
         wait_cycles(10);
-        check(controls_low() && code === 8'h00 && done === 1'b0, "idle after reset");
+        check(controls_low() && code === '0 && done === 1'b0, "idle after reset");
         trace.delete();
         decide(8'b0000_1000, 600.0);
         check_decision(8'b0000_1000, "decision after reset");
         drop_pu();
         settle_down();
+
+        // CASCADE OF TWO CORES
+        // Each result below needs the upper eight bits, so a rank, code or tie that stops at
+        // the first core's channels shows here.
+        if (CHANNELS > 8) begin
+            for (int channel = 8; channel < CHANNELS; channel++) begin
+                decide(hot_channel(channel), 600.0);
+                check_decision(hot_channel(channel), $sformatf("winner on upper channel %0d", channel));
+                drop_pu();
+                settle_down();
+            end
+
+            decide(hot_channel(3) | hot_channel(12), 600.0);
+            check_decision(hot_channel(3) | hot_channel(12), "tie across the two cores");
+            drop_pu();
+            settle_down();
+            decide(hot_channel(9) | hot_channel(14), 600.0);
+            check_decision(hot_channel(9) | hot_channel(14), "tie inside the upper core");
+            drop_pu();
+            settle_down();
+            decide(hot_channel(CHANNELS - 1), 600.0);
+            check_decision(hot_channel(CHANNELS - 1), "upper winner before no hot bit");
+            drop_pu();
+            settle_down();
+            decide('0, 600.0);
+            check_decision('0, "no hot bit across both cores");
+            drop_pu();
+            settle_down();
+
+            // Back to back, the winner moving from the lower core to the upper one and back
+            decide(hot_channel(2), 600.0);
+            check_decision(hot_channel(2), "lower winner before a move");
+            drop_pu();
+            wait_cycles(1);
+            trace.delete();
+            rises_before = done_rises;
+            decide(hot_channel(13), 600.0);
+            check(done_rises == rises_before + 1 && code_at_done === hot_channel(13),
+                  "winner moved to the upper core: new code at the first done");
+            check_decision(hot_channel(13), "winner moved to the upper core");
+            drop_pu();
+            wait_cycles(1);
+            trace.delete();
+            decide(hot_channel(5), 600.0);
+            check(code_at_done === hot_channel(5), "winner moved back: new code at the first done");
+            check_decision(hot_channel(5), "winner moved back to the lower core");
+            drop_pu();
+            settle_down();
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $stop(0);

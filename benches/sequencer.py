@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -7,11 +8,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches.loop_wiring import with_includes
-from measure.decide import CHANNELS, code_at
+from measure.decide import code_at
 from measure.waves import MeasureError, column, read_wrdata, value_at
 
-DECK = Path("benches/sequencer.sp")
-IMAGE = Path("build/rtl/bagwin_seq.vvp")
 WAVES = "sequencer.txt"
 
 CASES = {1: "staggered", 2: "exact tie", 3: "near tie", 4: "pu falls in compete",
@@ -36,8 +35,33 @@ TAIL = 0.5e-6              # run on after the last fall
 VWIN = 1.15
 STEP = 0.03
 NEAR = 0.002
-# Steps below the winner for the channels after it, so the runner-up sits just below.
-DISTANCE = (0, 2, 4, 6, 7, 5, 3, 1)
+
+
+@dataclass(frozen=True)
+class Width:
+    """What the bench needs at one channel count, and the channels that each case uses."""
+    deck: Path
+    image: Path
+    distance: tuple         # steps below the winner for the channels after it
+    staggered_decks: int
+    tie: tuple              # two channels at the same level
+    near: tuple             # (lower, higher) 2 mV apart
+    abort: tuple            # winners before and in the aborted decision
+    stopped: tuple          # winners of the three stopped-clock decisions
+    moved: tuple            # first and second winner back to back
+
+
+# The runner-up always sits one step below, on the channel before the winner. A cascade
+# puts channels 0-7 on its first core and 8-15 on its second, so its ties and moves cross
+# between them, and its lowest score stays inside the 0.9 V end of the input range.
+WIDTHS = {
+    8: Width(deck=Path("benches/sequencer.sp"), image=Path("build/rtl/bagwin_seq.vvp"),
+             distance=(0, 2, 4, 6, 7, 5, 3, 1), staggered_decks=1,
+             tie=(2, 5), near=(5, 6), abort=(4, 0), stopped=(7, 3, 1), moved=(2, 5)),
+    16: Width(deck=Path("benches/sequencer16.sp"), image=Path("build/rtl/bagwin_seq16.vvp"),
+              distance=(0, 2, 4, 6, 8, 8, 8, 8, 8, 8, 8, 8, 7, 5, 3, 1), staggered_decks=2,
+              tie=(3, 12), near=(6, 9), abort=(12, 0), stopped=(15, 3, 9), moved=(2, 13)),
+}
 
 CONTROLS = ("ana_pu", "ana_boost", "ana_sample", "ana_compete")
 
@@ -64,10 +88,11 @@ class Decision:
         return f"case {self.case} ({CASES[self.case]}), {self.label}"
 
 
-def staggered(winner, vwin=VWIN):
-    levels = [0.0] * CHANNELS
-    for offset, steps in enumerate(DISTANCE):
-        levels[(winner + offset) % CHANNELS] = round(vwin - steps * STEP, 6)
+def staggered(winner, channels=8, vwin=VWIN):
+    distance = WIDTHS[channels].distance
+    levels = [0.0] * channels
+    for offset, steps in enumerate(distance):
+        levels[(winner + offset) % channels] = round(vwin - steps * STEP, 6)
     return tuple(levels)
 
 
@@ -101,38 +126,51 @@ class Run:
         return self.decisions
 
 
-def plan():
-    """The decisions of each deck. The two decks run side by side, which halves the wall time."""
-    staggered_run, other_run = Run(), Run()
+def plan(channels=8):
+    """The decisions of each deck. The decks run side by side, which cuts the wall time."""
+    width = WIDTHS[channels]
+    staggered_runs = [Run() for _ in range(width.staggered_decks)]
+    other_run = Run()
+
+    def scores(winner):
+        return staggered(winner, channels)
 
     # STAGGERED
-    for winner in range(CHANNELS):
-        staggered_run.add(1, f"winner {winner}", staggered(winner), won(winner))
+    share = channels // width.staggered_decks
+    for winner in range(channels):
+        staggered_runs[winner // share].add(1, f"winner {winner}", scores(winner), won(winner))
 
     # TIES
     # An exact tie latches both tied channels, or neither, and sets tie.
-    other_run.add(2, "channels 2 and 5 equal", moved(staggered(5), 2, VWIN), ((0b0010_0100, 1), (0, 1)))
+    low, high = width.tie
+    other_run.add(2, f"channels {low} and {high} equal", moved(scores(high), low, VWIN),
+                  ((1 << low | 1 << high, 1), (0, 1)))
     # A near tie may go either way or tie, but never to a zero code without tie.
-    other_run.add(3, "channel 5 2 mV below 6", moved(staggered(6), 5, VWIN - NEAR),
-                  ((0b0100_0000, 0), (0b0010_0000, 0), (0b0110_0000, 1), (0, 1)))
+    low, high = width.near
+    other_run.add(3, f"channel {low} 2 mV below {high}", moved(scores(high), low, VWIN - NEAR),
+                  ((1 << high, 0), (1 << low, 0), (1 << low | 1 << high, 1), (0, 1)))
 
     # ABORT
     # pu stays low until after the aborted decision would have copied its result.
-    other_run.add(4, "decision before the abort", staggered(4), won(4))
-    other_run.add(4, "pu falls in compete", staggered(0), (), high=2.5e-6, low=0.9e-6)
+    before, aborted = width.abort
+    other_run.add(4, "decision before the abort", scores(before), won(before))
+    other_run.add(4, "pu falls in compete", scores(aborted), (), high=2.5e-6, low=0.9e-6)
 
     # STOPPED CLOCK
     # The clock stops low after a falling edge and restarts on a rising edge.
-    other_run.add(5, "clock stops after done", staggered(7), won(7), low=0.4e-6, stop=3.43e-6, restart=0.3e-6)
-    other_run.add(5, "clock stops in compete", staggered(3), (), high=2.6e-6, low=1.4e-6,
+    after_done, in_compete, again = width.stopped
+    other_run.add(5, "clock stops after done", scores(after_done), won(after_done), low=0.4e-6,
+                  stop=3.43e-6, restart=0.3e-6)
+    other_run.add(5, "clock stops in compete", scores(in_compete), (), high=2.6e-6, low=1.4e-6,
                   stop=2.43e-6, restart=1.0e-6)
-    other_run.add(5, "clock running again", staggered(1), won(1))
+    other_run.add(5, "clock running again", scores(again), won(again))
 
     # BACK TO BACK
-    other_run.add(6, "first winner", staggered(2), won(2), low=PERIOD)
-    other_run.add(6, "winner moved", staggered(5), won(5))
+    first, second = width.moved
+    other_run.add(6, "first winner", scores(first), won(first), low=PERIOD)
+    other_run.add(6, "winner moved", scores(second), won(second))
 
-    return [staggered_run.close(), other_run.close()]
+    return [run.close() for run in staggered_runs] + [other_run.close()]
 
 
 # STIMULUS
@@ -172,13 +210,14 @@ def pwl(name, node, points):
 
 
 def stimulus(decisions):
+    channels = len(decisions[0].scores)
     end = decisions[-1].next_rise
     stops = [decision.clock_stop for decision in decisions if decision.clock_stop]
     text = f".csparam t_stop={end + PERIOD:.6e}\n"
     text += pwl("vclk", "clk_source", clock_points(stops, end))
     text += pwl("vrst", "rst_source", [(0.0, "0"), (RESET_RELEASE, "0"), (RESET_RELEASE + EDGE, "{vddd}")])
     text += pwl("vpu", "pu_source", pu_points(decisions))
-    for channel in range(CHANNELS):
+    for channel in range(channels):
         text += pwl(f"vscore{channel}", f"score{channel}", score_points(decisions, channel))
     return text
 
@@ -187,11 +226,12 @@ def stimulus(decisions):
 class Reader:
     """Logic levels of the bench's digital outputs."""
 
-    def __init__(self, waves, threshold):
+    def __init__(self, waves, threshold, channels):
         self.t = column(waves, "time")
         self.threshold = threshold
+        self.channels = channels
         self.levels = {name: column(waves, f"v({name})") for name in ("pu", "done", "tie") + CONTROLS}
-        self.codes = [column(waves, f"v(code{k})") for k in range(CHANNELS)]
+        self.codes = [column(waves, f"v(code{k})") for k in range(channels)]
 
     def high(self, name, when):
         return value_at(self.t, self.levels[name], when) > self.threshold
@@ -206,9 +246,9 @@ class Reader:
         return code_at(self.t, self.codes, when, self.threshold), int(self.high("tie", when))
 
 
-def shown(result):
+def shown(result, channels):
     code, tie = result
-    return f"code {code:08b} tie {tie}"
+    return f"code {code:0{channels}b} tie {tie}"
 
 
 def check_decision(reader, decision, kept):
@@ -219,23 +259,26 @@ def check_decision(reader, decision, kept):
     checks = []
     rise, fall = decision.rise, decision.fall
 
+    def show(result):
+        return shown(result, reader.channels)
+
     if decision.aborted:
         in_compete = reader.high("ana_pu", fall - BEFORE) and reader.high("ana_compete", fall - BEFORE)
         checks.append((in_compete, "pu did not fall in compete"))
         checks.append((reader.low_over("done", rise, fall), "done rose in an aborted decision"))
         after = reader.result(decision.next_rise - BEFORE)
-        checks.append((after == kept, f"{shown(after)} after the abort, {shown(kept)} before it"))
+        checks.append((after == kept, f"{show(after)} after the abort, {show(kept)} before it"))
     else:
         checks.append((reader.low_over("done", rise, rise + DONE_EARLIEST),
                        f"done high within {DONE_EARLIEST * 1e6:.1f} us of pu rising"))
         checks.append((reader.high("done", rise + DONE_LATEST),
                        f"done not high {DONE_LATEST * 1e6:.1f} us after pu rose"))
         first = reader.result(rise + DONE_LATEST)
-        wanted = " or ".join(shown(result) for result in decision.accepted)
-        checks.append((first in decision.accepted, f"{shown(first)}, expected {wanted}"))
+        wanted = " or ".join(show(result) for result in decision.accepted)
+        checks.append((first in decision.accepted, f"{show(first)}, expected {wanted}"))
         last = reader.result(fall - BEFORE)
         checks.append((last == first and reader.high("done", fall - BEFORE),
-                       f"{shown(last)} and done {int(reader.high('done', fall - BEFORE))} just before pu fell"))
+                       f"{show(last)} and done {int(reader.high('done', fall - BEFORE))} just before pu fell"))
         checks.append((not reader.high("ana_pu", rise + DONE_LATEST), "core still powered after the decision"))
         kept = last
 
@@ -251,7 +294,7 @@ def check_decision(reader, decision, kept):
 
 def check_run(waves, decisions, threshold, table):
     """Failure lines of one deck's run. Each case's row in table gains [decisions, checks, failures]."""
-    reader = Reader(waves, threshold)
+    reader = Reader(waves, threshold, len(decisions[0].scores))
     if reader.t[-1] < decisions[-1].next_rise:
         raise MeasureError(f"the run ends at {reader.t[-1]:g}, before its last check")
     for decision in decisions:
@@ -299,19 +342,19 @@ def failed(returncode, output):
     return returncode != 0 or re.search(FAILED, output, re.MULTILINE | re.IGNORECASE) is not None
 
 
-def simulate(folders, runs, header, netlist):
+def simulate(folders, runs, header, netlist, width):
     """Run one deck per folder side by side, and return their waveforms."""
-    if not IMAGE.is_file():
-        raise MeasureError(f"no {IMAGE}: run make rtl")
-    text = deck(DECK.read_text(), header, netlist, str(Path.cwd()))
+    if not width.image.is_file():
+        raise MeasureError(f"no {width.image}: run make rtl")
+    text = deck(width.deck.read_text(), header, netlist, str(Path.cwd()))
     jobs = []
     for folder, decisions in zip(folders, runs):
         folder.mkdir(exist_ok=True)
         (folder / "stimulus.spice").write_text(stimulus(decisions))
-        (folder / "sequencer.sp").write_text(text)
-        shutil.copyfile(IMAGE, folder / IMAGE.name)
+        (folder / width.deck.name).write_text(text)
+        shutil.copyfile(width.image, folder / width.image.name)
         with open(folder / "sequencer.log", "w") as log:
-            jobs.append((folder, subprocess.Popen(["ngspice", "-b", "sequencer.sp"], cwd=folder,
+            jobs.append((folder, subprocess.Popen(["ngspice", "-b", width.deck.name], cwd=folder,
                                                   stdout=log, stderr=subprocess.STDOUT)))
     for folder, job in jobs:
         job.wait()
@@ -322,11 +365,16 @@ def simulate(folders, runs, header, netlist):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Sequencer bench in d_cosim around the core model.")
+    parser.add_argument("--channels", type=int, choices=sorted(WIDTHS), default=8)
+    channels = parser.parse_args().channels
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     threshold = float(os.environ["SIGNOFF_VDDD"]) / 2
-    runs = plan()
+    runs = plan(channels)
     folders = [folder / f"run{index + 1}" for index in range(len(runs))]
-    all_waves = simulate(folders, runs, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    all_waves = simulate(folders, runs, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                         WIDTHS[channels])
     for line in report(*check(all_waves, runs, threshold)):
         print(line)
     return 0

@@ -1,11 +1,12 @@
-"""Writes sequencer_good1.txt and sequencer_good2.txt, the bench's two runs with a correct sequencer."""
+"""Writes the bench's runs with a correct sequencer: sequencer_good1.txt and sequencer_good2.txt at
+eight channels, sequencer16_good1.txt to sequencer16_good3.txt at sixteen."""
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from benches.sequencer import CHANNELS, plan  # noqa: E402
+from benches.sequencer import WIDTHS, plan  # noqa: E402
 
 HIGH = 1.8
 EDGE = 0.002    # us; each edge crosses mid-supply 1 ns after its listed time
@@ -31,8 +32,9 @@ def pulses(spans):
 
 
 def run_waves(decisions):
+    channels = len(decisions[0].scores)
     names = ["pu", "ana_pu", "ana_boost", "ana_sample", "ana_compete", "done", "tie"]
-    spans = {name: [] for name in names + [f"code{k}" for k in range(CHANNELS)]}
+    spans = {name: [] for name in names + [f"code{k}" for k in range(channels)]}
     result, since = (0, 0), 0.0
     for decision in decisions:
         rise, fall = decision.rise * 1e6, decision.fall * 1e6
@@ -47,14 +49,14 @@ def run_waves(decisions):
         spans["done"].append((rise + DONE, end))
         new = decision.accepted[0]
         if new != result:
-            for bit in range(CHANNELS):
+            for bit in range(channels):
                 if result[0] >> bit & 1:
                     spans[f"code{bit}"].append((since, rise + DONE))
             if result[1]:
                 spans["tie"].append((since, rise + DONE))
             result, since = new, rise + DONE
     stop = decisions[-1].next_rise * 1e6 + 0.1
-    for bit in range(CHANNELS):
+    for bit in range(channels):
         if result[0] >> bit & 1:
             spans[f"code{bit}"].append((since, stop))
     if result[1]:
@@ -79,5 +81,7 @@ def write(path, t, columns):
 
 
 if __name__ == "__main__":
-    for index, decisions in enumerate(plan(), start=1):
-        write(Path(__file__).with_name(f"sequencer_good{index}.txt"), *run_waves(decisions))
+    for channels in WIDTHS:
+        prefix = "sequencer" if channels == 8 else f"sequencer{channels}"
+        for index, decisions in enumerate(plan(channels), start=1):
+            write(Path(__file__).with_name(f"{prefix}_good{index}.txt"), *run_waves(decisions))

@@ -1,10 +1,11 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from flow.figures import FigureError, corner_slacks, format_figures, read_figures, route_violations
-from flow.run import RUN_TREE, run
+from flow.run import FLOWS, RUN_TREE, run
 
 CASES = Path(__file__).parent / "cases"
 REPORT = CASES / "flow_corner_slack.rpt"
@@ -159,3 +160,53 @@ def test_run_never_reads_an_earlier_report(tmp_path, fake_flow, capsys):
 def test_run_needs_the_flow(tmp_path, monkeypatch):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert run(tmp_path / "work") != 0
+
+
+# SIXTEEN CHANNELS
+RUN_TREE_16 = FLOWS[16].run_tree
+
+
+def test_flows_never_share_a_tree():
+    assert FLOWS[8].work_home != FLOWS[16].work_home
+    assert FLOWS[8].run_tree != FLOWS[16].run_tree
+    assert RUN_TREE_16.parts[1] == "bagwin_seq16"
+
+
+def test_run16_reads_its_own_tree(tmp_path, fake_flow, capsys):
+    tree = f"$(WORK_HOME)/%s/{RUN_TREE_16}"
+    fake_flow(["test $(notdir $(DESIGN_CONFIG)) = config16.mk",
+               f"mkdir -p {tree % 'reports'} {tree % 'logs'}",
+               f"cp {REPORT} {tree % 'reports'}/6_corner_slack.rpt",
+               f"cp {CASES / 'flow_route.json'} {tree % 'logs'}/5_2_route.json"])
+    assert run(tmp_path / "work16", 16) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "route_violations = 3", "setup_slack_slow_ns = 8.7878", "hold_slack_slow_ns = 0.3673",
+        "setup_slack_fast_ns = -0.1250", "hold_slack_fast_ns = 0.0948"]
+
+
+def test_run16_never_reads_the_eight_channel_tree(tmp_path, fake_flow, capsys):
+    tree = f"$(WORK_HOME)/%s/{RUN_TREE}"
+    fake_flow([f"mkdir -p {tree % 'reports'} {tree % 'logs'}",
+               f"cp {REPORT} {tree % 'reports'}/6_corner_slack.rpt",
+               f"cp {CASES / 'flow_route.json'} {tree % 'logs'}/5_2_route.json"])
+    assert run(tmp_path / "work16", 16) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_run16_refuses_a_garbled_report(tmp_path, fake_flow, capsys):
+    tree = f"$(WORK_HOME)/%s/{RUN_TREE_16}"
+    fake_flow([f"mkdir -p {tree % 'reports'} {tree % 'logs'}",
+               f"cp {CASES / 'flow_corner_slack_garbled.rpt'} {tree % 'reports'}/6_corner_slack.rpt",
+               f"cp {CASES / 'flow_route.json'} {tree % 'logs'}/5_2_route.json"])
+    assert run(tmp_path / "work16", 16) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_config16_sets_the_width_and_nickname(tmp_path):
+    probe = tmp_path / "probe.mk"
+    probe.write_text("probe:\n\t@echo $(DESIGN_NAME) $(DESIGN_NICKNAME) $(VERILOG_TOP_PARAMS) $(notdir $(SDC_FILE))\n")
+    for channels, expected in ((8, "bagwin_seq bagwin_seq constraint.sdc"),
+                               (16, "bagwin_seq bagwin_seq16 CHANNELS 16 constraint.sdc")):
+        shown = subprocess.run(["make", "-s", "-f", str(FLOWS[channels].config), "-f", str(probe), "probe"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+        assert shown == expected

@@ -271,3 +271,166 @@ def test_scores_of_each_case():
     _, after = find(runs, "winner moved")
     assert np.argmax(before.scores) != np.argmax(after.scores)
     assert after.rise - before.fall == pytest.approx(0.1e-6, abs=1e-12)
+
+
+# SIXTEEN CHANNELS
+# Known answers of sequencer16_good1.txt to sequencer16_good3.txt, made by the same
+# generator for the cascade's plan: winners 0-7, winners 8-15, then the other cases.
+TABLE16 = {1: [16, 160, 0], 2: [1, 10, 0], 3: [1, 10, 0], 4: [2, 18, 0], 5: [3, 28, 0], 6: [2, 20, 0]}
+
+
+def good16():
+    return [read_wrdata(CASES / f"sequencer16_good{index}.txt") for index in (1, 2, 3)]
+
+
+def failures16_after(edit):
+    runs = sequencer.plan(16)
+    waves = good16()
+    edit(runs, waves)
+    failures, _ = sequencer.check(waves, runs, THRESHOLD)
+    return failures
+
+
+def latch16(label, code, tie):
+    """An edit that shows code and tie from the first done of the decision label onwards."""
+    def edit(runs, waves):
+        run, decision = find(runs, label)
+        inside = during(waves[run], decision.rise + DONE_US * 1e-6, decision.next_rise)
+        for bit in range(16):
+            waves[run][f"v(code{bit})"][inside] = HIGH * (code >> bit & 1)
+        waves[run]["v(tie)"][inside] = HIGH * tie
+    return edit
+
+
+def test_good_cascade_runs_pass_every_check():
+    failures, table = sequencer.check(good16(), sequencer.plan(16), THRESHOLD)
+    assert failures == []
+    assert table == TABLE16
+    assert sequencer.report(failures, table)[-2:] == ["checks = 246", "failures = 0"]
+
+
+@pytest.mark.parametrize("winner, wrong", [(11, 3), (3, 11), (12, 13), (7, 8), (8, 7), (15, 7)])
+def test_cascade_code_on_a_wrong_bit_or_half_fails(winner, wrong):
+    assert failures16_after(latch16(f"winner {winner}", 1 << wrong, 0)) == [
+        f"FAIL case 1 (staggered), winner {winner}: code {1 << wrong:016b} tie 0, expected code {1 << winner:016b} tie 0"]
+
+
+@pytest.mark.parametrize("winner", [8, 15])
+def test_upper_winner_read_as_no_hot_bit_fails(winner):
+    assert failures16_after(latch16(f"winner {winner}", 0, 1)) == [
+        f"FAIL case 1 (staggered), winner {winner}: code {0:016b} tie 1, expected code {1 << winner:016b} tie 0"]
+
+
+@pytest.mark.parametrize("code, tie, failures", [(1 << 3 | 1 << 12, 1, 0), (0, 1, 0), (1 << 3, 0, 1), (1 << 12, 0, 1),
+                                                 (1 << 3, 1, 1), (1 << 3 | 1 << 4, 1, 1)])
+def test_cascade_exact_tie_needs_both_cores(code, tie, failures):
+    assert len(failures16_after(latch16("channels 3 and 12 equal", code, tie))) == failures
+
+
+def test_cascade_exact_tie_message_names_both_halves():
+    assert failures16_after(latch16("channels 3 and 12 equal", 1 << 3, 0)) == [
+        "FAIL case 2 (exact tie), channels 3 and 12 equal: code 0000000000001000 tie 0, "
+        "expected code 0001000000001000 tie 1 or code 0000000000000000 tie 1"]
+
+
+@pytest.mark.parametrize("code, tie, failures", [(1 << 9, 0, 0), (1 << 6, 0, 0), (1 << 6 | 1 << 9, 1, 0), (0, 1, 0),
+                                                 (0, 0, 1), (1 << 1, 0, 1), (1 << 9, 1, 1), (1 << 8, 0, 1)])
+def test_cascade_near_tie_accepts_either_core_or_a_tie(code, tie, failures):
+    assert len(failures16_after(latch16("channel 6 2 mV below 9", code, tie))) == failures
+
+
+def test_winner_that_stays_in_the_first_core_fails():
+    assert failures16_after(latch16("winner moved", 1 << 5, 0)) == [
+        "FAIL case 6 (back to back), winner moved: code 0000000000100000 tie 0, expected code 0010000000000000 tie 0"]
+
+
+def test_cascade_abort_that_moves_code_to_the_other_core_fails():
+    def finish(runs, waves):
+        run, decision = find(runs, "pu falls in compete")
+        inside = during(waves[run], decision.rise + DONE_US * 1e-6, decision.next_rise)
+        waves[run]["v(code12)"][inside] = 0.0
+        waves[run]["v(code0)"][inside] = HIGH
+    assert failures16_after(finish) == [
+        "FAIL case 4 (pu falls in compete), pu falls in compete: code 0000000000000001 tie 0 after the abort, "
+        "code 0001000000000000 tie 0 before it"]
+
+
+@pytest.mark.parametrize("name", ["v(code15)", "v(code8)", "v(tie)"])
+def test_cascade_missing_column_fails(name):
+    waves = good16()
+    del waves[2][name]
+    with pytest.raises(MeasureError):
+        sequencer.check(waves, sequencer.plan(16), THRESHOLD)
+
+
+def test_eight_channel_runs_fail_the_cascade_plan():
+    waves = good() + good()[:1]
+    with pytest.raises(MeasureError):
+        sequencer.check(waves, sequencer.plan(16), THRESHOLD)
+
+
+def test_cascade_missing_run_fails():
+    with pytest.raises(ValueError):
+        sequencer.check(good16()[:2], sequencer.plan(16), THRESHOLD)
+
+
+def test_garbled_cascade_file_fails(tmp_path):
+    lines = (CASES / "sequencer16_good2.txt").read_text().splitlines()
+    lines[40] = " ".join(lines[40].split()[:-1])
+    path = tmp_path / "sequencer.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path)
+
+
+def test_cascade_scores_of_each_case():
+    runs = sequencer.plan(16)
+    assert [len(decisions) for decisions in runs] == [8, 8, 9]
+    for winner in range(16):
+        _, decision = find(runs, f"winner {winner}")
+        levels = sorted(decision.scores, reverse=True)
+        assert decision.scores.index(levels[0]) == winner
+        assert decision.scores[(winner - 1) % 16] == pytest.approx(levels[0] - 0.03, abs=1e-9)
+        assert levels[1] == pytest.approx(levels[0] - 0.03, abs=1e-9) and levels[2] < levels[1]
+        assert min(decision.scores) >= 0.9
+    _, tie = find(runs, "channels 3 and 12 equal")
+    assert tie.scores[3] == tie.scores[12] == max(tie.scores)
+    assert sorted(tie.scores)[-3] < max(tie.scores)
+    _, near = find(runs, "channel 6 2 mV below 9")
+    assert near.scores[9] - near.scores[6] == pytest.approx(0.002, abs=1e-9)
+    assert np.argmax(near.scores) == 9
+    _, before = find(runs, "first winner")
+    _, after = find(runs, "winner moved")
+    assert np.argmax(before.scores) < 8 <= np.argmax(after.scores)
+    assert after.rise - before.fall == pytest.approx(0.1e-6, abs=1e-12)
+    _, kept = find(runs, "decision before the abort")
+    _, aborted = find(runs, "pu falls in compete")
+    assert (np.argmax(kept.scores) < 8) != (np.argmax(aborted.scores) < 8)
+
+
+def test_cascade_stimulus_drives_sixteen_scores():
+    for decisions in sequencer.plan(16):
+        text = sequencer.stimulus(decisions)
+        assert [f"vscore{channel} score{channel} 0 PWL(" in text for channel in range(16)] == [True] * 16
+        assert "vscore16 " not in text
+
+
+def test_cascade_deck_wires_each_core_to_its_own_half():
+    text = sequencer.WIDTHS[16].deck.read_text()
+    lines = text.replace("\n+ ", " ").splitlines()
+    cores = {line.split()[0]: line.split() for line in lines if line.startswith("ncore_")}
+    assert cores["ncore_a"][3:11] == [f"vin{k}" for k in range(8)]
+    assert cores["ncore_b"][3:11] == [f"vin{k}" for k in range(8, 16)]
+    assert cores["ncore_a"][16:24] == [f"hot{k}" for k in range(8)]
+    assert cores["ncore_b"][16:24] == [f"hot{k}" for k in range(8, 16)]
+    assert cores["ncore_a"][24] == cores["ncore_b"][24] == "vcom"
+    sequencer_line = next(line for line in lines if line.startswith("aseq "))
+    assert f"dpu {' '.join(f'dhot{k}' for k in reversed(range(16)))}]" in sequencer_line
+    assert f"dana_compete {' '.join(f'dcode{k}' for k in reversed(range(16)))} ddone dtie]" in sequencer_line
+    assert 'sim_args=["./bagwin_seq16.vvp"]' in text
+
+
+def test_unknown_channel_count_is_refused(monkeypatch):
+    monkeypatch.setattr("sys.argv", ["sequencer", "--channels", "12"])
+    with pytest.raises(SystemExit):
+        sequencer.main()

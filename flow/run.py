@@ -23,7 +23,6 @@ FLOWS = {
     8: Flow(ROOT / "flow" / "config.mk", Path("sky130hd") / "bagwin_seq" / "base", ROOT / "build" / "flow"),
     16: Flow(ROOT / "flow" / "config16.mk", Path("sky130hd") / "bagwin_seq16" / "base", ROOT / "build" / "flow16"),
 }
-CONFIG = FLOWS[8].config
 RUN_TREE = FLOWS[8].run_tree
 
 

@@ -21,21 +21,20 @@ LISTED = re.compile(r"^\.include\s+\$ROOT/(spice/bagwin_(array|core)\.spice|buil
                     re.IGNORECASE | re.MULTILINE)
 CORE = re.compile(r"^\.include\s+\$ROOT/spice/bagwin_core\.spice\s*\n", re.IGNORECASE | re.MULTILINE)
 INSTANCE = re.compile(r"^xcore\s((?:.*\n\+.*)*.*)\bbagwin_core\s*$", re.IGNORECASE | re.MULTILINE)
+CORES = re.compile(r"^x(?P<name>core\w*)\s(?P<ports>(?:.*\n\+.*)*.*)\bbagwin_core\s*$", re.IGNORECASE | re.MULTILINE)
 
 # Vectors that measure/decide.py reads
 COLUMNS = ("v(compete) v(hot0) v(hot1) v(hot2) v(hot3) v(hot4) v(hot5) v(hot6) v(hot7) "
            "v(score0) v(score1) v(score2) v(score3) v(score4) v(score5) v(score6) v(score7)")
-MODEL_CONTROL = f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {COLUMNS}
-tran 2n 3.95u
-wrdata decide.txt {COLUMNS}
-.endc
-.end
-"""
+
+
+def control_block(columns, analysis, waves):
+    """A control block that runs analysis and writes columns into the file waves."""
+    return (f"\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nsave {columns}\n{analysis}\n"
+            f"wrdata {waves} {columns}\n.endc\n.end\n")
+
+
+MODEL_CONTROL = control_block(COLUMNS, "tran 2n 3.95u", "decide.txt")
 
 # Order in which the parameters are printed, as the model names them
 PARAMETERS = ("sample_resistance", "hold_capacitance", "preset_resistance", "buffer_gain", "buffer_shift",
@@ -66,32 +65,37 @@ def transistor_deck(template, includes, parameters, flat=False):
     """The decide deck on the listed blocks; flat names its probes into the array as the extracted core does."""
     text = LISTED.sub("", template)
     if flat:
-        text = re.sub(r"\bxcore\.xarray\.", "xcore.xarray_", text, flags=re.IGNORECASE)
+        text = re.sub(r"\b(xcore\w*)\.xarray\.", r"\1.xarray_", text, flags=re.IGNORECASE)
     return loop_deck(with_includes(text, includes), parameters)
 
 
 def model_deck(template, includes, parameters, values, control=MODEL_CONTROL):
-    """The decide deck's stimulus with the model in place of bagwin_core."""
+    """The deck's stimulus with the model in place of each bagwin_core; xcore_a becomes ncore_a."""
     text = CORE.sub("", LISTED.sub("", template))
-    found = INSTANCE.search(text)
+    found = list(CORES.finditer(text))
     if not found:
-        raise MeasureError("no bagwin_core instance in the decide deck")
-    ports = re.sub(r"\n\+", " ", found.group(1)).split()
-    if len(ports) != 24:
-        raise MeasureError(f"the core instance has {len(ports)} ports, bagwin_wta has 24")
+        raise MeasureError("no bagwin_core instance in the deck")
+    for instance in reversed(found):
+        ports = re.sub(r"\n\+", " ", instance.group("ports")).split()
+        if len(ports) != 24:
+            raise MeasureError(f"the core instance x{instance.group('name')} has {len(ports)} ports, bagwin_wta has 24")
+        card = f"n{instance.group('name')} {' '.join(ports)} wta"
+        text = text[:instance.start()] + card + text[instance.end():]
     card = " ".join(f"{name}={value:.6g}" for name, value in values.items())
-    instance = f"ncore {' '.join(ports)} wta\n.model wta bagwin_wta {card}"
-    text = text[:found.start()] + instance + text[found.end():]
     stimulus, found_control, _ = text.partition("\n.control")
     if not found_control:
-        raise MeasureError("the decide deck has no control block")
-    return loop_deck(with_includes(stimulus + control, includes), parameters)
+        raise MeasureError("the deck has no control block")
+    return loop_deck(with_includes(f"{stimulus}\n.model wta bagwin_wta {card}{control}", includes), parameters)
 
 
-def decision_time(folder, vdd):
-    correct, t_decide = decide.from_waves(read_wrdata(folder / "decide.txt"), vdd)
+def decision_time(path, vdd, channels=netlist.CELLS):
+    """Decision time from the hot and score columns of channels 0 to channels - 1 in one wrdata file."""
+    waves = read_wrdata(path)
+    hots = [column(waves, f"v(hot{k})") for k in range(channels)]
+    scores = [column(waves, f"v(score{k})") for k in range(channels)]
+    correct, t_decide = decide.decision(column(waves, "time"), hots, column(waves, "v(compete)"), scores, vdd)
     if not correct:
-        raise MeasureError(f"wrong winner in {folder}")
+        raise MeasureError(f"wrong winner in {path}")
     return t_decide
 
 
@@ -206,12 +210,11 @@ def ota_start(folder, vdd):
     return fit.start_delay(t, column(waves, "i(vg)"), edge)
 
 
-def main():
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    source = Path(os.environ["SIGNOFF_NETLIST"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def fit_corner(folder, header, source, vdd):
+    """Model parameters from the block benches at the corner, with the drawn wiring of source.
 
+    Returns (values, (start, rise)) with the OTA's start after compete.
+    """
     # WIRING
     text = source.read_text()
     drawn = netlist.split(text)
@@ -229,18 +232,25 @@ def main():
     loser = {**wiring, "inp_level": inp_level, "vcom_level": inp_level + 0.025}
     run_ngspice(folder / "ac", "ac", block_deck("cell_ac", includes, loser))
     run_ngspice(folder / "tran", "tran", block_deck("cell_tran", includes, {**wiring, "inp_level": inp_level}))
-    values = fit_blocks(folder, vdd, drawn.com())
-    start, rise = ota_start(folder / "tran", vdd)
+    return fit_blocks(folder, vdd, drawn.com()), ota_start(folder / "tran", vdd)
+
+
+def main():
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    source = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    values, (start, rise) = fit_corner(folder, header, source, vdd)
 
     # DECISIONS
     template = DECIDE.read_text()
     for name in ("model", "transistor"):
         (folder / name).mkdir(exist_ok=True)
     run_ngspice(folder / "model", "decide", model_deck(template, [header, source], {"vwin": VWIN}, values))
-    t_model = decision_time(folder / "model", vdd)
+    t_model = decision_time(folder / "model" / "decide.txt", vdd)
     run_ngspice(folder / "transistor", "decide",
-                transistor_deck(template, [header, source], {"vwin": VWIN}, flat=extracted_core(text)))
-    t_transistor = decision_time(folder / "transistor", vdd)
+                transistor_deck(template, [header, source], {"vwin": VWIN}, flat=extracted_core(source.read_text())))
+    t_transistor = decision_time(folder / "transistor" / "decide.txt", vdd)
 
     print(f"t_decide_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.2f}")
     print(f"t_model_us = {t_model * 1e6:.4f}")

@@ -426,3 +426,88 @@ def test_core_with_an_unlabelled_cell_fails():
     text = core_of((CASES / "model_wiring.spice").read_text()).replace("xarray_xcell6_", "net_6_")
     with pytest.raises(MeasureError, match="wiring found in 7 cells"):
         netlist.split(text)
+
+
+# CASCADE DECKS
+CASCADE = Path("benches/cascade_decide.sp")
+
+
+def test_model_deck_takes_the_place_of_both_cores_of_a_cascade():
+    deck = bench.model_deck(CASCADE.read_text(), ["header.spice"], {"vwin": 1.4, "split": 1}, {"ota_slope": 0.12})
+    cards = {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith("ncore")}
+    assert sorted(cards) == ["ncore_a", "ncore_b"]
+    assert all(len(card) == 26 and card[-1] == "wta" for card in cards.values())
+    assert cards["ncore_a"][11] == "ibias_a" and cards["ncore_b"][-2] == "vcom_b"
+    assert deck.count(".model wta bagwin_wta ota_slope=0.12") == 1
+    assert "bagwin_core" not in deck and "xcore" not in deck.lower()
+    assert "xwire vcom vcom_b bench_vcom_wire" in deck and ".param split=1" in deck
+
+
+def test_cascade_core_with_a_port_missing_fails():
+    template = CASCADE.read_text().replace("hot15 vcom_b bagwin_core", "hot15 bagwin_core")
+    with pytest.raises(MeasureError, match="xcore_b has 23 ports"):
+        bench.model_deck(template, [], {}, {})
+
+
+def test_transistor_deck_of_a_cascade_names_both_cores_flat():
+    deck = bench.transistor_deck(CASCADE.read_text(), ["cells.spice"], {"vwin": 1.4}, flat=True)
+    assert "v(xcore_a.xarray_xcell3_xota_tail)" in deck and "v(xcore_b.xarray_xcell0_vb)" in deck
+    assert ".xarray." not in deck and "bagwin_core.spice" not in deck
+
+
+def test_control_block_runs_the_analysis_and_writes_the_columns():
+    control = bench.control_block("v(a) v(b)", "tran 1n 2u", "waves.txt")
+    assert control.startswith("\n.control\nset num_threads=1\n")
+    assert control.splitlines()[-5:] == ["save v(a) v(b)", "tran 1n 2u", "wrdata waves.txt v(a) v(b)", ".endc", ".end"]
+    assert bench.MODEL_CONTROL == bench.control_block(bench.COLUMNS, "tran 2n 3.95u", "decide.txt")
+
+
+# DECISION OF SIXTEEN CHANNELS
+def test_decision_time_of_sixteen_channels():
+    assert bench.decision_time(CASES / "cascade_good.txt", 1.8, 16) == pytest.approx(0.700e-6, abs=1e-12)
+
+
+def test_decision_read_on_one_core_misses_the_winner():
+    with pytest.raises(MeasureError, match="wrong winner"):
+        bench.decision_time(CASES / "cascade_good.txt", 1.8)
+
+
+@pytest.mark.parametrize("name, message", [("cascade_hot15_missing.txt", r"no vector v\(hot15\)"),
+                                           ("cascade_garbled.txt", "not a number"),
+                                           ("cascade_absent.txt", "no such file")])
+def test_decision_of_a_missing_or_garbled_file_fails(name, message):
+    with pytest.raises(MeasureError, match=message):
+        bench.decision_time(CASES / name, 1.8, 16)
+
+
+# FIT AT THE CORNER
+def test_fit_corner_runs_the_block_benches_at_the_buffer_level(tmp_path, monkeypatch):
+    decks = {}
+
+    def run(folder, name, text):
+        decks[name] = text
+        if name == "dc":
+            (folder / "buffer.txt").write_text(" v-sweep v(vb)\n 0.9 0.27\n 1.4 0.69\n 1.8 1.02\n")
+
+    def fit_blocks(folder, vdd, com_wiring):
+        decks["com_wiring"] = com_wiring
+        return {"ota_slope": 0.1}
+
+    monkeypatch.setattr(bench, "run_ngspice", run)
+    monkeypatch.setattr(bench, "fit_blocks", fit_blocks)
+    monkeypatch.setattr(bench, "ota_start", lambda folder, vdd: (3e-9, 5e-9))
+    values, start = bench.fit_corner(tmp_path, Path("header.spice"), CASES / "model_wiring.spice", 1.8)
+    assert values == {"ota_slope": 0.1} and start == (3e-9, 5e-9)
+    assert decks["com_wiring"] == pytest.approx(109e-15)
+    assert ".subckt bagwin_wiring VSSA" in (tmp_path / "leaves.spice").read_text()
+    assert ".param inp_level=0.69\n.param vcom_level=0.715\n" in decks["ac"]
+    assert ".param inp_level=0.69\n" in decks["tran"] and ".param wire_g=1.05e-14\n" in decks["dc"]
+    assert all(f".include {tmp_path / 'leaves.spice'}\n" in decks[name] for name in ("dc", "ac", "tran"))
+
+
+def test_fit_corner_on_a_cut_array_fails_before_any_run(tmp_path, monkeypatch):
+    text = "\n".join(line for line in (CASES / "model_wiring.spice").read_text().splitlines() if "xcell5_" not in line)
+    (tmp_path / "cut.spice").write_text(text)
+    monkeypatch.setattr(bench, "run_ngspice", lambda *arguments: pytest.fail("ngspice run on a cut array"))
+    with pytest.raises(MeasureError, match="7 cells"):
+        bench.fit_corner(tmp_path, Path("header.spice"), tmp_path / "cut.spice", 1.8)

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -15,6 +16,7 @@ OWN = {"wire_g": "g", "wire_vb": "vb"}
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 DECK = Path("benches/loop.sp")
+AT_PARAMETERS = ("vwin", "step_mv", "split")    # the at-values a loop deck may take
 CORE = "bagwin_core"
 ARRAY = "bagwin_array"
 ARRAY_PREFIX = "xarray_"    # the array instance's nets in the flat extraction of the core
@@ -214,36 +216,52 @@ def loop_deck(template, parameters):
     return head + "\n" + lines + control + tail
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m benches.loop_wiring")
+    parser.add_argument("--deck", type=Path, default=DECK, help="loop deck with a bagwin_ota_wired winner")
+    return parser.parse_args(argv)
+
+
+def at_parameters(environment):
+    """The bench's at-values among AT_PARAMETERS, from SIGNOFF_<NAME>."""
+    parameters = {}
+    for name in AT_PARAMETERS:
+        value = environment.get(f"SIGNOFF_{name.upper()}")
+        if value is not None:
+            try:
+                parameters[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"SIGNOFF_{name.upper()} is not a number: {value}") from None
+    return parameters
+
+
+def main(argv=None):
+    deck = arguments(argv).deck
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     text = netlist.read_text()
-    template = DECK.read_text()
+    template = deck.read_text()
     if not uses_wired_ota(template):
-        raise MeasureError(f"the loop deck has no instance of {WIRED_OTA}")
+        raise MeasureError(f"{deck} has no instance of {WIRED_OTA}")
 
     # WINNER'S CELL
-    vwin = os.environ.get("SIGNOFF_VWIN")
-    cell = winner_cell(deck_default(template, "vwin") if vwin is None else float(vwin))
+    at = at_parameters(os.environ)
+    cell = winner_cell(at["vwin"] if "vwin" in at else deck_default(template, "vwin"))
     wires, inner = cell_wiring(text, cell)
     (folder / WIRED_OTA_FILE).write_text(wired_ota(text, inner))
 
     # CORNER PARAMETERS
     # The header sets them before the deck, whose own defaults would then win, so the
     # bench's at-parameters are written again after it.
-    parameters = dict(wires)
-    for name in ("vwin", "step_mv"):
-        value = os.environ.get(f"SIGNOFF_{name.upper()}")
-        if value is not None:
-            parameters[name] = float(value)
-
-    deck = with_includes(template, [header, netlist, folder / WIRED_OTA_FILE])
-    (folder / "loop.sp").write_text(loop_deck(deck, parameters))
-    result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(result.stdout + result.stderr)
+    parameters = {**wires, **at}
+    stem = deck.stem
+    (folder / f"{stem}.sp").write_text(loop_deck(with_includes(template, [header, netlist, folder / WIRED_OTA_FILE]),
+                                                 parameters))
+    result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
-        raise MeasureError(f"ngspice failed, see {folder / 'loop.log'}")
+        raise MeasureError(f"ngspice failed, see {folder / stem}.log")
 
     waves = read_wrdata(folder / "loop_gain.txt")
     margin, f_unity = loop.phase_margin(column(waves, "frequency"), column(waves, "real(tloop)"),

@@ -1,5 +1,8 @@
+import re
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import loop_wiring
@@ -174,3 +177,115 @@ def test_schematic_core_leads_to_the_array():
 def test_only_a_flat_core_counts_as_extracted():
     assert loop_wiring.extracted_core(ota_case("loop_core_wiring.spice"))
     assert not loop_wiring.extracted_core(ota_case())
+
+
+# DECK OPTION AND AT-PARAMETERS
+CASCADE = Path("benches/cascade_loop.sp")
+
+
+def test_deck_option_defaults_to_the_single_loop_bench():
+    assert loop_wiring.arguments([]).deck == loop_wiring.DECK
+    assert loop_wiring.arguments(["--deck", str(CASCADE)]).deck == CASCADE
+
+
+@pytest.mark.parametrize("argv", [["--deck"], ["--netlist", "a.spice"]])
+def test_deck_option_without_a_deck_or_with_an_unknown_option_fails(argv):
+    with pytest.raises(SystemExit):
+        loop_wiring.arguments(argv)
+
+
+def test_at_parameters_are_read_from_the_environment():
+    environment = {"SIGNOFF_VWIN": "1.4", "SIGNOFF_SPLIT": "-1", "SIGNOFF_VDD": "1.8", "SIGNOFF_PATTERN": "2"}
+    assert loop_wiring.at_parameters(environment) == {"vwin": 1.4, "split": -1.0}
+    assert loop_wiring.at_parameters({}) == {}
+
+
+def test_garbled_at_parameter_fails():
+    with pytest.raises(MeasureError, match="SIGNOFF_STEP_MV"):
+        loop_wiring.at_parameters({"SIGNOFF_STEP_MV": "30mV"})
+
+
+# CASCADE LOOP DECK
+def test_cascade_deck_has_the_wired_winner_and_its_defaults():
+    template = CASCADE.read_text()
+    assert loop_wiring.uses_wired_ota(template)
+    assert loop_wiring.deck_default(template, "vwin") == pytest.approx(0.9)
+    assert loop_wiring.deck_default(template, "split") == pytest.approx(1)
+
+
+def test_cascade_deck_gives_the_other_core_every_port():
+    text = re.sub(r"\n\+", " ", CASCADE.read_text())
+    line = next(line.split() for line in text.splitlines() if line.startswith("xcore_b "))
+    ports = loop_wiring.subckt_ports(Path("spice/bagwin_core.spice").read_text(), "bagwin_core")
+    assert loop_wiring.instance_of(line) == "bagwin_core"
+    assert len(loop_wiring.positional(line)) - 1 == len(ports)
+    assert line[-2] == "vcom_b" and "xwire vcom vcom_b bench_vcom_wire" in text
+
+
+# LOOP BENCH WITH A STAND-IN FOR NGSPICE
+def two_pole_gain(folder):
+    """A gain of 1000 with poles at 1 kHz and 1 MHz, whose margin is 51.90 deg at 0.786 MHz."""
+    frequency = np.logspace(3, 9, 301)
+    gain = 1000 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
+    lines = [" frequency real(tloop) imag(tloop)"]
+    lines += [f" {f:.8e} {g.real:.8e} {g.imag:.8e}" for f, g in zip(frequency, gain)]
+    (folder / "loop_gain.txt").write_text("\n".join(lines) + "\n")
+
+
+def stand_in(folder, calls, log=""):
+    def run(command, cwd, capture_output, text):
+        calls.append(command)
+        two_pole_gain(folder)
+        return subprocess.CompletedProcess(command, 0, log, "")
+    return run
+
+
+def bench_environment(monkeypatch, folder, **values):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "loop_core_wiring.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    for name in loop_wiring.AT_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    for name, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
+
+
+def test_cascade_loop_bench_writes_its_deck_and_prints_the_margin(tmp_path, monkeypatch, capsys):
+    calls = []
+    bench_environment(monkeypatch, tmp_path, vwin="1.4", split="-1")
+    monkeypatch.setattr(loop_wiring.subprocess, "run", stand_in(tmp_path, calls))
+    assert loop_wiring.main(["--deck", str(CASCADE)]) == 0
+    assert calls == [["ngspice", "-b", "cascade_loop.sp"]]
+    deck = (tmp_path / "cascade_loop.sp").read_text()
+    head = deck.partition("\n.control")[0]
+    assert ".param vwin=1.4\n.param split=-1\n" in head and ".param wire_vcom=2e-13\n" in head
+    assert f".include {tmp_path / loop_wiring.WIRED_OTA_FILE}\n" in deck and "$ROOT" not in deck
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["phase_margin_deg"]) == pytest.approx(51.90, abs=0.05)
+    assert float(figures["f_unity_mhz"]) == pytest.approx(0.786, abs=0.002)
+    assert figures["wiring_cell"] == "3" and float(figures["wire_ota_dp_ff"]) == pytest.approx(49)
+
+
+def test_loop_bench_takes_the_end_cell_from_the_decks_default(tmp_path, monkeypatch, capsys):
+    calls = []
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(loop_wiring.subprocess, "run", stand_in(tmp_path, calls))
+    assert loop_wiring.main([]) == 0
+    assert calls == [["ngspice", "-b", "loop.sp"]] and (tmp_path / "loop.sp").is_file()
+    assert "wiring_cell = 0" in capsys.readouterr().out
+
+
+def test_loop_bench_with_an_ngspice_error_fails(tmp_path, monkeypatch):
+    bench_environment(monkeypatch, tmp_path, vwin="0.9")
+    monkeypatch.setattr(loop_wiring.subprocess, "run", stand_in(tmp_path, [], "Error: unknown subckt: bagwin_core\n"))
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        loop_wiring.main(["--deck", str(CASCADE)])
+    assert "unknown subckt" in (tmp_path / "cascade_loop.log").read_text()
+
+
+def test_deck_without_the_wired_winner_fails(tmp_path, monkeypatch):
+    bench_environment(monkeypatch, tmp_path, vwin="1.4")
+    deck = tmp_path / "plain.sp"
+    deck.write_text(CASCADE.read_text().replace("bagwin_ota_wired", "bagwin_ota"))
+    with pytest.raises(MeasureError, match="no instance of bagwin_ota_wired"):
+        loop_wiring.main(["--deck", str(deck)])

@@ -51,16 +51,16 @@ module bagwin_wta(VDDA, VSSA, vin0, vin1, vin2, vin3, vin4, vin5, vin6, vin7, ib
     electrical gb0, gb1, gb2, gb3, gb4, gb5, gb6, gb7;
     electrical bias;
 
-    // The defaults are the tt fit of the model bench on the extracted array.
+    // The defaults are the tt fit of the model bench on the extracted core.
 
     // SAMPLER
     parameter real sample_resistance = 2.785e3 from (0:inf);       // transmission gate on, at 1.15 V
-    parameter real hold_capacitance = 218.3e-15 from (0:inf);       // vh with the buffer's gate and wiring
+    parameter real hold_capacitance = 239.2e-15 from (0:inf);       // vh with the buffer's gate and wiring
     parameter real preset_resistance = 5.571e3 from (0:inf);       // vin to g while sampling, at 1.15 V
 
     // BUFFER
-    parameter real buffer_gain = 0.8334 from (0:inf);
-    parameter real buffer_shift = 0.4831;
+    parameter real buffer_gain = 0.8327 from (0:inf);
+    parameter real buffer_shift = 0.4993;
 
     // INPUT-REFERRED OFFSETS
     parameter real offset0 = 0.0;
@@ -73,23 +73,23 @@ module bagwin_wta(VDDA, VSSA, vin0, vin1, vin2, vin3, vin4, vin5, vin6, vin7, ib
     parameter real offset7 = 0.0;
 
     // OTA
-    parameter real ota_full_current = 5.605e-6 from (0:inf);      // largest output current
+    parameter real ota_full_current = 5.621e-6 from (0:inf);      // largest output current
     parameter real ota_slope = 0.1126 from (0:inf);               // input difference per unit of tanh
-    parameter real ota_centre = 0.38e-3;                          // input difference of zero output
-    parameter real rail_width = 0.1286 from (0:inf);              // output current's fall near a rail
-    parameter real g_capacitance = 156.0e-15 from (0:inf);
-    parameter real comp_resistance = 46.95e3 from (0:inf);
-    parameter real comp_capacitance = 498.8e-15 from (0:inf);
+    parameter real ota_centre = 0.40e-3;                          // input difference of zero output
+    parameter real rail_width = 0.1287 from (0:inf);              // output current's fall near a rail
+    parameter real g_capacitance = 158.3e-15 from (0:inf);
+    parameter real comp_resistance = 46.90e3 from (0:inf);
+    parameter real comp_capacitance = 495.8e-15 from (0:inf);
     parameter real clamp_resistance = 5.10e3 from (0:inf);        // g clamped in power-down
 
     // FOLLOWER DEVICE AND SHARED NODE
-    parameter real mf_current = 27.73e-6 from (0:inf);             // specific current of Mf
-    parameter real mf_threshold = 0.6216;
-    parameter real mf_slope = 1.365 from (0:inf);                 // subthreshold slope factor
-    parameter real mf_body = 1.184 from (0:inf);                  // weight of vcom against the gate
+    parameter real mf_current = 29.28e-6 from (0:inf);             // specific current of Mf
+    parameter real mf_threshold = 0.6242;
+    parameter real mf_slope = 1.375 from (0:inf);                 // subthreshold slope factor
+    parameter real mf_body = 1.185 from (0:inf);                  // weight of vcom against the gate
     parameter real sink_current = 10.25e-6 from (0:inf);          // the eight shares of the vcom sink
     parameter real sink_width = 0.0823 from (0:inf);
-    parameter real com_capacitance = 1238e-15 from (0:inf);
+    parameter real com_capacitance = 1242e-15 from (0:inf);
     parameter real hold_resistance = 762 from (0:inf);            // vcom held in power-down
 
     // SQUARER
@@ -98,14 +98,14 @@ module bagwin_wta(VDDA, VSSA, vin0, vin1, vin2, vin3, vin4, vin5, vin6, vin7, ib
     parameter real squarer_weak = 158e-9 from (0:inf);            // weak pair's pull-up at the threshold
     parameter real squarer_trip_slope = 0.0390 from (0:inf);      // Mtrip's current rises e-fold per slope
     parameter real squarer_pull_slope = 0.176 from (0:inf);       // the weak pair's falls e-fold per slope
-    parameter real squarer_capacitance = 62.2e-15 from (0:inf);   // first stage's output
+    parameter real squarer_capacitance = 61.6e-15 from (0:inf);   // first stage's output
     parameter real output_threshold = 0.679 from (0:inf);         // g_b at which hot falls
     parameter real output_resistance = 11.98e3 from (0:inf);
 
     // BIAS AND SUPPLY
-    parameter real bias_time = 400e-9 from (0:inf);               // pu to 63 % of the tail current
+    parameter real bias_time = 265e-9 from (0:inf);               // pu to 63 % of the tail current
     parameter real bias_resistance = 679e3 from (0:inf);          // ibias input while powered
-    parameter real active_current = 59.2e-6 from [0:inf);         // VDDA current in compete less Mf's
+    parameter real active_current = 59.4e-6 from [0:inf);         // VDDA current in compete less Mf's
     parameter real down_current = 0.400e-9 from [0:inf);
 
     localparam real logic_width = 0.02;

@@ -6,7 +6,7 @@ S {}
 E {}
 T {BUFFER} -300 -300 0 0 0.4 0.4 {}
 T {FOLLOWER DEVICE} 60 -300 0 0 0.4 0.4 {}
-T {3/10, 30 um2 for offset; vb at most 0.65 V for a 1.4 V score} -160 -164 0 0 0.15 0.15 {}
+T {3/15, 45 um2 for offset; long, so that vb and g sit low enough for a cascade winner's output pfet} -160 -164 0 0 0.15 0.15 {}
 T {two 1/6 in series, about 0.15 uA, sink offset small at the input} -160 -44 0 0 0.15 0.15 {}
 T {second series sink} -160 76 0 0 0.15 0.15 {}
 T {20/0.5 nf=2, weak inversion, gm for the vcom pole} 200 -164 0 0 0.15 0.15 {}
@@ -23,7 +23,7 @@ C {devices/iopin.sym} -560 -110 0 0 {name=p6 lab=vcom}
 C {devices/ipin.sym} -540 -80 0 0 {name=p7 lab=vbn}
 C {devices/ipin.sym} -540 -20 0 0 {name=p9 lab=pu_b}
 C {devices/ipin.sym} -540 10 0 0 {name=p10 lab=hold}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=Mb L=10 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=Mb L=15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

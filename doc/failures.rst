@@ -603,3 +603,29 @@ schematic core at ss_cold, where Mtail0 itself can be read, the copy ended at 0.
 against Mtail0's 0.7951 uA, and the two came within 1 % of their final values 0.781 and
 0.784 us after pu. On the extracted core the row reads 0.978 us at ss_cold, against
 0.952 us with the ninth OTA on the extracted array.
+
+Output pfet of a cascade winner at ss_cold
+------------------------------------------
+
+The first run of the cascade's decide bench at ss_cold, vwin 1.4, with the references
+split towards the winner's core, left the winner's OTA output pfet 0.2447 V of Vsd
+against the single core's 0.25 V bound (commit 3a1d856). In a cascade the winner's Mf
+carries both cores' vcom sinks, so its Vgs and with it g rose by 33 mV against the single
+core (g_minus_vin_v 55 mV against 21 mV at tt). A lower vcom sink would have cost the loop
+its margin, and a wider Mf would have loaded g and vcom, where model_decision has 2 % to
+spare. We lowered vb instead: the buffer Mb went from 3/10 to 3/15, which raises its Vgs
+at its 0.15 uA, and g falls by a little more than vb because Mf's body effect falls with
+vcom. Runs of the changed core on one corner each, before the whole sign-off:
+
+- Mb 3/15: cascade output pfet 0.267 V and winner tail 0.174 V at ss_cold; single-core
+  runner-up sink 0.199 V at ss_cold, vwin 0.9 (0.214 V before, bound 0.175 V); loop
+  52.2 degrees at ff_hot, vwin 1.4 (53.7 before); bias_settle 0.899 us at ss_cold (0.836
+  before); tie of eight at tt, vwin 0.9, 57.27 uA (57.51 before); model_decision 0.568 us
+  (0.587 before).
+- Mb 3/20 gave 0.279 V, but it lowers the runner-up's sink further and adds 100 um to
+  the core's width, so no other bench was run on it.
+- Mb 2.5/12.5, the same area at the ratio of 3/15, stopped the array script with a cycle
+  of straps in channel c3.
+
+The longer Mb widens the fourth row of the cell, so the array is 540.2 by 104.3 um and the
+core 631.16 by 103.53 um (65,340 um2 against 60,167).

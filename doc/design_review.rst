@@ -109,8 +109,12 @@ each case now; where that run misses its limit, the row stands in signoff/pendin
      - Two cascaded macros synchronise pu apart, so two compete windows can be 100 ns
        apart.
      - minor
-     - One sequencer or one synchronised start, tie over sixteen bits. Later work.
-     - not built; listed in signoff/pending
+     - One sequencer for both cores. bagwin_seq takes the channel count as a parameter
+       and, at sixteen, drives both cores' controls from the same flip-flops, so both
+       compete windows open on one clock edge, and takes tie over all sixteen bits.
+     - sequencer16 bench (cascade_sequencer), the Icarus tests at 8 and 16 channels
+       (cascade_reset), the cascade bench with both cores on the one sequencer, and the
+       planted fault seq_rank_eight_bits
    * - S1
      - A pu low that no clock edge samples (clock stopped, or shorter than a period) is
        lost, so the next rise runs no decision and the old code stands as done.
@@ -122,9 +126,11 @@ each case now; where that run misses its limit, the row stands in signoff/pendin
      - winner_30mv, offset_sigma and decision_time bind on extracted transistors, but
        only the schematic was judged.
      - serious
-     - A configuration of kind analog for bagwin_array runs decide and offset on the
-       extracted array against the same limits. Not built yet.
-     - not built; listed in signoff/pending
+     - Configurations of kind analog for bagwin_array and for the whole bagwin_core run
+       DRC, LVS and extraction and the decide bench on the drawn cell, and every bench of
+       signoff/bagwin.toml simulates the extracted core.
+     - array_winner_30mv (signoff/bagwin_array.toml), core_winner_30mv
+       (signoff/bagwin_core.toml), and every row of signoff/bagwin.toml
    * - S3
      - pu falling in the last compete cycle lets the copy write zeros into code and
        raise done.
@@ -218,7 +224,7 @@ the layout. No limit was eased.
      - A faithful model tracks a circuit slip, so model_agreement can't catch it.
      - serious
      - A project row on the model's own decision time, with the model.
-     - not built yet; listed in signoff/pending
+     - model_decision; the planted fault ota_tail_unit_long
    * - M9
      - Every g rises at the start of compete and the runner-up then slides down,
        which sets decision time and resolution.
@@ -292,6 +298,33 @@ circuit and the benches. No limit was eased.
        does not stop at the window.
      - decide at every corner; the 30-sample run of resolution_15mv with
        t_resolve_us; make crossings; doc/runs.rst
+   * - T5
+     - Two references in a cascade give an offset that no bench applies. With one core
+       at 1.1 uA and the other at 0.9 uA, both inside the range, each buffer sink follows
+       its own reference and one core's buffer levels move 6 to 11 mV at the input against
+       the other's. A 30 mV winner then competes at 19 to 24 mV against the other core's
+       runner-up and at ss_cold decides in 1.41 to 1.66 us, past the capture. signoff sets
+       one iref_ua per corner, so both cores of every run would be equal.
+     - serious
+     - Both ibias pins are fed from one reference through a two-output mirror whose ratio
+       error the datasheet states (5 %, about 2 mV at the input). The benches build that
+       mirror (bench_reference_pair) and give either core the larger share through the
+       at-value split (1 and -1).
+     - cascade_function and cascade_decision at every corner with split 1 and -1;
+       cascade_model and cascade_loop with split 1; ``make cascade-record``
+   * - T6
+     - The cascade's rows would more than double CI. A system run takes 11 to 12 minutes
+       of one core, and six two-core system runs with 30 two-core offset runs add about
+       21,800 core-seconds against about 11,000 for the whole of the specification's rows.
+     - minor
+     - One run of each cascade bench was timed before it was committed. CI holds the
+       function with the sequencer at every corner with the winner in one core and the
+       runner-up 30 mV below it in the other, and the decision time, headroom, loop and
+       model rows. The other winner placement, both ends of the score range on the system
+       bench, the mode changes and the offset of one cell against the fifteen others are
+       make targets run outside CI, with their results recorded.
+     - ``make cascade-record`` and ``make cascade-offset``; bench times and the CI time
+       in doc/runs.rst
 
 Fourth round
 ------------
@@ -349,14 +382,18 @@ into the plan of the cascade where they belong to it. No limit was eased.
        against its 0.25 V bound, and costs about 3 degrees at ff_hot.
      - serious
      - Nothing was taken from the vcom sink in this step. The cascade's decide bench
-       is to hold the headroom rows and its loop bench the joining wire.
-     - not covered yet: the cascade is not built (signoff/pending, cascade)
+       holds the headroom rows and its loop bench the joining wire. Its first run left
+       the output pfet at 0.245 V at ss_cold, so the buffer Mb was lengthened, which
+       lowers vb and g by about 20 mV (doc/failures.rst).
+     - cascade_decide with the rows cascade_winner_tail_*, cascade_output_pfet_* and
+       cascade_runnerup_sink_*; cascade_loop at every corner
    * - U4
      - In a cascade the macro holding every contender supplies the other's vcom sink,
        about 7 uA above its single-use current.
      - minor
-     - The cascade's system bench is to read each macro's VDDA apart.
-     - not covered yet: the cascade is not built (signoff/pending, cascade)
+     - The cascade's benches read each core's VDDA apart, and the datasheet gives the
+       figure with every contender in one core.
+     - cascade and cascade_decide (i_active_a_ua, i_active_b_ua); ``make cascade-record``
    * - U5
      - A cut in the OTA's current would slow the 15 mV slide past the 1.4 us window.
      - minor

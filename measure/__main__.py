@@ -7,7 +7,12 @@ from pathlib import Path
 from . import decide, loop, offset, system
 from .waves import MeasureError, column, read_wrdata
 
-DEFAULT_FILES = {"decide": "decide.txt", "offset": "offset.txt", "loop": "loop_gain.txt", "system": "system.txt"}
+DEFAULT_FILES = {"decide": "decide.txt", "offset": "offset.txt", "loop": "loop_gain.txt", "system": "system.txt",
+                 "cascade_decide": "cascade_decide.txt", "cascade": "cascade.txt"}
+
+# Supply columns by the suffix of their figures; each core of a cascade has its own VDDA.
+SUPPLY = {"": "i(vdda)"}
+CASCADE_SUPPLIES = {"_a": "i(vdda_a)", "_b": "i(vdda_b)"}
 
 
 def locate(name):
@@ -26,19 +31,23 @@ def setting(arguments, name):
     return float(value)
 
 
-def run_decide(arguments, waves):
+def run_decide(arguments, waves, supplies=SUPPLY):
     vdd = setting(arguments, "vdd")
-    i_active, i_compete = decide.supply_means(*decide.supply_inputs(waves), vdd)
+    currents = {}
+    for suffix, supply in supplies.items():
+        i_active, i_compete = decide.supply_means(*decide.supply_inputs(waves, supply), vdd)
+        currents[f"i_active{suffix}_ua"] = i_active
+        currents[f"i_compete{suffix}_ua"] = i_compete
 
     # A tie of the highest scores has no right winner, so only the currents are read.
     winner = decide.has_winner(waves, vdd)
     if winner:
         correct, t_decide = decide.from_waves(waves, vdd)
         t_resolve = decide.resolution_from_waves(waves, vdd)
-    print(f"i_active_ua = {i_active * 1e6:.3f}")
-    print(f"i_compete_ua = {i_compete * 1e6:.3f}")
+    for name, value in currents.items():
+        print(f"{name} = {value * 1e6:.3f}")
     if not winner:
-        print("measure decide: the highest scores are equal, so no winner is judged", file=sys.stderr)
+        print(f"measure {arguments.bench}: the highest scores are equal, so no winner is judged", file=sys.stderr)
         return
     print(f"correct = {int(correct)}")
     if t_decide is not None:
@@ -52,9 +61,13 @@ def run_decide(arguments, waves):
     try:
         overshoot = decide.vcom_overshoot(*inputs, vdd)
     except MeasureError as error:
-        print(f"measure decide: no vcom_overshoot_pct: {error}", file=sys.stderr)
+        print(f"measure {arguments.bench}: no vcom_overshoot_pct: {error}", file=sys.stderr)
     else:
         print(f"vcom_overshoot_pct = {overshoot:.2f}")
+
+
+def run_cascade_decide(arguments, waves):
+    run_decide(arguments, waves, CASCADE_SUPPLIES)
 
 
 def run_offset(arguments, waves):
@@ -70,12 +83,17 @@ def run_loop(arguments, waves):
     print(f"f_unity_mhz = {f_unity / 1e6:.3f}")
 
 
-def run_system(arguments, waves):
-    for name, value in system.figures(waves, setting(arguments, "vdd")).items():
+def run_system(arguments, waves, supplies=SUPPLY):
+    for name, value in system.figures(waves, setting(arguments, "vdd"), supplies).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-COMMANDS = {"decide": run_decide, "offset": run_offset, "loop": run_loop, "system": run_system}
+def run_cascade(arguments, waves):
+    run_system(arguments, waves, CASCADE_SUPPLIES)
+
+
+COMMANDS = {"decide": run_decide, "offset": run_offset, "loop": run_loop, "system": run_system,
+            "cascade_decide": run_cascade_decide, "cascade": run_cascade}
 
 
 def main(argv=None):

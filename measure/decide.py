@@ -1,12 +1,32 @@
 """Winner and decision time from the hot outputs of one transient."""
+import re
+
 import numpy as np
 
 from .waves import MeasureError, column, first_crossing, value_at
 from .windows import mean_between
 
-CHANNELS = 8
+CHANNELS = 8           # one core; a cascade of two has sixteen
 WINDOW = 1.4e-6        # compete window, 14 cycles at 10 MHz
 LATCH_SPAN = 0.2e-6    # latch and copy, two cycles with compete still high
+
+
+def channel_count(waves, prefixes=("hot", "score")):
+    """Number of channels in a run, from its numbered columns, which must agree."""
+    counts = {}
+    for prefix in prefixes:
+        pattern = re.compile(rf"v\({prefix}(\d+)\)$")
+        numbers = sorted(int(found.group(1)) for found in map(pattern.match, waves) if found)
+        if numbers != list(range(len(numbers))):
+            raise MeasureError(f"{prefix} columns {numbers} are not numbered from 0 without a gap")
+        counts[prefix] = len(numbers)
+    if len(set(counts.values())) != 1 or min(counts.values()) < 2:
+        raise MeasureError(f"columns by channel do not agree: {counts}")
+    return counts[prefixes[0]]
+
+
+def channel_columns(waves, prefix):
+    return [column(waves, f"v({prefix}{k})") for k in range(channel_count(waves))]
 
 
 def code_at(t, hots, when, threshold):
@@ -74,8 +94,8 @@ def decision(t, hots, compete, sources, vdd, window=WINDOW):
 
 def from_waves(waves, vdd, window=WINDOW):
     t = column(waves, "time")
-    hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
-    sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
+    hots = channel_columns(waves, "hot")
+    sources = channel_columns(waves, "score")
     return decision(t, hots, column(waves, "v(compete)"), sources, vdd, window)
 
 
@@ -83,7 +103,7 @@ def has_winner(waves, vdd, window=WINDOW):
     """Whether one score stands highest where the window closes."""
     t = column(waves, "time")
     end = first_crossing(t, column(waves, "v(compete)"), vdd / 2, +1) + window
-    return highest_code(t, [column(waves, f"v(score{k})") for k in range(CHANNELS)], end) is not None
+    return highest_code(t, channel_columns(waves, "score"), end) is not None
 
 
 def resolution(t, hots, compete, sample, vdd, lead=50e-9):
@@ -104,7 +124,7 @@ def resolution(t, hots, compete, sample, vdd, lead=50e-9):
 
 
 def resolution_from_waves(waves, vdd):
-    hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
+    hots = channel_columns(waves, "hot")
     return resolution(column(waves, "time"), hots, column(waves, "v(compete)"), column(waves, "v(sample)"), vdd)
 
 
@@ -135,7 +155,7 @@ def vcom_overshoot(t, vcom, compete, sources, vdd, window=WINDOW, lead=20e-9):
 
 def overshoot_inputs(waves):
     """Columns for vcom_overshoot, in its order."""
-    sources = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
+    sources = channel_columns(waves, "score")
     return column(waves, "time"), column(waves, "v(vcom)"), column(waves, "v(compete)"), sources
 
 
@@ -152,7 +172,7 @@ def supply_means(t, supply, pu, compete, vdd):
     return mean_between(t, supply, power_up, end), mean_between(t, supply, start, end)
 
 
-def supply_inputs(waves):
+def supply_inputs(waves, supply="i(vdda)"):
     """Columns for supply_means, in its order, with the supply current as drawn."""
-    return (column(waves, "time"), -column(waves, "i(vdda)"), column(waves, "v(pu)"),
+    return (column(waves, "time"), -column(waves, supply), column(waves, "v(pu)"),
             column(waves, "v(compete)"))

@@ -1,8 +1,8 @@
-"""Decision, wake-up time, analog supply current and energy of the system bench."""
+"""Decision, wake-up time, analog supply current and energy of the system benches."""
 import sys
 
-from .decide import CHANNELS, code_at, highest_code, last_entry
-from .waves import MeasureError, column, crossings, first_crossing
+from .decide import channel_count, code_at, highest_code, last_entry
+from .waves import MeasureError, column, crossings, first_crossing, value_at
 from .windows import mean_between, settled_mean
 
 # Power-down holds every node, so the reading waits 5 us after entry and its two 0.5 us
@@ -90,8 +90,35 @@ def down_end_current(t, supply, entry):
     return mean_between(t, supply, start, t[-1])
 
 
-def figures(waves, vdd):
-    """Figures of one run as a dict. A figure that can't be read is left out."""
+def abort_figures(t, pu, compete, done, codes, vcom, code, t_done, threshold):
+    """Figures of a second decision whose pu falls in compete, or {} where pu never rises again.
+
+    The result latched before must stay on code with done low, and vcom is read at the
+    end of the run.
+    """
+    if t_done is None:
+        return {}
+    rises = [when for when in crossings(t, pu, threshold, +1) if when > t_done]
+    if not rises:
+        return {}
+    if vcom is None:
+        raise MeasureError("pu rises again after done, and there is no vector v(vcom)")
+    fall = first_crossing(t, pu, threshold, -1, after=rises[0])
+    if not value_at(t, compete, fall) > threshold:
+        raise MeasureError(f"pu falls at {fall:g} outside compete")
+    done_low = not crossings(t, done, threshold, +1)[1:] and done[-1] < threshold
+    kept = code_at(t, codes, t[-1], threshold)
+    return {"code_kept": int(done_low and kept == code), "code_after": kept,
+            "vcom_down_mv": value_at(t, vcom, t[-1]) * 1e3}
+
+
+def figures(waves, vdd, supplies=None):
+    """Figures of one run as a dict. A figure that can't be read is left out.
+
+    supplies maps the suffix of each core's current figures to its supply column; the
+    energy of the decision is their sum.
+    """
+    supplies = supplies or {"": "i(vdda)"}
     threshold = vdd / 2
     t = column(waves, "time")
     pu = column(waves, "v(pu)")
@@ -100,10 +127,11 @@ def figures(waves, vdd):
     sample = column(waves, "v(core_sample)")
     compete = column(waves, "v(core_compete)")
     done = column(waves, "v(done)")
-    codes = [column(waves, f"v(code{k})") for k in range(CHANNELS)]
-    scores = [column(waves, f"v(score{k})") for k in range(CHANNELS)]
-    hots = [column(waves, f"v(hot{k})") for k in range(CHANNELS)]
-    supply = -column(waves, "i(vdda)")
+    channels = channel_count(waves, ("code", "hot", "score"))
+    codes = [column(waves, f"v(code{k})") for k in range(channels)]
+    scores = [column(waves, f"v(score{k})") for k in range(channels)]
+    hots = [column(waves, f"v(hot{k})") for k in range(channels)]
+    currents = {suffix: -column(waves, name) for suffix, name in supplies.items()}
 
     window = compete_window(t, compete, threshold)
     result = {}
@@ -118,18 +146,23 @@ def figures(waves, vdd):
         result["t_decide_us"] = decision_time(t, hots, window, code, threshold) * 1e6
 
     powered = powered_window(t, core_pu, threshold)
-    result["i_active_ua"] = mean_between(t, supply, *powered) * 1e6
-    result["e_decision_pj"] = decision_energy(t, supply, powered, vdd) * 1e12
-    phases = {name: mean_between(t, supply, *span) * 1e6
-              for name, span in phase_windows(t, core_pu, boost, sample, compete, threshold).items()}
-    result["i_phase_max_ua"] = max(phases.values())
-    for name, value in phases.items():
-        result[f"i_{name}_ua"] = value
+    for suffix, supply in currents.items():
+        result[f"i_active{suffix}_ua"] = mean_between(t, supply, *powered) * 1e6
+    result["e_decision_pj"] = sum(decision_energy(t, supply, powered, vdd) for supply in currents.values()) * 1e12
+    spans = phase_windows(t, core_pu, boost, sample, compete, threshold)
+    for suffix, supply in currents.items():
+        phases = {name: mean_between(t, supply, *span) * 1e6 for name, span in spans.items()}
+        result[f"i_phase_max{suffix}_ua"] = max(phases.values())
+        for name, value in phases.items():
+            result[f"i_{name}{suffix}_ua"] = value
 
     entry = down_entry(t, core_pu, threshold)
-    for name, reading in (("i_down_na", down_current), ("i_down_end_na", down_end_current)):
-        try:
-            result[name] = reading(t, supply, entry) * 1e9
-        except MeasureError as error:
-            print(f"measure system: no {name}: {error}", file=sys.stderr)
+    for suffix, supply in currents.items():
+        for name, reading in ((f"i_down{suffix}_na", down_current), (f"i_down_end{suffix}_na", down_end_current)):
+            try:
+                result[name] = reading(t, supply, entry) * 1e9
+            except MeasureError as error:
+                print(f"measure system: no {name}: {error}", file=sys.stderr)
+
+    result.update(abort_figures(t, pu, compete, done, codes, waves.get("v(vcom)"), code, t_done, threshold))
     return result

@@ -131,6 +131,37 @@ current-table: all
 	  --out $(CURRENT_TABLE)
 	cat $(CURRENT_TABLE)/spec/current/*/current_table.txt
 
+# CASCADE RECORD
+# Outside CI, at every corner on at most three cores: the cascade system bench with the
+# winner in core b at vwin 0.9 and 1.4 and in core a at 0.9, both ways round the
+# reference mirror; every contender in core a at vwin 1.15, the single system bench's
+# level, with each core's VDDA read apart; and pu falling in the second of two decisions
+# while both cores compete. Every run goes ahead after an earlier one misses, and the
+# target still fails at the end.
+CASCADE_RECORD := build/cascade_record
+
+.PHONY: cascade-record
+cascade-record: all
+	status=0; \
+	signoff sim $(CONFIG) cascade --samples 0 --at winner_b=1 --at vwin=0.9,1.4 --at split=-1,1 -j 3 \
+	  --out $(CASCADE_RECORD)/winner_b || status=1; \
+	signoff sim $(CONFIG) cascade --samples 0 --at vwin=0.9 --at split=-1,1 -j 3 \
+	  --out $(CASCADE_RECORD)/winner_a || status=1; \
+	signoff sim $(CONFIG) cascade --samples 0 --at pattern=1 --at vwin=1.15 --at split=-1,1 -j 3 \
+	  --out $(CASCADE_RECORD)/one_core || status=1; \
+	signoff sim $(CONFIG) cascade --samples 0 --at abort=1 --at down_us=1 --at vwin=0.9 --at split=1 -j 3 \
+	  --out $(CASCADE_RECORD)/abort || status=1; \
+	exit $$status
+
+# CASCADE OFFSET
+# Outside CI: 30 mismatch samples at tt and vrest 0.9 of one cell's offset against the
+# fifteen others of a cascade, its own core taking the larger share of the reference.
+# One sample takes about two minutes of one core, so the run takes about 25 minutes on three.
+.PHONY: cascade-offset
+cascade-offset: all
+	signoff sim benches/cascade/cascade.toml cascade_offset --corner tt --samples 30 --at vrest=0.9 --at split=1 -j 3 \
+	  --out build/cascade_offset
+
 # TESTS
 test: all
 	python3 -m pytest -q tests

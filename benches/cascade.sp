@@ -7,9 +7,9 @@ Bagwin cascade system bench: two cores on one vcom with the sixteen-channel bagw
 
 .param vwin=1.4 step_mv=30 split=1 winner_b=0 pattern=0 abort=0 down_us=0.5
 .param step={step_mv*1m}
-.param t_again={abort ? 4.73u : 4.6u} t_abort={abort ? 6.93u : 4.7u} pu_again={abort ? vddd : 0}
+.param t_again={abort ? 5.23u : 5.1u} t_abort={abort ? 7.43u : 5.2u} pu_again={abort ? vddd : 0}
 .param t_down={down_us*1u}
-.csparam t_stop={(abort ? 6.932u : 4.532u) + t_down}
+.csparam t_stop={(abort ? 7.432u : 5.032u) + t_down}
 
 * SCORES
 * pattern 0 is the cascade decide bench's: the winner in core a (winner_b=0) or core b
@@ -32,12 +32,12 @@ xscores_a score0 score1 score2 score3 score4 score5 score6 score7
 + vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 0 bench_scores
 + level0={score_a(12, 0, 5)} level1={score_a(8, 2, 3)} level2={score_a(4, 4, 1)} level3={score_a(0, 6, 0)}
 + level4={score_a(2, 8, 2)} level5={score_a(6, 10, 4)} level6={score_a(10, 12, 6)} level7={score_a(14, 14, 7)}
-+ t_start=50n nudge={winner_b ? lift : 0} nudge_channel={runner_channel} t_nudge=4.6u
++ t_start=50n nudge={winner_b ? lift : 0} nudge_channel={runner_channel} t_nudge=5.1u
 xscores_b score8 score9 score10 score11 score12 score13 score14 score15
 + vin8 vin9 vin10 vin11 vin12 vin13 vin14 vin15 0 bench_scores
 + level0={score_b(12, 0, 5)} level1={score_b(8, 2, 3)} level2={score_b(4, 4, 1)} level3={score_b(0, 6, 0)}
 + level4={score_b(2, 8, 2)} level5={score_b(6, 10, 4)} level6={score_b(10, 12, 6)} level7={score_b(14, 14, 7)}
-+ t_start=50n nudge={winner_b ? 0 : lift} nudge_channel={runner_channel} t_nudge=4.6u
++ t_start=50n nudge={winner_b ? 0 : lift} nudge_channel={runner_channel} t_nudge=5.1u
 
 * SUPPLIES AND REFERENCE
 * Each core has its own VDDA source, which also carries its share of the reference.
@@ -48,13 +48,15 @@ vddd VDDD 0 {vddd}
 xreference VDDA_A VDDA_B vref ibias_a ibias_b bench_reference_pair split={split}
 
 * CLOCK, RESET AND POWER-UP REQUEST
-* One decision, then pu falls at 4.53 us, after the latch, and down_us of power-down
-* follows. With abort=1 pu rises again at 4.73 us and falls at 6.93 us, 0.43 us into
-* the second compete, with both cores still competing.
+* One decision, then pu falls at 5.03 us and down_us of power-down follows. With abort=1
+* pu rises again at 5.23 us and falls at 7.43 us, 0.43 us into the second compete, with
+* both cores still competing. pu falls 0.6 us after the cores power down, as on the
+* single system bench: at 4.53 us, while the cores still settled, ngspice stepped back
+* behind the co-simulation at ss_cold and the run stopped on a time reversal.
 vclk clk_source 0 PULSE(0 {vddd} 0 2n 2n 48n 100n)
 xclk clk_source 0 0 VDDD VDDD clk sky130_fd_sc_hd__buf_2
 vrst rst_n 0 PWL(0 0 350n 0 352n {vddd})
-vpu pu 0 PWL(0 0 1.03u 0 1.032u {vddd} 4.53u {vddd} 4.532u 0
+vpu pu 0 PWL(0 0 1.03u 0 1.032u {vddd} 5.03u {vddd} 5.032u 0
 + {t_again} 0 {t_again + 2n} {pu_again} {t_abort} {pu_again} {t_abort + 2n} 0)
 
 * SEQUENCER

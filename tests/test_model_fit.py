@@ -464,16 +464,16 @@ def test_control_block_runs_the_analysis_and_writes_the_columns():
 
 # DECISION OF SIXTEEN CHANNELS
 def test_decision_time_of_sixteen_channels():
-    assert bench.decision_time(CASES / "cascade_good.txt", 1.8, 16) == pytest.approx(0.700e-6, abs=1e-12)
+    assert bench.decision_time(CASES / "cascade_model_good.txt", 1.8, 16) == pytest.approx(0.700e-6, abs=1e-12)
 
 
 def test_decision_read_on_one_core_misses_the_winner():
     with pytest.raises(MeasureError, match="wrong winner"):
-        bench.decision_time(CASES / "cascade_good.txt", 1.8)
+        bench.decision_time(CASES / "cascade_model_good.txt", 1.8)
 
 
-@pytest.mark.parametrize("name, message", [("cascade_hot15_missing.txt", r"no vector v\(hot15\)"),
-                                           ("cascade_garbled.txt", "not a number"),
+@pytest.mark.parametrize("name, message", [("cascade_model_hot15_missing.txt", r"no vector v\(hot15\)"),
+                                           ("cascade_model_garbled.txt", "not a number"),
                                            ("cascade_absent.txt", "no such file")])
 def test_decision_of_a_missing_or_garbled_file_fails(name, message):
     with pytest.raises(MeasureError, match=message):

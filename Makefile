@@ -135,9 +135,9 @@ current-table: all
 # Outside CI, at every corner on at most three cores: the cascade system bench with the
 # winner in core b at vwin 0.9 and 1.4 and in core a at 0.9, both ways round the
 # reference mirror; every contender in core a at vwin 1.15, the single system bench's
-# level, with each core's VDDA read apart; and pu falling in the second of two decisions
-# while both cores compete. Every run goes ahead after an earlier one misses, and the
-# target still fails at the end.
+# level, with each core's VDDA read apart; pu falling in the second of two decisions
+# while both cores compete; and one decision at tt with core b left powered down. Every
+# run goes ahead after an earlier one misses, and the target still fails at the end.
 CASCADE_RECORD := build/cascade_record
 
 .PHONY: cascade-record
@@ -151,6 +151,8 @@ cascade-record: all
 	  --out $(CASCADE_RECORD)/one_core || status=1; \
 	signoff sim $(CONFIG) cascade --samples 0 --at abort=1 --at down_us=1 --at vwin=0.9 --at split=1 -j 3 \
 	  --out $(CASCADE_RECORD)/abort || status=1; \
+	signoff sim benches/cascade/cascade.toml cascade_unpowered --corner tt --samples 0 --at b_down=1 \
+	  --out $(CASCADE_RECORD)/unpowered || status=1; \
 	exit $$status
 
 # CASCADE OFFSET

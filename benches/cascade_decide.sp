@@ -5,7 +5,7 @@ Bagwin cascade decide bench: two cores on one vcom, one decision timed as the se
 .include $ROOT/build/xschem/bagwin_ctrl.spice
 .include $ROOT/benches/lib/bench_parts.spice
 
-.param vwin=1.4 step_mv=30 split=1 winner_b=0
+.param vwin=1.4 step_mv=30 split=1 winner_b=0 b_down=0
 
 * SCORES
 * The winner stands in core a (winner_b=0) or core b (winner_b=1), on inner channel 3
@@ -44,6 +44,9 @@ xreference VDDA_A VDDA_B vref ibias_a ibias_b bench_reference_pair split={split}
 * The decide bench's timing, one buffer per control driving both cores, as one sequencer
 * does in a cascade.
 xpu pu VDDD 0 bench_control t_rise=0.1u t_fall=5.0u
+* Core b's pu has a buffer of its own. b_down=1 holds it low through the run, to show what
+* a cascade does with one core left powered down, which is not a supported use.
+xpu_b pu_core_b VDDD 0 bench_control t_rise={b_down ? 10u : 0.1u} t_fall={b_down ? 11u : 5.0u}
 xboost boost VDDD 0 bench_control t_rise=0.1u t_fall=0.5u
 xsample sample VDDD 0 bench_control t_rise=0.1u t_fall=1.5u t_rise2=4.0u t_fall2=5.0u
 xcompete compete VDDD 0 bench_control t_rise=1.6u t_fall=4.9u
@@ -51,7 +54,7 @@ xcompete compete VDDD 0 bench_control t_rise=1.6u t_fall=4.9u
 * CORES
 xcore_a VDDA_A 0 vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 ibias_a pu boost sample compete
 + hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 vcom bagwin_core
-xcore_b VDDA_B 0 vin8 vin9 vin10 vin11 vin12 vin13 vin14 vin15 ibias_b pu boost sample compete
+xcore_b VDDA_B 0 vin8 vin9 vin10 vin11 vin12 vin13 vin14 vin15 ibias_b pu_core_b boost sample compete
 + hot8 hot9 hot10 hot11 hot12 hot13 hot14 hot15 vcom_b bagwin_core
 xwire vcom vcom_b bench_vcom_wire
 xloads_a hot0 hot1 hot2 hot3 hot4 hot5 hot6 hot7 VDDD 0 bench_hot_loads

@@ -173,7 +173,7 @@ test: all
 # The whole sign-off of every configuration; only SIGNOFF PASS is signed off, and
 # SIGNOFF FAIL fails the build.
 signoff: all
-	@echo "Open items (signoff/pending):"; cat signoff/pending
+	@echo "Open items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 	signoff run $(ARRAY_CONFIG)
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)

@@ -8,6 +8,124 @@ bias and ctrl from their schematics. The loop bench is the exception. It builds 
 winner from the leaves and loads every net of it, the OTA's inner nets among them, with
 the wiring that it reads from the extracted array.
 
+Cascade and the longer buffer
+-----------------------------
+
+The README and the datasheet give the figures of one ``make signoff`` in the work tree of
+commit f0e17c6, which added the cascade of two cores and lengthened the buffer Mb from
+3/10 to 3/15 (doc/failures.rst, Output pfet of a cascade winner at ss_cold). It ran on 8
+cores that also carried a 3-core offset run of another checkout, and took 35 min 44 s:
+SIGNOFF PASS on signoff/bagwin_array.toml (area 54,955 um2), on signoff/bagwin_core.toml
+(65,344 um2, 5.12 pF of extracted wiring) and on signoff/bagwin.toml, where all 53 rows
+were met but the stretch row decision_time_fast (0.557 us) and all five faults were
+caught. The spec group took 1800 s and its faults 210 s. The tail fault moved the
+model's decision to 0.776 us, the tail-switch fault raised the tie of eight to 61.15 uA,
+the pu-gate fault gave 4 sequencer failures and the eight-bit rank fault 13 failures of
+the sixteen-channel sequencer bench.
+
+.. list-table:: Per-corner figures of the run of commit f0e17c6 (whole extracted core)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - system: t_wake_us, t_decide_us
+     - 3.271, 0.428
+     - 3.271, 0.531
+     - 3.271, 0.353
+   * - system: i_active_ua, e_decision_pj
+     - 42.9, 239
+     - 36.5, 192
+     - 50.2, 295
+   * - system: i_boost, i_settle, i_sample, i_hold, i_compete (uA)
+     - 19.9, 28.8, 25.5, 47.3, 57.9
+     - 12.8, 23.9, 22.9, 42.3, 50.2
+     - 29.3, 33.8, 28.4, 52.5, 66.8
+   * - system: i_down_na
+     - 1.019
+     - 0.779
+     - 1.718
+   * - decide: t_decide_us at vwin 0.9, 1.4
+     - 0.304, 0.557
+     - 0.380, 0.699
+     - 0.256, 0.462
+   * - decide: vcom_overshoot_pct at vwin 0.9, 1.4
+     - 7.2, 9.0
+     - 4.5, 5.6
+     - 11.9, 15.3
+   * - loop: phase_margin_deg at vwin 0.9, 1.4
+     - 58.1, 58.6
+     - 61.9, 64.8
+     - 53.3, 52.2
+   * - bias: t_settle_us
+     - 0.838
+     - 0.899
+     - 0.844
+   * - cascade: t_decide_us, split -1 and 1
+     - 0.542, 0.610
+     - 0.689, 0.768
+     - 0.445, 0.510
+   * - cascade: i_active_a_ua, i_active_b_ua, split 1
+     - 46.1, 30.5
+     - 39.4, 25.5
+     - 53.4, 36.4
+   * - cascade: i_compete_a_ua, i_compete_b_ua, split 1
+     - 61.0, 36.9
+     - 53.1, 31.5
+     - 69.8, 43.2
+   * - cascade_decide: t_decide_us at vwin 0.9, split -1 and 1
+     - 0.300, 0.338
+     - 0.378, 0.418
+     - 0.250, 0.287
+   * - cascade_decide: t_decide_us at vwin 1.4, split -1 and 1
+     - 0.542, 0.610
+     - 0.689, 0.768
+     - 0.445, 0.510
+   * - cascade_decide: winner's tail and output pfet Vsd at vwin 1.4 (V), worst split
+     - 0.323, 0.369
+     - 0.174, 0.266
+     - 0.497, 0.472
+   * - cascade_decide: runner-up's sink Vds at vwin 0.9 (V), worst split
+     - 0.217
+     - 0.198
+     - 0.242
+   * - cascade_decide: vcom_overshoot_pct at vwin 0.9, 1.4, split 1
+     - 8.4, 10.5
+     - 4.1, 5.4
+     - 13.3, 17.2
+   * - cascade_loop: phase_margin_deg at vwin 0.9, 1.4
+     - 55.4, 56.4
+     - 59.6, 63.5
+     - 50.5, 49.8
+
+Every decision was correct, on one core and on two. The winner's core of a cascade
+takes the larger share of the reference with split 1, which lowers its buffer levels
+against the other core's and slows the decision by 11 to 15 %: the slowest cascade
+decision is 0.768 us at ss_cold with a 1.4 V winner, against 0.699 us for one core. In
+a cascade the winner's core supplies the other core's vcom sink through its Mf, so it
+draws 61.0 uA in compete at tt against 57.9 uA for one core, while the other core draws
+36.9 uA, and over a decision the two draw 46.1 and 30.5 uA. The cascade costs the loop
+2.3 degrees at ff_hot (49.8 against 52.2).
+
+The offset run gave 3.70 mV at vrest 0.9 and 3.69 mV at vrest 1.4, against 2.76 and
+2.74 mV on commit aee3e80 and the project's 4 mV. ``make offset-budget`` on this commit
+gave 3.311 mV at vwin 0.9 and 3.265 mV at vwin 1.4 against the highest of seven, within
+0.01 mV of the budget of commit cabcbce; the buffer group fell from 1.044 to 1.030 mV
+with Mb's larger area. The longer Mb changed the drawn cell, and the extracted core lists
+its devices in another order, so each fixed seed now lands on other draws. The budget did
+not move, so the 34 % rise of the 30-sample figure comes from the draws. That is about two
+and a half times the 13 % to which 30 samples estimate a sigma, an unlucky set but not an
+impossible one, and offset_tight keeps 7 % of margin on it. resolution_15mv was right in all
+30 samples, the slowest resolving 1.182 us after compete. The model decided in 0.568 us
+against the transistors' 0.557 us (2.09 %), and in the cascade in 0.592 us against
+0.610 us (2.95 %). model_decision keeps 5.3 % of margin, against 2.2 % before.
+
+Single runs timed before the cascade benches were committed, at tt on a machine with a
+few other runs: one cascade_decide run took 70 s, one cascade system run 223 s and one
+sample of the cascade offset bench 128 s, against about 40 s for a decide run and 240 s
+for a system run of one core.
+
 Whole sign-off run
 ------------------
 

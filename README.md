@@ -52,9 +52,9 @@ kick every vb above its level.
 | bagwin_squarer | xschem | inverter skewed to 0.48 V with a steady pull-up from vbp, then an inverter |
 | bagwin_cell, bagwin_array, bagwin_core | SPICE | one competitor, eight cells on vcom, the analog macro |
 | bagwin_array layout | Magic Tcl | layout/bagwin_array.tcl draws the eight cells and two end dummies from the built leaf netlists |
-| bagwin_bias, bagwin_ctrl layouts | Magic Tcl | layout/bagwin_bias.tcl and layout/bagwin_ctrl.tcl give each leaf's placement; layout/leaf.tcl reads the netlist and draws the rows |
+| bagwin_bias, bagwin_ctrl layouts | Magic Tcl | layout/bagwin_bias.tcl and layout/bagwin_ctrl.tcl give each leaf's placement; layout/leaf.tcl reads the netlist and draws the rows; layout/draw.tcl holds the shapes, vias and netlist reader of every layout script |
 | bagwin_core layout and LEF | Magic Tcl | layout/bagwin_core.tcl places and wires bias, ctrl and array, labels every port at the edge and writes the LEF abstract |
-| bagwin_seq | SystemVerilog | sequencer, capture rank and code registers |
+| bagwin_seq | SystemVerilog | sequencer, capture rank and code registers, for 8 channels or, in a cascade of two cores, 16 |
 | bagwin_wta | Verilog-A | behavioural model of bagwin_core, fitted from block benches at the corner |
 
 ## Ports
@@ -78,10 +78,15 @@ A decision takes 3.4 us at 10 MHz: 0.2 to 0.3 us to synchronise pu, 1.0 us of se
 window and 0.2 us to latch and copy. A pu low during a decision aborts it, keeps code
 and leaves done low.
 
+Two macros make a sixteen-class winner-take-all. Their vcom pins are joined, both ibias
+pins are fed from one reference through a mirror, and one sixteen-channel sequencer
+(bagwin_seq with CHANNELS = 16) drives both cores from the same flip-flops and takes tie
+over all sixteen bits. The datasheet's section on the cascade gives the rules.
+
 ## Results
 
-The figures come from one run of `.ci/run` on a fresh clone of commit aee3e80, recorded
-in doc/runs.rst, which ended SIGNOFF PASS on every configuration. Every bench simulates
+The figures come from one run of `make signoff` on commit f0e17c6, recorded in
+doc/runs.rst, which ended SIGNOFF PASS on every configuration. Every bench simulates
 the whole drawn core (bias, ctrl and array), extracted with its wiring capacitance,
 except the loop bench, which builds the winner from its leaves and loads every one of
 its nets with the wiring read from the extracted core. Corners are tt
@@ -94,39 +99,57 @@ its nets with the wiring read from the extracted core. Corners are tt
 | winner_30mv, winner at 0.9 V and 1.4 V | correct | correct at all six points | |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | |
 | core_winner_30mv (signoff/bagwin_core.toml), the whole drawn core | correct | correct at all six points | |
-| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 2.76 mV (2.74 mV at vrest 1.4) | tt, vrest 0.9 |
-| decision_time | at most 1.5 us | 0.694 us | ss_cold, vwin 1.4 |
+| offset_sigma, 30 mismatch samples at tt | at most 6 mV | 3.70 mV (3.69 mV at vrest 1.4) | tt, vrest 0.9 |
+| decision_time | at most 1.5 us | 0.699 us | ss_cold, vwin 1.4 |
 | wake_time | at most 4 us | 3.27 us | ss_cold |
-| active_current, mean over a decision | at most 60 uA | 42.5 uA | tt |
-| powerdown_current | at most 200 nA | 1.71 nA | ff_hot |
-| loop_stability | at least 45 deg | 53.7 deg | ff_hot, vwin 1.4 |
+| active_current, mean over a decision | at most 60 uA | 42.9 uA | tt |
+| powerdown_current | at most 200 nA | 1.72 nA | ff_hot |
+| loop_stability | at least 45 deg | 52.2 deg | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
-| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 7.24 % (model 0.587 us, transistors 0.547 us) | tt |
+| model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 2.09 % (model 0.568 us, transistors 0.557 us) | tt |
 | sequencer_bench, bagwin_seq in d_cosim around the model | 0 failures | 0 of 166 checks | |
 | flow_routing | 0 violations | 0 | |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 8.79 ns, 0.367 ns | |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 9.59 ns, 0.095 ns | |
-| offset_tight (project row), the offset row's run | at most 4 mV at tt | 2.76 mV, 2.74 mV | tt, vrest 0.9 |
-| decision_worst (project row) | at most 0.8 us at every corner | 0.694 us | ss_cold, vwin 1.4 |
-| model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.587 us | tt |
-| bias_settle (project row) | at most 1.0 us | 0.836 us | ss_cold |
-| phase_current (project row), largest phase mean | at most 60 uA at tt | 57.1 uA (compete) | tt |
-| active_current_tie (project row), eight equal scores at 0.9, 1.15 and 1.4 V | at most 60 uA at tt | 57.5 uA (56.6, 55.5 uA) | tt, vwin 0.9 |
-| active_current_crowd (project row), seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 52.8 uA (50.6 uA) | tt, vwin 0.9 |
-| winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.156, 0.302, 0.474 V | ss_cold |
-| output_pfet_* (project rows), 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.275, 0.379, 0.483 V | ss_cold |
-| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.214, 0.234, 0.261 V | ss_cold |
-| decision_time_fast (stretch) | at most 0.3 us | 0.547 us, missed | tt, vwin 1.4 |
+| offset_tight (project row), the offset row's run | at most 4 mV at tt | 3.70 mV, 3.69 mV | tt, vrest 0.9 |
+| decision_worst (project row) | at most 0.8 us at every corner | 0.699 us | ss_cold, vwin 1.4 |
+| model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.568 us | tt |
+| bias_settle (project row) | at most 1.0 us | 0.899 us | ss_cold |
+| phase_current (project row), largest phase mean | at most 60 uA at tt | 57.9 uA (compete) | tt |
+| active_current_tie (project row), eight equal scores at 0.9, 1.15 and 1.4 V | at most 60 uA at tt | 57.3 uA (56.5, 55.6 uA) | tt, vwin 0.9 |
+| active_current_crowd (project row), seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 53.0 uA (51.3 uA) | tt, vwin 0.9 |
+| winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.174, 0.323, 0.497 V | ss_cold |
+| output_pfet_* (project rows), 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.298, 0.404, 0.511 V | ss_cold |
+| runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.199, 0.218, 0.243 V | ss_cold |
+| decision_time_fast (stretch) | at most 0.3 us | 0.557 us, missed | tt, vwin 1.4 |
 | resolution_15mv (stretch) | correct in every sample | 30 of 30 samples correct | tt, vwin 1.15 |
+
+The cascade of two cores on one vcom has rows of its own, each met at every corner where
+it runs, with the references split 5 % both ways round:
+
+| Cascade row | Bound | Result | Worst at |
+|---|---|---|---|
+| cascade_function, two extracted cores with the sixteen-channel sequencer | correct | correct at all six points | |
+| cascade_decision, compete to a valid sixteen-bit one-hot code at 30 mV | at most 1.5 us | 0.768 us | ss_cold, vwin 1.4, split 1 |
+| cascade_winner_tail_*, 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.174, 0.323, 0.497 V | ss_cold |
+| cascade_output_pfet_*, 1.4 V winner's output pfet Vsd | 0.25, 0.275, 0.305 V | 0.266, 0.369, 0.472 V | ss_cold |
+| cascade_runnerup_sink_*, 0.87 V runner-up's sink Vds in the other core | 0.175, 0.19, 0.205 V | 0.198, 0.217, 0.242 V | ss_cold |
+| cascade_loop, phase margin with sixteen cells and the joining wire | at least 45 deg | 49.8 deg | ff_hot, vwin 1.4 |
+| cascade_model_agreement, two models on one vcom against two extracted cores | within 20 % at tt | 2.95 % (model 0.592 us, transistors 0.610 us) | tt |
+| cascade_sequencer, sixteen-channel bagwin_seq against two models | 0 failures | 0 of 246 checks | |
+| cascade_reset, sixteen-channel outputs unknown after reset | 0 | 0 | |
+| cascade_flow_routing | 0 violations | 0 | |
+| cascade_flow_setup_slow, cascade_flow_hold_slow | at least 0 ns | 8.80 ns, 0.305 ns | |
+| cascade_flow_setup_fast, cascade_flow_hold_fast | at least 0 ns | 9.59 ns, 0.085 ns | |
 
 The drawn array and the whole drawn core pass DRC and LVS, the core's LEF passes
 signoff's lef check, and both layout faults are caught. The energy of one
-decision is 237 pJ at tt (191 at ss_cold, 293 at ff_hot). Eight equal scores at 1.15 V,
+decision is 239 pJ at tt (192 at ss_cold, 295 at ff_hot). Eight equal scores at 1.15 V,
 the worst pattern, draw 56.4 uA over a decision at tt on the system bench (48.4 uA at
-ss_cold, 65.4 uA at ff_hot; `make tie8-current`, commit cabcbce). The crossing runs
-outside CI (`make crossings`, commit 6f68ce0, not run again since) met every limit and
-every project bound. doc/datasheet.md
-gives every row with its source and run, and the main curves.
+ss_cold, 65.4 uA at ff_hot; `make tie8-current`, commit cabcbce, not run again since).
+The crossing runs outside CI (`make crossings`, commit 6f68ce0, not run again since) met
+every limit and every project bound. doc/datasheet.md gives every row with its source and
+run, the main curves, and how two macros are joined in a cascade.
 
 ## Use
 
@@ -165,6 +188,9 @@ Targets outside CI:
 | `make tie-current` | the system bench at every corner with the two highest scores equal |
 | `make tie8-current` | the system bench at every corner with all eight scores equal at 1.15 V |
 | `make current-table` | the VDDA current by block and phase at tt, for the staggered scores and the tie of eight |
+| `make flow16` | the stock OpenROAD flow on the sixteen-channel bagwin_seq of a cascade, into build/flow16 |
+| `make cascade-record` | the cascade system bench with the winner in either core at both ends of the score range, every contender in one core, pu falling in compete, and one decision with core b left powered down |
+| `make cascade-offset` | the offset of one cell against the fifteen others of a cascade, 30 mismatch samples at tt |
 
 ## Layout of the repository
 
@@ -175,8 +201,8 @@ Targets outside CI:
 | rtl/ | sequencer and its make rules |
 | model/ | Verilog-A model bagwin_wta, its fit and bench, and the resolution sweep |
 | flow/ | OpenROAD flow script and constraints for bagwin_seq |
-| layout/ | Magic Tcl script of the drawn array and its plot script |
-| benches/ | ngspice benches run by signoff; crossings/ holds the configuration of the crossing runs |
+| layout/ | Magic Tcl scripts of the drawn array, the bias and ctrl leaves and the core, their shared drawing helpers, and the plot script |
+| benches/ | ngspice benches run by signoff; crossings/ and cascade/ hold the configurations of runs outside CI |
 | measure/ | Python measurements that the benches call |
 | tests/ | pytest and Icarus tests; cases/ holds their inputs |
 | signoff/ | sign-off configuration, the locked limits and the open items |

@@ -44,7 +44,7 @@ and latch, and powers the core down after each decision.
 | bagwin_squarer | xschem | inverter with its threshold near 0.48 V and a steady pull-up from vbp, then an inverter |
 | bagwin_array | SPICE and Magic layout | eight cells on vcom with an end dummy on each side |
 | bagwin_core | SPICE and Magic layout, LEF | bias, control buffers and array, every port at the edge |
-| bagwin_seq | SystemVerilog | sequencer and result registers |
+| bagwin_seq | SystemVerilog | sequencer and result registers, for 8 channels or, in a cascade, 16 |
 | bagwin_wta | Verilog-A | behavioural model of bagwin_core |
 
 The macro uses four devices of the sky130A kit: nfet_01v8, pfet_01v8, cap_mim_m3_1 (hold
@@ -66,7 +66,7 @@ resistance would follow g, which spans the whole score range.
 | code[7:0] | output | | latched hot vector, one-hot for a valid decision, kept through power-down |
 | done | output | | high from the copy into code until pu falls |
 | tie | output | | the latched vector is not exactly one-hot |
-| vcom | inout | | shared node, left open in single use |
+| vcom | inout | | shared node, left open in single use and joined to the other core's vcom in a cascade |
 
 ## Operating conditions
 
@@ -102,8 +102,8 @@ tie = 1 with the tied channels in code, or a zero code with tie = 1.
 
 ## Electrical characteristics
 
-Every figure below comes from the whole sign-off run of `.ci/run` on a fresh clone of
-commit aee3e80, which ended SIGNOFF PASS on both configurations and is recorded in
+Every figure below comes from the whole sign-off run of `make signoff` on commit
+f0e17c6, which ended SIGNOFF PASS on every configuration and is recorded in
 doc/runs.rst. Source names the netlist that was simulated. "Extracted" is the whole
 drawn core (bias, ctrl and array) with its wiring capacitance. "Leaves and
 wiring" is the winner built from its leaf schematics and loaded with the wiring of every
@@ -116,64 +116,65 @@ drawn array. The model is bagwin_wta with the parameters fitted at the corner.
 | winner_30mv: one-hot winner 30 mV apart, winner at 0.9 V and 1.4 V | correct | correct at all six points | | extracted |
 | array_winner_30mv (signoff/bagwin_array.toml) | correct | correct at all six points | | extracted |
 | core_winner_30mv (signoff/bagwin_core.toml): the whole drawn core | correct | correct at all six points | | extracted core (bias, ctrl and array drawn) |
-| offset_sigma: 30 fixed-seed mismatch samples at tt | at most 6 mV | 2.76 mV at vrest 0.9, 2.74 mV at vrest 1.4 | vrest 0.9 | extracted |
-| decision_time: compete to a valid one-hot code at 30 mV | at most 1.5 us | 0.694 us | ss_cold, vwin 1.4 | extracted |
+| offset_sigma: 30 fixed-seed mismatch samples at tt | at most 6 mV | 3.70 mV at vrest 0.9, 3.69 mV at vrest 1.4 | vrest 0.9 | extracted |
+| decision_time: compete to a valid one-hot code at 30 mV | at most 1.5 us | 0.699 us | ss_cold, vwin 1.4 | extracted |
 | wake_time: pu to the first valid code | at most 4 us | 3.27 us | every corner alike | extracted, sequencer in d_cosim |
-| active_current: mean over one decision at tt | at most 60 uA | 42.5 uA with the scores 30 mV apart; 57.5 uA for the worst pattern, eight equal scores at 0.9 V (project row active_current_tie) | tt | extracted |
-| powerdown_current: VDDA in power-down, sequencer excluded | at most 200 nA | 1.71 nA | ff_hot | extracted |
-| loop_stability: phase margin of the winner loop | at least 45 deg | 53.7 deg | ff_hot, vwin 1.4 | leaves and wiring |
-| model_agreement: model against transistors at vwin 1.4, tt | within 20 % | 7.24 % (model 0.587 us, transistors 0.547 us) | tt | model and extracted |
+| active_current: mean over one decision at tt | at most 60 uA | 42.9 uA with the scores 30 mV apart; 57.3 uA for the worst pattern, eight equal scores at 0.9 V (project row active_current_tie) | tt | extracted |
+| powerdown_current: VDDA in power-down, sequencer excluded | at most 200 nA | 1.72 nA | ff_hot | extracted |
+| loop_stability: phase margin of the winner loop | at least 45 deg | 52.2 deg | ff_hot, vwin 1.4 | leaves and wiring |
+| model_agreement: model against transistors at vwin 1.4, tt | within 20 % | 2.09 % (model 0.568 us, transistors 0.557 us) | tt | model and extracted |
 | sequencer_bench: bagwin_seq against the model | 0 failures | 0 of 166 checks failed | | model, RTL in d_cosim |
 | sequencer_reset: outputs unknown after reset in Icarus | 0 | 0 | | RTL |
 | flow_routing: violations after detailed routing | 0 | 0 | | routed sky130_fd_sc_hd netlist |
 | flow_setup_slow, flow_hold_slow: slow library, 5 % derate | at least 0 ns | 8.79 ns, 0.367 ns | | routed netlist |
 | flow_setup_fast, flow_hold_fast: fast library, 5 % derate | at least 0 ns | 9.59 ns, 0.095 ns | | routed netlist |
 | resolution_15mv (stretch): right in every mismatch sample at 15 mV | correct | 30 of 30 samples correct | tt, vwin 1.15 | extracted |
-| decision_time_fast (stretch): decision at tt | at most 0.3 us | 0.547 us, missed | tt, vwin 1.4 | extracted |
+| decision_time_fast (stretch): decision at tt | at most 0.3 us | 0.557 us, missed | tt, vwin 1.4 | extracted |
 
 The project adds rows of its own, which bound the design where the specification's rows
 leave room.
 
 | Project row | Bound | Result | Worst corner | Source |
 |---|---|---|---|---|
-| offset_tight: the offset row's run | at most 4 mV | 2.76 mV | tt, vrest 0.9 | extracted |
-| decision_worst: decision at 30 mV at every corner | at most 0.8 us | 0.694 us | ss_cold, vwin 1.4 | extracted |
-| bias_settle: vbn, vbp and one tail within 1 % after power-up | at most 1.0 us | 0.836 us | ss_cold | extracted |
-| phase_current: largest phase mean at tt | at most 60 uA | 57.1 uA (compete) | tt | extracted |
-| active_current_tie: mean over the powered interval, eight equal scores at 0.9, 1.15, 1.4 V | at most 60 uA at tt | 57.5, 56.6, 55.5 uA | tt, vwin 0.9 | extracted |
-| active_current_crowd: the same, seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 52.8, 50.6 uA | tt, vwin 0.9 | extracted |
-| model_decision: the model's own decision at tt | at most 0.6 us | 0.587 us | tt | model |
-| winner_tail_*: a 1.4 V winner's tail Vsd, 50 mV over its saturation voltage | 0.12, 0.13, 0.14 V at ss_cold, tt, ff_hot | 0.156, 0.302, 0.474 V | ss_cold | extracted |
-| output_pfet_*: a 1.4 V winner's OTA output pfet Vsd, 50 mV over its saturation voltage | 0.25, 0.275, 0.305 V | 0.275, 0.379, 0.483 V | ss_cold | extracted |
-| runnerup_sink_*: the 0.87 V runner-up's sink Vds, 50 mV over saturation | 0.175, 0.19, 0.205 V | 0.214, 0.234, 0.261 V | ss_cold | extracted |
+| offset_tight: the offset row's run | at most 4 mV | 3.70 mV | tt, vrest 0.9 | extracted |
+| decision_worst: decision at 30 mV at every corner | at most 0.8 us | 0.699 us | ss_cold, vwin 1.4 | extracted |
+| bias_settle: vbn, vbp and one tail within 1 % after power-up | at most 1.0 us | 0.899 us | ss_cold | extracted |
+| phase_current: largest phase mean at tt | at most 60 uA | 57.9 uA (compete) | tt | extracted |
+| active_current_tie: mean over the powered interval, eight equal scores at 0.9, 1.15, 1.4 V | at most 60 uA at tt | 57.3, 56.5, 55.6 uA | tt, vwin 0.9 | extracted |
+| active_current_crowd: the same, seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 53.0, 51.3 uA | tt, vwin 0.9 | extracted |
+| model_decision: the model's own decision at tt | at most 0.6 us | 0.568 us | tt | model |
+| winner_tail_*: a 1.4 V winner's tail Vsd, 50 mV over its saturation voltage | 0.12, 0.13, 0.14 V at ss_cold, tt, ff_hot | 0.174, 0.323, 0.497 V | ss_cold | extracted |
+| output_pfet_*: a 1.4 V winner's OTA output pfet Vsd, 50 mV over its saturation voltage | 0.25, 0.275, 0.305 V | 0.298, 0.404, 0.511 V | ss_cold | extracted |
+| runnerup_sink_*: the 0.87 V runner-up's sink Vds, 50 mV over saturation | 0.175, 0.19, 0.205 V | 0.199, 0.218, 0.243 V | ss_cold | extracted |
 
 Every result above was met except the stretch row decision_time_fast, which gates nothing.
 
 ### Supply current and energy
 
-Mean VDDA current by phase from the system bench, with eight scores 30 mV apart (the CI
-run of commit aee3e80, on the whole extracted core) and with all eight scores equal at
+Mean VDDA current by phase from the system bench, with eight scores 30 mV apart (the run
+of commit f0e17c6, on the whole extracted core) and with all eight scores equal at
 1.15 V, the worst pattern (`make tie8-current`, commit 63439b4, on the extracted array
-with bias and ctrl from their schematics), and the energy of one decision from power-up to
-power-down. The specification's 60 uA holds at tt; at ff_hot the worst pattern draws
-more.
+with bias and ctrl from their schematics, before the buffer Mb was lengthened), and the
+energy of one decision from power-up to power-down. The specification's 60 uA holds at
+tt; at ff_hot the worst pattern draws more.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| boost, settle, sample, hold, scores 30 mV apart (uA) | 20.0, 28.9, 26.1, 46.7 | 12.8, 24.1, 23.6, 41.6 | 29.4, 33.8, 29.2, 52.1 |
+| boost, settle, sample, hold, scores 30 mV apart (uA) | 19.9, 28.8, 25.5, 47.3 | 12.8, 23.9, 22.9, 42.3 | 29.3, 33.8, 28.4, 52.5 |
 | boost, settle, sample, hold, eight equal scores (uA) | 20.8, 29.6, 27.0, 47.5 | 13.7, 24.8, 24.4, 42.3 | 30.3, 34.1, 29.8, 52.7 |
-| compete, scores 30 mV apart (uA) | 57.1 | 49.6 | 65.7 |
+| compete, scores 30 mV apart (uA) | 57.9 | 50.2 | 66.8 |
 | compete, eight equal scores (uA) | 83.8 | 72.7 | 96.0 |
-| mean over a decision, apart and equal (uA) | 42.5, 56.7 | 36.3, 48.6 | 49.7, 65.6 |
-| energy of one decision, apart and equal (pJ) | 237, 316 | 191, 256 | 293, 386 |
-| power-down (nA) | 1.01 | 0.76 | 1.71 |
+| mean over a decision, apart and equal (uA) | 42.9, 56.7 | 36.5, 48.6 | 50.2, 65.6 |
+| energy of one decision, apart and equal (pJ) | 239, 316 | 192, 256 | 295, 386 |
+| power-down (nA) | 1.02 | 0.78 | 1.72 |
 
 Through boost, settle and sampling each OTA runs on one of its three tail units; one
 more joins at hold and the last at compete, so a tie of eight costs its full current in
 compete alone. On the decide bench, whose mean runs over the sequencer's powered
-interval, eight equal scores at tt read 57.5, 56.6 and 55.5 uA at 0.9, 1.15 and 1.4 V,
-and a crowd of seven 30 mV under the winner 52.8 and 50.6 uA at 0.9 and 1.4 V (CI run of
-commit aee3e80, on the whole extracted core). The current by block and phase is in doc/runs.rst.
+interval, eight equal scores at tt read 57.3, 56.5 and 55.6 uA at 0.9, 1.15 and 1.4 V,
+and a crowd of seven 30 mV under the winner 53.0 and 51.3 uA at 0.9 and 1.4 V (run of
+commit f0e17c6, on the whole extracted core). The current by block and phase is in
+doc/runs.rst.
 
 ## Curves
 
@@ -236,15 +237,18 @@ The sequencer's bench runs bagwin_seq in d_cosim around the model over the stagg
 with the winner on every channel, an exact tie, a near tie 2 mV apart, pu falling in
 compete, the clock stopped while pu falls, and two decisions back to back. The stock
 OpenROAD flow routes bagwin_seq with sky130_fd_sc_hd at 10 MHz, timed at the slow and fast
-libraries with a 5 % derate.
+libraries with a 5 % derate. Both run again on the sixteen-channel sequencer of a cascade
+(the benches sequencer16 and flow16), and the Icarus sequence and reset tests run at
+both widths.
 
 ## What was not run
 
 - Noise: ngspice's devices are silent in transient and it has no periodic noise analysis,
   so no noise figure is given. A `.noise` run of the compensation resistor alone showed
   that the kit's res_high_po model makes its thermal noise (doc/design_review.rst).
-- The runs outside CI below are of commit 6f68ce0, before the tail switches and the
-  bias's second vbp leg, and were not run again on commit cabcbce.
+- The runs outside CI below are of commit 6f68ce0, before the tail switches, the bias's
+  second vbp leg and the longer buffer Mb, and were not run again since. Nor were `make
+  tie-current`, `make tie8-current` and `make current-table` run on commit f0e17c6.
 - The specification's ranges at their crossings run outside CI (`make crossings`, commit
   6f68ce0). Every limit and every project bound was met there, the decision at ss, 70 C,
   1.7 V with high resistors and capacitors in 0.748 us against the project's 1.2 us.
@@ -260,5 +264,4 @@ libraries with a 5 % derate.
 
 | Item | Reason |
 |---|---|
-| cascade | two macros cascaded for sixteen classes are later work |
 | decision_time_fast | stretch row, missed as given above, with the attempts in doc/failures.rst |

@@ -629,3 +629,13 @@ vcom. Runs of the changed core on one corner each, before the whole sign-off:
 
 The longer Mb widens the fourth row of the cell, so the array is 540.2 by 104.3 um and the
 core 631.16 by 103.53 um (65,340 um2 against 60,167).
+
+Cascade system bench stopped on a time reversal
+-----------------------------------------------
+
+The first cascade system bench let pu fall at 4.53 us, right after the latch, while both
+cores were still settling into power-down. At ss_cold ngspice then rejected a step after
+the sixteen-channel sequencer had already run ahead in d_cosim, the Icarus shim printed
+"time reversal", and signoff took the run as failed (both ss_cold runs). pu now falls at
+5.03 us, 0.6 us after the cores power down, as on the single system bench, and all six
+runs of cascade_function pass.

@@ -241,6 +241,100 @@ libraries with a 5 % derate. Both run again on the sixteen-channel sequencer of 
 (the benches sequencer16 and flow16), and the Icarus sequence and reset tests run at
 both widths.
 
+## Cascade of two macros
+
+Two macros make a sixteen-class winner-take-all. Their vcom pins are joined, so the
+sixteen followers drive one shared node and the highest of the sixteen scores wins. One
+sequencer, bagwin_seq with CHANNELS = 16, runs both cores from the same flip-flops, so
+both compete windows open on the same clock edge, and it latches all sixteen hot outputs
+and takes tie over all of them.
+
+```
+ vin[7:0]  ──► core a (bagwin_core) ── hot[7:0] ──► hot[7:0]  ┐
+ ibias_a ◄─┐        vcom ─┐                                   │   bagwin_seq
+           │              │ met4, at most 500 um, 1 um wide   ├── (CHANNELS=16) ──► code[15:0], done, tie
+ reference ┤        vcom ─┘                                   │        ▲
+ mirror    │                                                  │        └── clk, rst_n, pu
+ ibias_b ◄─┘   core b (bagwin_core) ── hot[7:0] ──► hot[15:8] ┘
+ vin[15:8] ──►          ▲ pu, boost, sample, compete of both cores from ana_pu, ana_boost,
+                          ana_sample, ana_compete
+```
+
+| Connection | Rule |
+|---|---|
+| vcom | the two vcom pins joined by at most 500 um of met4 at least 1 um wide; nothing else on the net |
+| controls | pu, boost, sample and compete of both cores from the one sequencer's ana_pu, ana_boost, ana_sample and ana_compete, one buffer per core and control |
+| clock and reset | one clk and one rst_n, for the one sequencer |
+| references | both ibias pins from one reference through a two-output mirror whose ratio error is at most 5 % |
+| supplies | both cores on the same VDDA and VSSA supplies (each core's current is given apart below) |
+
+Both cores must be powered together. A core in power-down holds its vcom at VSSA, so a
+powered core joined to it loses its loop. The one sequencer powers both cores on the
+same edge, and a low pu powers both down at once.
+
+Pin use of the sixteen-channel sequencer:
+
+| Sequencer pin | Connects to |
+|---|---|
+| clk, rst_n, pu | as in single use |
+| hot[7:0] | core a's hot0 to hot7 (channels 0 to 7) |
+| hot[15:8] | core b's hot0 to hot7 (channels 8 to 15) |
+| ana_pu, ana_boost, ana_sample, ana_compete | pu, boost, sample and compete of both cores |
+| code[15:0] | latched hot vector of the sixteen channels, one-hot for a valid decision |
+| done | as in single use |
+| tie | the latched sixteen-bit vector is not exactly one-hot |
+
+Core a takes its vin0 to vin7 as channels 0 to 7 and core b as channels 8 to 15.
+
+### Cascade figures
+
+Every figure below comes from the run of commit f0e17c6 (`make signoff`) unless it names
+`make cascade-record` or `make cascade-offset`, both run on that commit outside CI. Each
+core is the whole extracted core, and the joining wire, the reference mirror and its
+ratio error are the benches' own (benches/lib/bench_parts.spice). split 1 gives core a
+the larger share of the reference, -1 core b. Unless a line says otherwise, the winner
+sits in core a and the runner-up 30 mV below it on the same channel of core b.
+
+| Row | Bound | Result | Worst corner | Source |
+|---|---|---|---|---|
+| cascade_function: right sixteen-bit code from the cascade bench with the sequencer, vwin 1.4, both splits | correct | correct at all six points | | two extracted cores, sequencer in d_cosim |
+| cascade_decision: compete to a valid one-hot code, vwin 0.9 and 1.4, both splits | at most 1.5 us (aim 0.8 us) | 0.768 us | ss_cold, vwin 1.4, split 1 | two extracted cores |
+| cascade_winner_tail_*: a 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V at ss_cold, tt, ff_hot | 0.174, 0.323, 0.497 V | ss_cold | two extracted cores |
+| cascade_output_pfet_*: a 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.266, 0.369, 0.472 V | ss_cold, split -1 | two extracted cores |
+| cascade_runnerup_sink_*: the 0.87 V runner-up's sink Vds in the other core | 0.175, 0.19, 0.205 V | 0.198, 0.217, 0.242 V | ss_cold, split -1 | two extracted cores |
+| cascade_loop: phase margin with sixteen cells and the joining wire | at least 45 deg | 49.8 deg (52.2 deg for one core) | ff_hot, vwin 1.4 | leaves and wiring, other core extracted |
+| cascade_model_agreement: two models on one vcom against two extracted cores, vwin 1.4, split 1 | within 20 % at tt | 2.95 % (model 0.592 us, transistors 0.610 us) | tt | model and extracted |
+| cascade_sequencer: the sixteen-channel bagwin_seq against two models on one vcom | 0 failures | 0 of 246 checks failed | | model, RTL in d_cosim |
+| cascade_reset: sixteen-channel outputs unknown after reset in Icarus | 0 | 0 | | RTL |
+| cascade_flow_routing: violations after detailed routing, sixteen channels | 0 | 0 | | routed netlist |
+| cascade_flow_setup_slow, cascade_flow_hold_slow | at least 0 ns | 8.80 ns, 0.305 ns | | routed netlist |
+| cascade_flow_setup_fast, cascade_flow_hold_fast | at least 0 ns | 9.59 ns, 0.085 ns | | routed netlist |
+
+The split that gives the winner's core the larger share is the slower one, because that
+core's buffer levels sit lower, and it costs 11 to 15 % of the decision time. The winner's
+Mf carries both cores' vcom sinks, so its g sits about 30 mV higher than in one core
+(g_minus_vin_v 21 to 37 mV against -16 to 4 mV). The buffer Mb was lengthened for this
+(doc/failures.rst, Output pfet of a cascade winner at ss_cold).
+
+Supply current of each core over one decision, from the core's power-up to its
+power-down, on the cascade bench at vwin 1.4 with split 1. The winner's core supplies
+the other core's vcom sink through its Mf, so it draws more in compete than one core
+does (57.9 uA at tt), and the other core less.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mean over a decision, core a and core b (uA) | 46.1, 30.5 | 39.4, 25.5 | 53.4, 36.4 |
+| compete, core a and core b (uA) | 61.0, 36.9 | 53.1, 31.5 | 69.8, 43.2 |
+| energy of one decision, both cores (pJ) | 427 | 342 | 529 |
+
+RECORDS
+
+### Not supported
+
+- More than two macros on one vcom, or two sequencers for one cascade.
+- One core powered while the other is down, or two cores with their own references.
+- A joining wire longer than 500 um of met4, or any other load on vcom.
+
 ## What was not run
 
 - Noise: ngspice's devices are silent in transient and it has no periodic noise analysis,

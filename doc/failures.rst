@@ -639,3 +639,20 @@ the sixteen-channel sequencer had already run ahead in d_cosim, the Icarus shim 
 "time reversal", and signoff took the run as failed (both ss_cold runs). pu now falls at
 5.03 us, 0.6 us after the cores power down, as on the single system bench, and all six
 runs of cascade_function pass.
+
+Offset of one cell against the fifteen others of a cascade
+----------------------------------------------------------
+
+``make cascade-offset`` on commit f0e17c6 swept channel 0 of core a against the fifteen
+other cells, with core a on the larger share of the 5 % reference split, over 30
+mismatch samples at tt and vrest 0.9. It read a sigma of 4.27 mV, which meets the
+specification's 6 mV but not the project's 4 mV of its own configuration
+(cascade_offset_tight), against 3.70 mV for one cell against seven on the same commit.
+The mean is 5.11 mV: the swept cell must beat the highest of fifteen, and the split
+lowers core a's buffer levels by about 2 mV. Six samples read 10 mV or more, the largest
+14.2 mV; in that sample an operating point at +10 mV left hot0 and hot10 both high, so
+cell 10 of core b stands about 12 mV above cell 0 there. Each core's bias block sets the
+buffer sinks and tails of its own eight cells, so part of its mismatch moves one core's
+cells together against the other's. That term was not separated from the cells' own, and
+30 samples estimate a sigma only to about 13 %. No change has been tried, and the row
+stands in signoff/pending.

@@ -651,7 +651,7 @@ specification's 6 mV but not the project's 4 mV of its own configuration
 The mean is 5.11 mV: the swept cell must beat the highest of fifteen, and the split
 lowers core a's buffer levels by about 2 mV. Six samples read 10 mV or more, the largest
 14.2 mV; in that sample an operating point at +10 mV left hot0 and hot10 both high, so
-cell 10 of core b stands about 12 mV above cell 0 there. Each core's bias block sets the
+cell 10 of core b stands 10 to 14 mV above cell 0 there. Each core's bias block sets the
 buffer sinks and tails of its own eight cells, so part of its mismatch moves one core's
 cells together against the other's. That term was not separated from the cells' own, and
 30 samples estimate a sigma only to about 13 %. No change has been tried, and the row

@@ -179,7 +179,7 @@ doc/runs.rst.
 ## Curves
 
 The decision at tt with the winner at 1.4 V on channel 3 and the other scores 30 mV
-apart, from the decide bench on the whole extracted core (`make plots`, commit cdd74c6). Every
+apart, from the decide bench on the whole extracted core (`make plots`, commit f0e17c6). Every
 g starts at its own score, preset while the gates sample. From the edge of compete the
 winner's g settles a few millivolts while each loser slides down, the runner-up last,
 and the runner-up's fall through the squarer's threshold sets the decision time.
@@ -187,26 +187,26 @@ and the runner-up's fall through the squarer's threshold sets the decision time.
 ![Decision transient](decision.png)
 
 Decision time against the separation of the scores at tt, from the extracted array and
-from the model on the same stimulus (`make plots`, commit cdd74c6). The transistors decide
-inside the 1.4 us window from 10 mV up (1.26 us at 10 mV), the model from 15 mV up, and at
+from the model on the same stimulus (`make plots`, commit f0e17c6). The transistors decide
+inside the 1.4 us window from 10 mV up (1.36 us at 10 mV), the model from 15 mV up, and at
 5 mV the runner-up is still hot when the window closes.
 
 ![Decision time against separation](separation.png)
 
-The offset samples of the offset row at both rest levels, from the CI run of commit
-aee3e80 above.
+The offset samples of the offset row at both rest levels, from the run of commit
+f0e17c6 above.
 
 ![Offset samples](offset.png)
 
 VDDA's current over one decision at tt with the phase means, from the system bench on the
-whole extracted core (`make plots`, commit cdd74c6). Each OTA runs on one tail unit until hold,
+whole extracted core (`make plots`, commit f0e17c6). Each OTA runs on one tail unit until hold,
 where the second joins, and on all three from compete on. The edges of the controls are clipped.
 
 ![Supply current by phase](current.png)
 
 The drawn core, from its built GDS: the control buffers and the bias at the left, then
-the array of eight cells at a 49.02 um pitch with an end dummy on each side and vcom on a
-metal4 strap. The core is 581.16 by 103.53 um, 60,167 um2 (the array 490.2 by
+the array of eight cells at a 54.02 um pitch with an end dummy on each side and vcom on a
+metal4 strap. The core is 631.16 by 103.53 um, 65,344 um2 (the array 540.2 by
 104.3 um). Supplies and controls are pinned at the bottom edge on metal3, vin0 to vin7 at
 the bottom and hot0 to hot7 at the top on metal5, and vcom at the right end on metal4.
 Magic writes the LEF abstract (build/layout/bagwin_core.lef, made by `make layout`).

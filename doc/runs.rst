@@ -121,6 +121,37 @@ impossible one, and offset_tight keeps 7 % of margin on it. resolution_15mv was 
 against the transistors' 0.557 us (2.09 %), and in the cascade in 0.592 us against
 0.610 us (2.95 %). model_decision keeps 5.3 % of margin, against 2.2 % before.
 
+Outside CI on the same commit, ``make cascade-record`` took 41 min 38 s on 3 cores and
+``make cascade-offset`` 21 min 35 s on 3 others, at the same time.
+
+.. list-table:: Cascade system bench with the winner in core b (make cascade-record), t_decide_us
+   :header-rows: 1
+
+   * - vwin, split
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0.9, -1 and 1
+     - 0.338, 0.300
+     - 0.418, 0.378
+     - 0.287, 0.251
+   * - 1.4, -1 and 1
+     - 0.610, 0.542
+     - 0.768, 0.689
+     - 0.510, 0.445
+
+With the winner in core a at vwin 0.9 the times are those of the winner in core b with
+the split reversed: 0.300 and 0.338 us at tt, 0.378 and 0.418 us at ss_cold, 0.251 and
+0.287 us at ff_hot for split -1 and 1. With every contender in core a at vwin 1.15 the
+cores drew 45.9 and 48.5 uA (split -1) and 46.8 and 47.9 uA (split 1) at tt, 39.4 and
+40.9, 40.2 and 40.4 uA at ss_cold, 53.3 and 56.9, 54.4 and 56.3 uA at ff_hot, and core a
+drew 67.1 to 68.5 uA in compete at tt. With pu falling in the second compete the first
+code was kept at every corner and vcom was at VSSA at the end of the run. With core b
+left powered down core a drew 591 uA and decided in 0.901 us.
+
+The 30 samples of ``make cascade-offset`` ranged from -2.97 to 14.22 mV, mean 5.11 mV,
+sigma 4.27 mV; six read 10 mV or more (doc/failures.rst).
+
 Single runs timed before the cascade benches were committed, at tt on a machine with a
 few other runs: one cascade_decide run took 70 s, one cascade system run 223 s and one
 sample of the cascade offset bench 128 s, against about 40 s for a decide run and 240 s

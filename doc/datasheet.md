@@ -327,7 +327,34 @@ does (57.9 uA at tt), and the other core less.
 | compete, core a and core b (uA) | 61.0, 36.9 | 53.1, 31.5 | 69.8, 43.2 |
 | energy of one decision, both cores (pJ) | 427 | 342 | 529 |
 
-RECORDS
+Outside CI, `make cascade-record` on commit f0e17c6 (41 min 38 s on 3 cores) latched the
+right code in every run:
+
+- With the winner in core b and the runner-up in core a, at vwin 0.9 and 1.4, both splits
+  and every corner, each decision time equals that of the winner in core a with the split
+  reversed, to the fourth digit. The slowest is 0.768 us at ss_cold, vwin 1.4.
+- With the winner in core a at vwin 0.9, both splits, every corner: 0.250 to 0.418 us.
+- With every contender in core a (core a staggered as on the single system bench at
+  1.15 V, and all eight scores of core b 30 mV under the winner), core a drew 46.8 uA and
+  core b 47.9 uA over a decision at tt with split 1 (45.9 and 48.5 uA with split -1),
+  against 42.9 uA for one core on its own. In compete they drew 68.5 and 64.3 uA. At
+  ss_cold the two drew 40.2 and 40.4 uA, at ff_hot 54.4 and 56.3 uA.
+- With pu falling 0.43 us into a second compete, both cores running, the first code was
+  kept with done low, vcom was held at VSSA, and 0.5 to 1 us after the fall each core drew
+  2.3 to 7.5 nA, still settling.
+
+A cascade with core b left powered down (one decision at tt on the cascade decide deck,
+vwin 1.4, split 1) shows why both cores must be powered together. Core b's vcom holds sink
+what the winner's Mf can give, so core a drew 591 uA over the decision and 652 uA in
+compete, the winner's output pfet was left 0.09 V of Vsd, and the right code came only
+after 0.90 us. None of this is specified.
+
+The offset of one cell against the fifteen others (`make cascade-offset`, 30 samples at
+tt, vrest 0.9, the swept cell's core on the larger share of the reference, 21 min 35 s on
+3 cores) is 4.27 mV, against 3.70 mV for one cell against the seven others of one core.
+It meets the specification's 6 mV but not the project's 4 mV, which stands open in
+signoff/pending (doc/failures.rst). The mean is 5.11 mV, because the swept cell must beat
+the highest of fifteen and its core's buffer levels sit about 2 mV lower.
 
 ### Not supported
 
@@ -353,9 +380,12 @@ RECORDS
   6f68ce0), at ff_hot: 1.02 nA after 100 us, against 1.36 nA 5 us after entry in the CI run of that commit.
 - The routed sequencer was not simulated with the analog core, and the drawn core and
   the routed sequencer were not assembled into one layout.
+- The cascade ran at the three sign-off corners only, not at the crossings, and its two
+  cores were never drawn side by side: the joining wire is the benches' estimate.
 
 ## Open items
 
 | Item | Reason |
 |---|---|
 | decision_time_fast | stretch row, missed as given above, with the attempts in doc/failures.rst |
+| cascade_offset_tight | the offset of one cell against fifteen in a cascade, 4.27 mV against the project's 4 mV, outside CI, with its analysis in doc/failures.rst |

@@ -263,7 +263,7 @@ and takes tie over all of them.
 | Connection | Rule |
 |---|---|
 | vcom | the two vcom pins joined by at most 500 um of met4 at least 1 um wide; nothing else on the net |
-| controls | pu, boost, sample and compete of both cores from the one sequencer's ana_pu, ana_boost, ana_sample and ana_compete, each through a kit buffer; in the benches one sky130_fd_sc_hd__buf_2 per control drives both cores |
+| controls | pu, boost, sample and compete of both cores from the one sequencer's ana_pu, ana_boost, ana_sample and ana_compete, each through a kit buffer; on the cascade system bench one sky130_fd_sc_hd__buf_2 per control drives both cores |
 | clock and reset | one clk and one rst_n, for the one sequencer |
 | references | both ibias pins from one reference through a two-output mirror whose ratio error is at most 5 % |
 | supplies | both cores on the same VDDA and VSSA supplies (each core's current is given apart below) |

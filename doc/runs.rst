@@ -99,6 +99,13 @@ the sixteen-channel sequencer bench.
      - 59.6, 63.5
      - 50.5, 49.8
 
+One run of ``.ci/run`` on a fresh clone of commit e7d0722, with an empty HOME, on 8 cores
+with nothing else running, took 24 min 0 s. Since f0e17c6 only the docs, the list of open
+items and the line of the Makefile that prints it had changed. It ran ``make test``: 449
+pytest cases passed, 394 sequencer checks at eight channels and 501 at sixteen, and
+``signoff run`` ended SIGNOFF PASS on all three configurations with every figure equal to
+the run above, the spec group of signoff/bagwin.toml in 1088 s and its faults in 176 s.
+
 Every decision was correct, on one core and on two. The winner's core of a cascade
 takes the larger share of the reference with split 1, which lowers its buffer levels
 against the other core's and slows the decision by 11 to 15 %: the slowest cascade

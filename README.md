@@ -151,6 +151,11 @@ The crossing runs outside CI (`make crossings`, commit 6f68ce0, not run again si
 every limit and every project bound. doc/datasheet.md gives every row with its source and
 run, the main curves, and how two macros are joined in a cascade.
 
+One project bound stands open in signoff/pending. The offset of one cell against the
+fifteen others of a cascade, run outside CI by `make cascade-offset`, reads 4.27 mV over
+30 samples at tt against the project's 4 mV, while it meets the specification's 6 mV.
+doc/failures.rst gives what is known of its cause.
+
 ## Use
 
 On a fresh machine with the tools listed below, two commands do all set-up:

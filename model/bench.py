@@ -210,6 +210,13 @@ def ota_start(folder, vdd):
     return fit.start_delay(t, column(waves, "i(vg)"), edge)
 
 
+def print_agreement(t_model, t_transistor):
+    """The model's decision time against the transistors', as the agreement rows read it."""
+    print(f"t_decide_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.2f}")
+    print(f"t_model_us = {t_model * 1e6:.4f}")
+    print(f"t_transistor_us = {t_transistor * 1e6:.4f}")
+
+
 def fit_corner(folder, header, source, vdd):
     """Model parameters from the block benches at the corner, with the drawn wiring of source.
 
@@ -252,9 +259,7 @@ def main():
                 transistor_deck(template, [header, source], {"vwin": VWIN}, flat=extracted_core(source.read_text())))
     t_transistor = decision_time(folder / "transistor" / "decide.txt", vdd)
 
-    print(f"t_decide_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.2f}")
-    print(f"t_model_us = {t_model * 1e6:.4f}")
-    print(f"t_transistor_us = {t_transistor * 1e6:.4f}")
+    print_agreement(t_model, t_transistor)
     print(f"ota_start_ns = {start * 1e9:.2f}")
     print(f"ota_rise_ns = {rise * 1e9:.2f}")
     for name, value in values.items():

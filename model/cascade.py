@@ -53,9 +53,7 @@ def main():
                       bench.transistor_deck(template, includes, CASE, flat=extracted_core(source.read_text())))
     t_transistor = bench.decision_time(folder / "transistor" / WAVES, vdd, CHANNELS)
 
-    print(f"t_decide_error_pct = {100 * abs(t_model - t_transistor) / t_transistor:.2f}")
-    print(f"t_model_us = {t_model * 1e6:.4f}")
-    print(f"t_transistor_us = {t_transistor * 1e6:.4f}")
+    bench.print_agreement(t_model, t_transistor)
     return 0
 
 

@@ -511,3 +511,11 @@ def test_fit_corner_on_a_cut_array_fails_before_any_run(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run_ngspice", lambda *arguments: pytest.fail("ngspice run on a cut array"))
     with pytest.raises(MeasureError, match="7 cells"):
         bench.fit_corner(tmp_path, Path("header.spice"), tmp_path / "cut.spice", 1.8)
+
+
+def test_agreement_is_the_error_against_the_transistors(capsys):
+    bench.print_agreement(0.55e-6, 0.50e-6)
+    bench.print_agreement(0.45e-6, 0.50e-6)
+    assert capsys.readouterr().out.splitlines() == [
+        "t_decide_error_pct = 10.00", "t_model_us = 0.5500", "t_transistor_us = 0.5000",
+        "t_decide_error_pct = 10.00", "t_model_us = 0.4500", "t_transistor_us = 0.5000"]

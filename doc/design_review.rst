@@ -325,6 +325,13 @@ circuit and the benches. No limit was eased.
        make targets run outside CI, with their results recorded.
      - ``make cascade-record`` and ``make cascade-offset``; bench times and the CI time
        in doc/runs.rst
+   * - T7
+     - Three rows overstated their runs: the loop bench omits the drawn OTA's dp and dn
+       junctions, phase_current holds for staggered scores only, resolution_15mv's
+       winner sat on channel 0.
+     - serious
+     - Each row names its bench and pattern.
+     - README.md, doc/datasheet.md
 
 Fourth round
 ------------

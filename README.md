@@ -88,10 +88,15 @@ over all sixteen bits. The datasheet's section on the cascade gives the rules.
 The figures come from one run of `make signoff` on commit f0e17c6, recorded in
 doc/runs.rst, which ended SIGNOFF PASS on every configuration. Every bench simulates
 the whole drawn core (bias, ctrl and array), extracted with its wiring capacitance,
-except the loop bench, which builds the winner from its leaves and loads every one of
-its nets with the wiring read from the extracted core. Corners are tt
-(1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_hot (1.9 V,
-70 C, 1.1 uA, low R and C).
+except the loop bench. It builds the winner from its leaf schematics and puts the wiring
+capacitance read from the extracted core, coupling included, to ground on the winner's g
+and vb, on its OTA's inner nets and on the shared lines vcom, vbn and vbp; the cascade's
+loop bench builds its winner's core the same way. Their devices keep the leaf
+schematics' junction estimates, so the drawn OTA's larger drain junctions on dp and dn,
+which its dummy fingers share, are left out, and the drawn core's phase margin is several
+degrees lower than the loop_stability and cascade_loop figures of these benches. Corners
+are tt (1.8 V, 27 C, 1.0 uA), ss_cold (1.7 V, 0 C, 0.9 uA, high R and C) and ff_hot
+(1.9 V, 70 C, 1.1 uA, low R and C).
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -104,7 +109,7 @@ its nets with the wiring read from the extracted core. Corners are tt
 | wake_time | at most 4 us | 3.27 us | ss_cold |
 | active_current, mean over a decision | at most 60 uA | 42.9 uA | tt |
 | powerdown_current | at most 200 nA | 1.72 nA | ff_hot |
-| loop_stability | at least 45 deg | 52.2 deg | ff_hot, vwin 1.4 |
+| loop_stability | at least 45 deg | 52.2 deg on the loop bench | ff_hot, vwin 1.4 |
 | sequencer_reset | 0 unknown outputs | 0 | |
 | model_agreement, model against transistors at vwin 1.4 | within 20 % at tt | 2.09 % (model 0.568 us, transistors 0.557 us) | tt |
 | sequencer_bench, bagwin_seq in d_cosim around the model | 0 failures | 0 of 166 checks | |
@@ -115,14 +120,14 @@ its nets with the wiring read from the extracted core. Corners are tt
 | decision_worst (project row) | at most 0.8 us at every corner | 0.699 us | ss_cold, vwin 1.4 |
 | model_decision (project row), the model's own decision time | at most 0.6 us at tt | 0.568 us | tt |
 | bias_settle (project row) | at most 1.0 us | 0.899 us | ss_cold |
-| phase_current (project row), largest phase mean | at most 60 uA at tt | 57.9 uA (compete) | tt |
+| phase_current (project row), largest phase mean, scores 30 mV apart | at most 60 uA at tt | 57.9 uA (compete) | tt |
 | active_current_tie (project row), eight equal scores at 0.9, 1.15 and 1.4 V | at most 60 uA at tt | 57.3 uA (56.5, 55.6 uA) | tt, vwin 0.9 |
 | active_current_crowd (project row), seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 53.0 uA (51.3 uA) | tt, vwin 0.9 |
 | winner_tail_* (project rows), 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.174, 0.323, 0.497 V | ss_cold |
 | output_pfet_* (project rows), 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.298, 0.404, 0.511 V | ss_cold |
 | runnerup_sink_* (project rows), 0.87 V runner-up's sink Vds | 0.175, 0.19, 0.205 V | 0.199, 0.218, 0.243 V | ss_cold |
 | decision_time_fast (stretch) | at most 0.3 us | 0.557 us, missed | tt, vwin 1.4 |
-| resolution_15mv (stretch) | correct in every sample | 30 of 30 samples correct | tt, vwin 1.15 |
+| resolution_15mv (stretch) | correct in every sample | 30 of 30 samples correct, each with the winner on channel 0; with the winner on another channel a 15 mV decision can end in a tie | tt, vwin 1.15 |
 
 The cascade of two cores on one vcom has rows of its own, each met at every corner where
 it runs, with the references split 5 % both ways round:
@@ -134,7 +139,7 @@ it runs, with the references split 5 % both ways round:
 | cascade_winner_tail_*, 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V | 0.174, 0.323, 0.497 V | ss_cold |
 | cascade_output_pfet_*, 1.4 V winner's output pfet Vsd | 0.25, 0.275, 0.305 V | 0.266, 0.369, 0.472 V | ss_cold |
 | cascade_runnerup_sink_*, 0.87 V runner-up's sink Vds in the other core | 0.175, 0.19, 0.205 V | 0.198, 0.217, 0.242 V | ss_cold |
-| cascade_loop, phase margin with sixteen cells and the joining wire | at least 45 deg | 49.8 deg | ff_hot, vwin 1.4 |
+| cascade_loop, phase margin with sixteen cells and the joining wire | at least 45 deg | 49.8 deg on the cascade's loop bench | ff_hot, vwin 1.4 |
 | cascade_model_agreement, two models on one vcom against two extracted cores | within 20 % at tt | 2.95 % (model 0.592 us, transistors 0.610 us) | tt |
 | cascade_sequencer, sixteen-channel bagwin_seq against two models | 0 failures | 0 of 246 checks | |
 | cascade_reset, sixteen-channel outputs unknown after reset | 0 | 0 | |

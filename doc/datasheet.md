@@ -106,9 +106,15 @@ Every figure below comes from the whole sign-off run of `make signoff` on commit
 f0e17c6, which ended SIGNOFF PASS on every configuration and is recorded in
 doc/runs.rst. Source names the netlist that was simulated. "Extracted" is the whole
 drawn core (bias, ctrl and array) with its wiring capacitance. "Leaves and
-wiring" is the winner built from its leaf schematics and loaded with the wiring of every
-one of its nets read from the extraction, because the loop can't be broken inside the
-drawn array. The model is bagwin_wta with the parameters fitted at the corner.
+wiring" is the loop bench. It builds the winner from its leaf schematics, because the
+loop can't be broken inside the drawn array, and puts the wiring capacitance read from
+the extracted core, coupling included, to ground on the winner's g and vb, on its OTA's
+inner nets and on the shared lines vcom, vbn and vbp; the cascade's loop bench builds
+its winner's core the same way. Their devices keep the leaf schematics' junction
+estimates, so the drawn OTA's larger drain junctions on dp and dn, which its dummy
+fingers share, are left out. The drawn core's phase margin is several degrees lower
+than the loop_stability and cascade_loop figures of these benches. The model is
+bagwin_wta with the parameters fitted at the corner.
 
 | Row | Limit | Result | Worst corner | Source |
 |---|---|---|---|---|
@@ -121,14 +127,14 @@ drawn array. The model is bagwin_wta with the parameters fitted at the corner.
 | wake_time: pu to the first valid code | at most 4 us | 3.27 us | every corner alike | extracted, sequencer in d_cosim |
 | active_current: mean over one decision at tt | at most 60 uA | 42.9 uA with the scores 30 mV apart; 57.3 uA for the worst pattern, eight equal scores at 0.9 V (project row active_current_tie) | tt | extracted |
 | powerdown_current: VDDA in power-down, sequencer excluded | at most 200 nA | 1.72 nA | ff_hot | extracted |
-| loop_stability: phase margin of the winner loop | at least 45 deg | 52.2 deg | ff_hot, vwin 1.4 | leaves and wiring |
+| loop_stability: phase margin of the winner loop | at least 45 deg | 52.2 deg on the loop bench | ff_hot, vwin 1.4 | leaves and wiring |
 | model_agreement: model against transistors at vwin 1.4, tt | within 20 % | 2.09 % (model 0.568 us, transistors 0.557 us) | tt | model and extracted |
 | sequencer_bench: bagwin_seq against the model | 0 failures | 0 of 166 checks failed | | model, RTL in d_cosim |
 | sequencer_reset: outputs unknown after reset in Icarus | 0 | 0 | | RTL |
 | flow_routing: violations after detailed routing | 0 | 0 | | routed sky130_fd_sc_hd netlist |
 | flow_setup_slow, flow_hold_slow: slow library, 5 % derate | at least 0 ns | 8.79 ns, 0.367 ns | | routed netlist |
 | flow_setup_fast, flow_hold_fast: fast library, 5 % derate | at least 0 ns | 9.59 ns, 0.095 ns | | routed netlist |
-| resolution_15mv (stretch): right in every mismatch sample at 15 mV | correct | 30 of 30 samples correct | tt, vwin 1.15 | extracted |
+| resolution_15mv (stretch): right in every mismatch sample at 15 mV | correct | 30 of 30 samples correct, each with the winner on channel 0; with the winner on another channel a 15 mV decision can end in a tie | tt, vwin 1.15 | extracted |
 | decision_time_fast (stretch): decision at tt | at most 0.3 us | 0.557 us, missed | tt, vwin 1.4 | extracted |
 
 The project adds rows of its own, which bound the design where the specification's rows
@@ -139,7 +145,7 @@ leave room.
 | offset_tight: the offset row's run | at most 4 mV | 3.70 mV | tt, vrest 0.9 | extracted |
 | decision_worst: decision at 30 mV at every corner | at most 0.8 us | 0.699 us | ss_cold, vwin 1.4 | extracted |
 | bias_settle: vbn, vbp and one tail within 1 % after power-up | at most 1.0 us | 0.899 us | ss_cold | extracted |
-| phase_current: largest phase mean at tt | at most 60 uA | 57.9 uA (compete) | tt | extracted |
+| phase_current: largest phase mean at tt, scores 30 mV apart | at most 60 uA | 57.9 uA (compete) | tt | extracted |
 | active_current_tie: mean over the powered interval, eight equal scores at 0.9, 1.15, 1.4 V | at most 60 uA at tt | 57.3, 56.5, 55.6 uA | tt, vwin 0.9 | extracted |
 | active_current_crowd: the same, seven scores 30 mV under the winner at 0.9 and 1.4 V | at most 60 uA at tt | 53.0, 51.3 uA | tt, vwin 0.9 | extracted |
 | model_decision: the model's own decision at tt | at most 0.6 us | 0.568 us | tt | model |
@@ -147,7 +153,13 @@ leave room.
 | output_pfet_*: a 1.4 V winner's OTA output pfet Vsd, 50 mV over its saturation voltage | 0.25, 0.275, 0.305 V | 0.298, 0.404, 0.511 V | ss_cold | extracted |
 | runnerup_sink_*: the 0.87 V runner-up's sink Vds, 50 mV over saturation | 0.175, 0.19, 0.205 V | 0.199, 0.218, 0.243 V | ss_cold | extracted |
 
-Every result above was met except the stretch row decision_time_fast, which gates nothing.
+Eight equal scores draw 83.8 uA in compete at tt, over the phase_current row's bound
+(`make tie8-current`, commit 63439b4, on the extracted array with bias and ctrl from
+their schematics; the table below).
+
+Every result above was met on the source and for the scores that its row names, except
+the stretch row decision_time_fast, which gates nothing; the phase_current bound does
+not cover eight equal scores.
 
 ### Supply current and energy
 
@@ -302,7 +314,7 @@ sits in core a and the runner-up 30 mV below it on the same channel of core b.
 | cascade_winner_tail_*: a 1.4 V winner's tail Vsd | 0.12, 0.13, 0.14 V at ss_cold, tt, ff_hot | 0.174, 0.323, 0.497 V | ss_cold | two extracted cores |
 | cascade_output_pfet_*: a 1.4 V winner's OTA output pfet Vsd | 0.25, 0.275, 0.305 V | 0.266, 0.369, 0.472 V | ss_cold, split -1 | two extracted cores |
 | cascade_runnerup_sink_*: the 0.87 V runner-up's sink Vds in the other core | 0.175, 0.19, 0.205 V | 0.198, 0.217, 0.242 V | ss_cold, split -1 | two extracted cores |
-| cascade_loop: phase margin with sixteen cells and the joining wire | at least 45 deg | 49.8 deg (52.2 deg for one core) | ff_hot, vwin 1.4 | leaves and wiring, other core extracted |
+| cascade_loop: phase margin with sixteen cells and the joining wire | at least 45 deg | 49.8 deg on the cascade's loop bench (52.2 deg for one core) | ff_hot, vwin 1.4 | leaves and wiring, other core extracted |
 | cascade_model_agreement: two models on one vcom against two extracted cores, vwin 1.4, split 1 | within 20 % at tt | 2.95 % (model 0.592 us, transistors 0.610 us) | tt | model and extracted |
 | cascade_sequencer: the sixteen-channel bagwin_seq against two models on one vcom | 0 failures | 0 of 246 checks failed | | model, RTL in d_cosim |
 | cascade_reset: sixteen-channel outputs unknown after reset in Icarus | 0 | 0 | | RTL |

@@ -158,8 +158,7 @@ Eight equal scores draw 83.8 uA in compete at tt, over the phase_current row's b
 their schematics; the table below).
 
 Every result above was met on the source and for the scores that its row names, except
-the stretch row decision_time_fast, which gates nothing; the phase_current bound does
-not cover eight equal scores.
+the stretch row decision_time_fast, which gates nothing.
 
 ### Supply current and energy
 
